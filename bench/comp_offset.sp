@@ -1,0 +1,146 @@
+* comp_offset: comparator offset by a bisection on the differential input, one seed a run
+*
+* The comparator is the first instance of this deck, as it is of the converter, so seed N draws the
+* same comparator mismatch here as in the adc bench.
+* Each trial holds a differential input vid (inp - inn, about a 0.58 V common mode), strobes twice
+* with the 6.5 MHz clock, and reads the second decision at the end of its evaluation phase. outp = 1
+* means the comparator saw inp > inn, so the flip point lies below vid. 15 halvings of +-80 mV leave
+* 5 uV. The offset vos is the flip point: the comparator decides as an ideal one fed vid - vos.
+* Then, at vos +- 1 mV (half an LSB), ten strobes alternate in sign and the deck prints:
+*   dec_errors  wrong decisions of the ten (0 expected)
+*   t_dec_ns    the slowest of the last nine, clock edge (vdd/2) to outp or outn crossing vdd/2 (the
+*               first may find its output already high, from the operating point)
+*   e_dec_fj    supply energy of the comparator a decision (vdd source, over the ten)
+*   e_clk_fj    clock charge a decision times vdd: what a CMOS clock driver spends on this input
+* vos_mv is printed only if those ten decisions are right and the flip point is inside the search.
+* Sources: clock 0 to vdd with 1 ns edges through 50 ohm; each input through 1 kohm onto 2.4 pF of
+* cap_cmim standing in for the DAC's top plate; outputs loaded with 10 fF.
+
+.param vcm=0.58 vid=0 vos=0 alt=0 vstep=1m
+
+XDUT inp inn clk outp outn vdd 0 comparator
+
+VDD vdd 0 {vdd}
+VCLK clks 0 PULSE(0 {vdd} 20n 1n 1n 75.9n 153.8n)
+RCLK clks clk 50
+* alt = 0: a constant vid (bisection). alt = 1: vos +- vstep, changing sign in the middle of each
+* reset phase (at 115 ns + k*153.8 ns), starting positive.
+VINP inps 0 PWL(0 {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
++ 115n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 116n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
++ 268.8n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 269.8n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
++ 422.6n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 423.6n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
++ 576.4n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 577.4n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
++ 730.2n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 731.2n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
++ 884n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 885n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
++ 1037.8n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 1038.8n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
++ 1191.6n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 1192.6n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
++ 1345.4n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 1346.4n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
++ 1499.2n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 1500.2n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2})
+VINN inns 0 PWL(0 {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
++ 115n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2} 116n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2}
++ 268.8n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 269.8n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
++ 422.6n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2} 423.6n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2}
++ 576.4n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 577.4n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
++ 730.2n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2} 731.2n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2}
++ 884n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 885n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
++ 1037.8n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2} 1038.8n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2}
++ 1191.6n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 1192.6n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
++ 1345.4n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2} 1346.4n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2}
++ 1499.2n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 1500.2n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2})
+RINP inps inp 1k
+RINN inns inn 1k
+XCDP inp 0 cap_cmim w=40u l=40u
+XCDN inn 0 cap_cmim w=40u l=40u
+CLP outp 0 10f
+CLN outn 0 10f
+
+.control
+set num_threads=1
+* ---- bisection: 15 trials of two strobes; the second evaluation runs from 174 to 251 ns
+set lo = -0.08
+set hi = 0.08
+repeat 15
+  let mid = ($lo + $hi)/2
+  alterparam vid = $&mid
+  reset
+  save v(outp) v(vdd)
+  tran 0.1n 250n
+  linearize v(outp) v(vdd)
+  let vh = v(vdd)[0]/2
+  let vo = v(outp)[2490]
+  if vo > vh
+    set hi = $&mid
+  else
+    set lo = $&mid
+  end
+  destroy all
+end
+let vos = ($lo + $hi)/2
+let vos_mv = vos*1000
+set vos_v = $&vos
+
+* ---- ten alternating decisions at vos +- 1 mV, on a uniform 20 ps grid
+alterparam alt = 1
+alterparam vos = $vos_v
+reset
+save v(clks) v(clk) v(outp) v(outn) v(vdd) i(VDD) i(VCLK)
+tran 0.02n 1560n
+linearize v(clks) v(clk) v(outp) v(outn) v(vdd) i(VDD) i(VCLK)
+let dt = 0.02e-9
+let vh = v(vdd)[0]/2
+let ioff = 20e-9/dt
+let iper = 153.8e-9/dt
+let errors = 0
+let tworst = 0
+let k = 0
+repeat 10
+* window: 2 ns before this strobe's clock edge to 73 ns after it (the clock is high until 76.9 ns)
+  let i0 = floor(ioff + k*iper - 100)
+  let i1 = i0 + 3750
+  let ir = i1 - 50
+  let wclk = v(clk)[i0,i1]
+  if k % 2 = 0
+    let wwin = v(outp)[i0,i1]
+    let wlose = v(outn)[i0,i1]
+  else
+    let wwin = v(outn)[i0,i1]
+    let wlose = v(outp)[i0,i1]
+  end
+  let nw = length(wwin) - 1
+  if wwin[nw] < vh or wlose[nw] > vh
+    let errors = errors + 1
+  end
+* delay: samples with the winning output below vdd/2 less those with the clock below it; the first
+* strobe is left out of the delay, as its winning output may start high (state from the op)
+  let td = (mean(wwin lt vh) - mean(wclk lt vh))*length(wwin)*dt
+  if k > 0 and td > tworst
+    let tworst = td
+  end
+  let k = k + 1
+end
+let i0 = floor(ioff - 100)
+let i1 = floor(ioff + 10*iper - 100)
+let qdd = mean(i(VDD)[i0,i1])*(i1 - i0)*dt
+let e_dec_fj = -qdd*v(vdd)[0]/10*1e15
+* the clock: charge it draws on its rising edges, times vdd, is what a CMOS clock driver spends
+let iclk = -i(VCLK)
+let iclkp = iclk*(iclk gt 0)
+let e_clk_fj = mean(iclkp[i0,i1])*(i1 - i0)*dt*v(vdd)[0]/10*1e15
+let t_dec_ns = tworst*1e9
+echo "dec_errors = $&errors"
+echo "t_dec_ns = $&t_dec_ns"
+echo "e_dec_fj = $&e_dec_fj"
+echo "e_clk_fj = $&e_clk_fj"
+* An offset at the edge of the search, or one that the comparator does not hold to +-1 mV in ten
+* alternating decisions, is no measurement: vos_mv is left out, and the run fails.
+if abs(vos) >= 0.079
+  echo "error: the flip point lies outside the +-80 mV search"
+else
+  if errors > 0
+    echo "error: wrong decisions at the flip point +- 1 mV"
+  else
+    echo "vos_mv = $&vos_mv"
+  end
+end
+.endc
+.end

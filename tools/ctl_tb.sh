@@ -1,0 +1,31 @@
+#!/bin/bash
+# ctl_tb: the controller's self-checking bench in Icarus (tests/ctl_tb.sv), with the calibration
+# cases of tests/cases/ctl_offset.txt. Prints "cases = N", "checks = N", "failures = N" and the
+# first failures; exits 1 when any check failed, and non-zero when a tool is missing, the compile
+# or the run fails, or a figure is not printed. Works in $SIGNOFF_DIR if set, else build/ctl_tb.
+#   tools/ctl_tb.sh [RTL file, default rtl/nowsar_ctrl.sv] [case file] [seed, default 1]
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+rtl=${1:-$root/rtl/nowsar_ctrl.sv}
+cases=${2:-$root/tests/cases/ctl_offset.txt}
+seed=${3:-1}
+work=${SIGNOFF_DIR:-$root/build/ctl_tb}
+mkdir -p "$work"
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null || { echo "ctl_tb: $tool not found" >&2; exit 2; }
+done
+[ -r "$cases" ] || { echo "ctl_tb: can't read $cases" >&2; exit 2; }
+iverilog -g2012 -Wall -o "$work/ctl_tb.vvp" "$rtl" "$root/tests/ctl_tb.sv" || {
+    echo "ctl_tb: compile failed" >&2; exit 1; }
+vvp -n "$work/ctl_tb.vvp" +cases="$cases" +seed="$seed" >"$work/ctl_tb.log" 2>&1 || {
+    cat "$work/ctl_tb.log" >&2; echo "ctl_tb: simulation failed" >&2; exit 1; }
+grep -E '^FAIL' "$work/ctl_tb.log" | head -20 || true
+for fig in cases checks failures; do
+    line=$(grep -E "^$fig = [0-9]+$" "$work/ctl_tb.log" | tail -1) || true
+    [ -n "$line" ] || { cat "$work/ctl_tb.log" >&2; echo "ctl_tb: no figure $fig" >&2; exit 1; }
+    echo "$line"
+done
+failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$work/ctl_tb.log" | tail -1)
+checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$work/ctl_tb.log" | tail -1)
+[ "$checks" -gt 0 ] || { echo "ctl_tb: no check was made" >&2; exit 1; }
+[ "$failures" -eq 0 ] || exit 1

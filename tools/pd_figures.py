@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Figures of the pd bench after its second release, from pd.txt (wrdata, single scale, names).
+
+  t_rewake_code_us  the last release of pd (falling pd) to the first rise of valid after it
+  rewake_cal_convs  calibration conversions (cal high just before a falling trk) between that release
+                    and the rise of valid: a fresh calibration has four (design review R4)
+Exits non-zero with a message on a missing or garbled record, or when valid never rises again.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from adc_figures import FigureError, _col, crossings, read_wrdata, value_at  # noqa: E402
+
+
+def figures(cols):
+    t = _col(cols, "time")
+    pd, trk, cal, valid = (_col(cols, n) for n in ("pd", "trk", "cal", "valid"))
+    half = 0.5 * max(pd)
+    if half < 0.3:
+        raise FigureError("pd never rises")
+    releases = crossings(t, pd, half, falling=True)
+    entries = crossings(t, pd, half, falling=False)
+    if len(releases) < 2 or not entries:
+        raise FigureError("the record does not hold a power-down entry and a second release")
+    t_rel = releases[-1]
+    rises = [r for r in crossings(t, valid, half, falling=False) if r > t_rel]
+    if not rises:
+        raise FigureError("valid never rises after the last release")
+    samples = [s for s in crossings(t, trk, half, falling=True) if t_rel < s < rises[0]]
+    ncal = sum(1 for s in samples if value_at(t, cal, s - 1e-9) > half)
+    if value_at(t, valid, t_rel - 1e-9) > half:
+        raise FigureError("valid is high in power-down")
+    return {"t_rewake_code_us": (rises[0] - t_rel) * 1e6, "rewake_cal_convs": ncal}
+
+
+def main(argv):
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        f = figures(read_wrdata(os.path.join(run_dir, "pd.txt")))
+    except FigureError as e:
+        print(f"pd_figures: error: {e}", file=sys.stderr)
+        return 1
+    for name, v in f.items():
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
