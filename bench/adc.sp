@@ -65,11 +65,13 @@ rinn inns inn 1k
 * ---- power over the eight conversions after the first calibrated one (whole conversions)
 .param tp0 = {(11.5+13*5)*tclk}
 .param tp1 = {(11.5+13*13)*tclk}
-.meas tran power_uw avg par('(-v(vdd)*i(vdd) - v(vrefs)*i(vrefs))*1e6') from={tp0} to={tp1}
+* pw: supply plus reference power in uW, as a node so that the measure needs no expression vectors
+bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
+.meas tran power_uw avg v(pw) from={tp0} to={tp1}
 
 .options method=gear reltol=1e-4 trtol=1
 .save v(inps) v(inns) v(pd) v(trk) v(cal) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(vdd) v(vrefs) i(vdd) i(vrefs)
++ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw)
 .tran 2n {181*tclk}
 .control
 set num_threads=1
@@ -79,5 +81,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata adc.txt vin pd trk cal valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 echo "adc: schematic netlists with estimated wire loads; figures of this run: power_uw here, codes from tools/adc_figures.py"
+* batch mode would run the netlist's analysis a second time after this block: stop here
+quit
 .endc
 .end

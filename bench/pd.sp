@@ -5,7 +5,8 @@ nowsar pd bench: power-down current of the whole converter, clock running, and t
 * (from a transient: a failed operating point would leave latches undecided). pd then falls at
 * 48.25 T and tools/pd_figures.py reads from pd.txt the time to the first calibrated code after this
 * second release and checks that four fresh calibration conversions came before it.
-* vddl, the cut logic rail, is printed at the end of the window (vddl_mv): it must have collapsed.
+* vddl, the cut logic rail, is recorded too: tools/pd_figures.py prints it at the end of the window
+* (vddl_end_mv) and fails the run if it has not collapsed there.
 * Each block's share (R5): the same blocks again, alone, in their power-down states, each on a
 * supply of its own, after the whole converter (so the converter keeps the first mismatch draws);
 * share_sum_na is their total, to hold against i_pd_na.
@@ -89,29 +90,43 @@ rs_inn inns s_inn 1k
 cs_tp s_tp 0 7p
 cs_tn s_tn 0 7p
 
-.meas tran i_vdd_na avg par('-i(vdd)*1e9') from={tw0} to={tw1}
-.meas tran i_vref_na avg par('-i(vrefs)*1e9') from={tw0} to={tw1}
+* currents as the sources carry them (A, into the + terminal), then in nA out of the supplies
+.meas tran a_vdd avg i(vdd) from={tw0} to={tw1}
+.meas tran a_vref avg i(vrefs) from={tw0} to={tw1}
+.meas tran a_cmp avg i(vsb_cmp) from={tw0} to={tw1}
+.meas tran a_smp avg i(vsb_smp) from={tw0} to={tw1}
+.meas tran a_clk avg i(vsb_clk) from={tw0} to={tw1}
+.meas tran a_pdc avg i(vsb_pdc) from={tw0} to={tw1}
+.meas tran a_resb avg i(vsb_res) from={tw0} to={tw1}
+.meas tran a_resr avg i(vsr_res) from={tw0} to={tw1}
+.meas tran a_drvb avg i(vsb_drv) from={tw0} to={tw1}
+.meas tran a_drvr avg i(vsr_drv) from={tw0} to={tw1}
+.meas tran a_dec avg i(vsr_dec) from={tw0} to={tw1}
+.meas tran i_vdd_na param='-a_vdd*1e9'
+.meas tran i_vref_na param='-a_vref*1e9'
 .meas tran i_pd_na param='i_vdd_na + i_vref_na'
-.meas tran vddl_mv find par('v(xdut.vddl)*1e3') at={tw1}
-.meas tran share_comparator_na avg par('-i(vsb_cmp)*1e9') from={tw0} to={tw1}
-.meas tran share_sampler_na avg par('-i(vsb_smp)*1e9') from={tw0} to={tw1}
-.meas tran share_clkgen_na avg par('-i(vsb_clk)*1e9') from={tw0} to={tw1}
-.meas tran share_pdctl_na avg par('-i(vsb_pdc)*1e9') from={tw0} to={tw1}
-.meas tran share_reservoir_na avg par('-(i(vsb_res)+i(vsr_res))*1e9') from={tw0} to={tw1}
-.meas tran share_drivers_stepgen_na avg par('-(i(vsb_drv)+i(vsr_drv))*1e9') from={tw0} to={tw1}
-.meas tran share_decap_na avg par('-i(vsr_dec)*1e9') from={tw0} to={tw1}
+.meas tran share_comparator_na param='-a_cmp*1e9'
+.meas tran share_sampler_na param='-a_smp*1e9'
+.meas tran share_clkgen_na param='-a_clk*1e9'
+.meas tran share_pdctl_na param='-a_pdc*1e9'
+.meas tran share_reservoir_na param='-(a_resb + a_resr)*1e9'
+.meas tran share_drivers_stepgen_na param='-(a_drvb + a_drvr)*1e9'
+.meas tran share_decap_na param='-a_dec*1e9'
 .meas tran share_sum_na param='share_comparator_na + share_sampler_na + share_clkgen_na + share_pdctl_na + share_reservoir_na + share_drivers_stepgen_na + share_decap_na'
 
 .options method=gear reltol=1e-4 trtol=1
 .save v(pd) v(trk) v(cal) v(valid) v(xdut.vddl) i(vdd) i(vrefs) i(vsb_cmp) i(vsb_smp) i(vsb_clk)
 + i(vsb_pdc) i(vsb_res) i(vsr_res) i(vsb_drv) i(vsr_drv) i(vsr_dec)
-.tran 2n {trel2+72*tclk}
+.tran 10n {trel2+72*tclk} 0 20n
 .control
 set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
-wrdata pd.txt pd trk cal valid
+let vddl = v(xdut.vddl)
+wrdata pd.txt pd trk cal valid vddl
 echo "pd: schematic netlists with estimated wire loads; the shares are the blocks alone in their power-down states"
+* batch mode would run the netlist's analysis a second time after this block: stop here
+quit
 .endc
 .end

@@ -8,11 +8,12 @@
 * = 0.33 %, gives 3 sigma of the midscale DNL = 3*sqrt(511)*0.33 % = 0.23 LSB against 0.5
 * ("Low-power analog-to-digital conversion", section 6.3.8). Ctot = 512 Cu + Cpar = about 7 pF per
 * side, so kT/C is 0.04 mV rms at 85 C (section 6.3.7 of the same text).
-* Cd = 9 Cu - Cpar sets the gain exactly (design review R2); cdw/cdl size it, default from the
-* schematic's Cpar estimate (see README, "Top-plate parasitic").
+* Cd = 9 Cu - Cpar sets the gain exactly (design review R2); cdw/cdl size it. Bench cpar at tt on the
+* schematic: Cu = 13.98 fF, Cpar = 41.8 fF (wire estimate, sampler, comparator in reset), so Cd = 84.0 fF:
+* a cap_cmim of 8.03 x 8.03 um gives 84.03 fF (README, "Top-plate parasitic").
 * Estimated wire loads until the array is drawn: ctw on the top plate (long top-plate bus over the
 * array, about 25 fF against the substrate) and 0.05 fF a unit on each bottom-plate net.
-.subckt cdac top b8a b8b b7a b7b b6a b6b b5 b4 b3 b2 b1 b0 vss cdw=7.2u cdl=7.2u ctw=25f
+.subckt cdac top b8a b8b b7a b7b b6a b6b b5 b4 b3 b2 b1 b0 vss cdw=8.03u cdl=8.03u ctw=25f
 x8a top b8a cu128
 x8b top b8b cu128
 x7a top b7a cu64

@@ -128,20 +128,28 @@ xdacnd topnd d8an d8bn d7an d7bn d6an d6bn vrefdl vrefdl vrefdl vrefdl vrefdl vr
     out.write(f"""
 .param tm0 = {{{t_meas0}*tclk}}
 .param tm1 = {{{t_meas1}*tclk}}
-.meas tran e_step_pj integ par('-v(vrs)*i(vrs)*1e12') from={{tm0}} to={{tm1}}
-.meas tran e_direct_pj integ par('-v(vrd)*i(vrd)*1e12') from={{tm0}} to={{tm1}}
+* powers as nodes (pW per W: their integrals are in pJ), so that the measures need no expressions
+bps ps 0 v = {{-1e12}}*v(vrs)*i(vrs)
+bpd pdir 0 v = {{-1e12}}*v(vrd)*i(vrd)
+bpl plog 0 v = {{-1e12}}*v(vdd)*i(vdd)
+.meas tran e_step_pj integ v(ps) from={{tm0}} to={{tm1}}
+.meas tran e_direct_pj integ v(pdir) from={{tm0}} to={{tm1}}
 .meas tran ratio param='e_step_pj/e_direct_pj'
-.meas tran e_logic_pj integ par('-v(vdd)*i(vdd)*1e12') from={{tm0}} to={{tm1}}
-.meas tran r1_end_mv find par('v(r1)*1e3') at={{tm1}}
-.meas tran r2_end_mv find par('v(r2)*1e3') at={{tm1}}
+.meas tran e_logic_pj integ v(plog) from={{tm0}} to={{tm1}}
+.meas tran v_r1 find v(r1) at={{tm1}}
+.meas tran v_r2 find v(r2) at={{tm1}}
+.meas tran r1_end_mv param='v_r1*1e3'
+.meas tran r2_end_mv param='v_r2*1e3'
 
 .options method=gear reltol=1e-4 trtol=1
-.save i(vrs) i(vrd) i(vdd) v(vrs) v(vrd) v(vdd) v(r1) v(r2)
-.tran 2n {{{t_meas1 + 1}*tclk}}
+.save v(ps) v(pdir) v(plog) v(r1) v(r2)
+.tran 10n {{{t_meas1 + 1}*tclk}} 0 20n
 .control
 set num_threads=1
 run
 echo "dac_energy: schematic netlists with estimated wire loads; energies over {len(SEQUENCE)} conversions"
+* batch mode would run the netlist's analysis a second time after this block: stop here
+quit
 .endc
 .end
 """)

@@ -4,13 +4,20 @@
   t_rewake_code_us  the last release of pd (falling pd) to the first rise of valid after it
   rewake_cal_convs  calibration conversions (cal high just before a falling trk) between that release
                     and the rise of valid: a fresh calibration has four (design review R4)
-Exits non-zero with a message on a missing or garbled record, or when valid never rises again.
+  vddl_end_mv       the cut logic rail vddl 1 ns before that release, the end of the window over which
+                    the deck averages i_pd_na
+Exits non-zero with a message on a missing or garbled record, when valid never rises again, or when
+vddl is still above VDDL_MAX_MV at the end of the window: the drivers' gates would still be holding
+charge, and the current of the window would not be the steady power-down current that a power-down
+of hundreds of microseconds sees (the case of a vref switch whose gate droops as its rail collapses).
 """
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_figures import FigureError, _col, crossings, read_wrdata, value_at  # noqa: E402
+
+VDDL_MAX_MV = 50.0
 
 
 def figures(cols):
@@ -31,7 +38,13 @@ def figures(cols):
     ncal = sum(1 for s in samples if value_at(t, cal, s - 1e-9) > half)
     if value_at(t, valid, t_rel - 1e-9) > half:
         raise FigureError("valid is high in power-down")
-    return {"t_rewake_code_us": (rises[0] - t_rel) * 1e6, "rewake_cal_convs": ncal}
+    vddl_mv = value_at(t, _col(cols, "vddl"), t_rel - 1e-9) * 1e3
+    if vddl_mv > VDDL_MAX_MV:
+        raise FigureError(f"vddl is still at {vddl_mv:.1f} mV at the end of the power-down window "
+                          f"(at most {VDDL_MAX_MV:g} mV): the cut rail has not collapsed, so the "
+                          "window's current is not the steady power-down current")
+    return {"t_rewake_code_us": (rises[0] - t_rel) * 1e6, "rewake_cal_convs": ncal,
+            "vddl_end_mv": vddl_mv}
 
 
 def main(argv):
