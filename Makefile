@@ -1,7 +1,7 @@
 # nowsar: build, benches and tests. Every target runs from the project's root.
 #   make adc     the converter's main bench at typical: wake, calibration, the 8 DC codes
 #   make test    the project's own short tests, then the whole sign-off run
-#   make check   the project's own short tests alone
+#   make check   the project's own short tests alone (Python, and the controller's Icarus bench)
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
@@ -31,13 +31,14 @@ build/rtl/nowsar_ctrl_cosim.vvp: $(RTL)
 rtl: build/rtl/nowsar_ctrl_cosim.vvp
 
 adc: setup rtl
-	signoff sim signoff/nowsar.toml adc --corner tt
+	signoff sim signoff/nowsar.toml adc --corner tt --samples 0
 
 sim: rtl
 	signoff sim signoff/nowsar.toml $(BENCH) --corner $(CORNER)
 
 check:
 	$(PYTHON) -m pytest -q tests
+	bash tools/ctl_tb.sh
 
 test: setup rtl check
 	signoff run signoff/nowsar.toml

@@ -110,14 +110,14 @@ cs_tn s_tn 0 7p
 .meas tran share_clkgen_na param='-a_clk*1e9'
 .meas tran share_pdctl_na param='-a_pdc*1e9'
 .meas tran share_reservoir_na param='-(a_resb + a_resr)*1e9'
-.meas tran share_drivers_stepgen_na param='-(a_drvb + a_drvr)*1e9'
+.meas tran share_drv_stp_na param='-(a_drvb + a_drvr)*1e9'
 .meas tran share_decap_na param='-a_dec*1e9'
-.meas tran share_sum_na param='share_comparator_na + share_sampler_na + share_clkgen_na + share_pdctl_na + share_reservoir_na + share_drivers_stepgen_na + share_decap_na'
+.meas tran share_sum_na param='share_comparator_na + share_sampler_na + share_clkgen_na + share_pdctl_na + share_reservoir_na + share_drv_stp_na + share_decap_na'
 
 .options method=gear reltol=1e-4 trtol=1
 .save v(pd) v(trk) v(cal) v(valid) v(xdut.vddl) i(vdd) i(vrefs) i(vsb_cmp) i(vsb_smp) i(vsb_clk)
 + i(vsb_pdc) i(vsb_res) i(vsr_res) i(vsb_drv) i(vsr_drv) i(vsr_dec)
-.tran 10n {trel2+72*tclk} 0 20n
+.tran 2n {trel2+72*tclk}
 .control
 set num_threads=1
 run

@@ -4,13 +4,13 @@
 * (architecture, section 1). C3 (8 Cu) is the gain-trim group driven by trimdrv. Cd is the dummy to vss.
 * Every unit is its own cap_cmim instance, top plate (PLUS) on the shared top node; groups are a binary
 * tree of subcircuits, never m=.
-* Unit: cap_cmim 3 x 3 um, about 13.5 fF at 1.5 fF/um^2 (cap_typ). Its kit mismatch, 1 %/sqrt(9 um^2)
+* Unit: cap_cmim 3 x 3 um, 13.98 fF at cap_typ (bench cpar, cu_ff). Its kit mismatch, 1 %/sqrt(9 um^2)
 * = 0.33 %, gives 3 sigma of the midscale DNL = 3*sqrt(511)*0.33 % = 0.23 LSB against 0.5
 * ("Low-power analog-to-digital conversion", section 6.3.8). Ctot = 512 Cu + Cpar = about 7 pF per
 * side, so kT/C is 0.04 mV rms at 85 C (section 6.3.7 of the same text).
 * Cd = 9 Cu - Cpar sets the gain exactly (design review R2); cdw/cdl size it. Bench cpar at tt on the
 * schematic: Cu = 13.98 fF, Cpar = 41.8 fF (wire estimate, sampler, comparator in reset), so Cd = 84.0 fF:
-* a cap_cmim of 8.03 x 8.03 um gives 84.03 fF (README, "Top-plate parasitic").
+* a cap_cmim of 8.03 x 8.03 um gives 84.0 fF (README, "Top-plate parasitic").
 * Estimated wire loads until the array is drawn: ctw on the top plate (long top-plate bus over the
 * array, about 25 fF against the substrate) and 0.05 fF a unit on each bottom-plate net.
 .subckt cdac top b8a b8b b7a b7b b6a b6b b5 b4 b3 b2 b1 b0 vss cdw=8.03u cdl=8.03u ctw=25f

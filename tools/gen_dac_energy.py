@@ -143,7 +143,7 @@ bpl plog 0 v = {{-1e12}}*v(vdd)*i(vdd)
 
 .options method=gear reltol=1e-4 trtol=1
 .save v(ps) v(pdir) v(plog) v(r1) v(r2)
-.tran 10n {{{t_meas1 + 1}*tclk}} 0 20n
+.tran 5n {{{t_meas1 + 1}*tclk}} 0 5n
 .control
 set num_threads=1
 run

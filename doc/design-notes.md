@@ -38,3 +38,53 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
    the bench waited. Fix: the gates that hold the vref and ground switches sit on the uncut vdd
    (their inputs at 0 hold the vref PMOS off and the ground NMOS on however far vddl has fallen),
    and an sg13_hv NMOS discharges vddl as soon as the header opens.
+
+## Sampler and comparator
+
+8. **Held top plate dragged down at the end of a track.** In the first bootstrapped switch, the boost
+   capacitor's bottom was pulled to vss as soon as en fell, while the switch gate was still high: the
+   input was shorted to vss through the switch's own driver and the source resistance, and the held
+   top plate fell by 2 to 4 mV, up to 100 mV with a slower gate fall. Fix: two hv NMOS in series
+   (MCN on enb, MCN2 on gl = NOT g), so the bottom is released only once the gate is low (bootsw).
+9. **Comparator repeated its last decision.** With the StrongARM outputs feeding the NAND SR latch
+   directly, the latch's input capacitance on each side depended on what it held, and the loads on
+   xp and xn were unequal enough to tip close decisions toward the previous one. Fix: two inverters
+   a side between xp/xn and the latch, so both sides see equal loads whatever the latch holds.
+10. **No headroom for the input pair at slow.** At ss, -40 C the lv NMOS threshold at L = 0.13 um is
+    0.53 V against input common modes down to 0.54 V. Fix: L = 0.2 um (threshold 0.47 V there).
+
+## The whole converter
+
+11. **Calibration read below a zero input.** The adc bench at tt (schematic, first whole run) gave
+    calibration raw codes of 510 while the centre of code 512 converted as 513 after calibration:
+    the calibration conversions read about 1.5 LSB lower than a normal conversion at zero input,
+    leaving a residual offset of +1 LSB. Cause: the topp-topn short was one bootstrapped switch whose
+    driver follows topp; at turn-off its driver refills the boost capacitor's bottom from its input
+    node while the gate falls, and that charge came from topp alone. Fix: the short is two bootstrapped
+    halves in series, each driven from its own plate (sampler), so the two plates give equal charge.
+12. **Gain 0.27 % low.** The same run's codes were drawn toward midscale (+2 LSB at code 64, 0 at
+    960). Cause: the dummy Cd had been sized from the cap_cmim's area at 1.5 fF/um^2 (7.2 x 7.2 um
+    taken as 78 fF) and an estimated Cpar; the kit's cap_cmim of that size is 64.9 fF, so the input
+    was sampled on Cd + Cpar = 107 fF instead of 9 Cu = 126 fF. Fix: bench cpar measures Cu, Cpar and Cd on the
+    schematic at each corner and prints the gain error the dummy leaves; Cd is 7.82 x 7.82 um
+    (79.0 fF) against Cpar = 46.9 fF at tt.
+13. **A whole run read its netlist twice.** ngspice in batch mode ran the deck's transient again after
+    the .control block, with the co-simulator already used up ("mismatched co-simulator counts"),
+    so every run cost a second, useless analysis and the power measure came from the wrong one.
+    Fix: the control blocks end with quit.
+14. **Measures on expressions failed.** `.meas ... par('...')` on currents reported "no such vector"
+    under a restricted .save. Fix: the benches make the power a B-source node or measure each
+    current and combine the results in .meas param lines.
+15. **A larger time step broke the runs.** Letting the step grow to 20 ns over the quiet stretches
+    (.tran 10n ... 0 20n) stopped the adc run at 17 us and the dac_energy run at 2.6 us with
+    "timestep too small" (tt). Fix: the adc and pd benches keep a 2 ns step ceiling; dac_energy runs
+    with a 5 ns ceiling, which completes (ratio 0.480 at tt) in 14 minutes.
+16. **Open: the slow-corner converter runs stop.** The adc deck at slow (ss, 1.08 V, -40 C, no
+    mismatch) stops with "timestep too small" 10 or 20 ns after a falling clock edge that starts MSB
+    steps, where the stepgen's second and third phases switch all the moving halves between the
+    reservoirs; the first stop is at 1.93 us (in the first calibration conversion), and ngspice names
+    the comparator's integration node dp when it names a node. Tried, each a run of the same deck:
+    trtol 1 and 7; reltol 1e-4 and 3e-5; abstol 1e-10; rshunt 1e12; gmin 1e-10; method trap; gear
+    with maxord 1; a plain capacitor or a MOS capacitor in place of the comparator's cap_cmim
+    (ruling out the cap_cmim's 55 mohm series resistor). Each either stopped at or near the same
+    instants or failed its operating point. Not fixed yet: the rows at slow stand in signoff/pending.
