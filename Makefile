@@ -5,6 +5,7 @@
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
+#   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -14,7 +15,7 @@ CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl adc sim check test gmid clean
+.PHONY: all setup rtl adc sim cpar check test gmid clean
 
 all: rtl
 
@@ -35,6 +36,9 @@ adc: setup rtl
 
 sim: rtl
 	signoff sim signoff/nowsar.toml $(BENCH) --corner $(CORNER)
+
+cpar:
+	signoff sim signoff/nowsar.toml cpar
 
 check:
 	$(PYTHON) -m pytest -q tests
