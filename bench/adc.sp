@@ -70,17 +70,27 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 .meas tran power_uw avg v(pw) from={tp0} to={tp1}
 
 .options method=gear reltol=1e-4 trtol=1
+* At the slow corner (the only one at 1.08 V) the run stops with "timestep too small" at MSB step
+* transitions under these options (doc/design-notes.md); reltol 3e-5 with a 1 Tohm shunt on every
+* node completes it. The shunts draw about 1 pA a node, nothing against the measured power. The
+* other corners keep the faster options.
+.csparam vdd_run = {vdd}
 .save v(inps) v(inns) v(pd) v(trk) v(cal) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw)
 .tran 2n {181*tclk}
 .control
 set num_threads=1
+if vdd_run < 1.1
+  option reltol=3e-5 rshunt=1e12
+end
 run
 let vin = v(inps) - v(inns)
 set wr_singlescale
 set wr_vecnames
 wrdata adc.txt vin pd trk cal valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 echo "adc: schematic netlists with estimated wire loads; figures of this run: power_uw here, codes from tools/adc_figures.py"
+* the run time, for the README's table (design review R6)
+rusage time
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit
 .endc

@@ -126,6 +126,8 @@ set wr_vecnames
 let vddl = v(xdut.vddl)
 wrdata pd.txt pd trk cal valid vddl
 echo "pd: schematic netlists with estimated wire loads; the shares are the blocks alone in their power-down states"
+* the run time, for the README's table (design review R6)
+rusage time
 * batch mode would run the netlist's analysis a second time after this block: stop here
 quit
 .endc

@@ -47,9 +47,36 @@ doc/design-notes.md.
 ## Results
 
 Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file). All transistor
-figures are from the schematic netlists with estimated wire loads, not from an extracted layout. Runs:
+figures are from the schematic netlists with estimated wire loads, not from an extracted layout.
+CI run 1 is `bash .ci/run` on a clean clone of this project, 2026-12-23 (its signoff report: build/signoff/nowsar/report.json); the slow-corner adc figures are from `signoff sim signoff/nowsar.toml adc --corner slow` on the same day, with the slow-corner options of bench/adc.sp; "direct" runs are ngspice runs of the same deck at tt and fast without mismatch.
 
-RESULTS_TABLE
+| row | limit | figure | corner, samples | source | run |
+|---|---|---|---|---|---|
+| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 1 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 2: 1, 1; seed 4 stops at 6.78 us (timestep too small); seeds 3, 5: see CI run 2 | every corner, seeds 1-5 | schematic | CI run 1; slow: signoff sim |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast seeds 1-5: 0, 0, -1, -1, -1; slow seeds 1, 2: 0, -1; seed 4 stops | every corner, seeds 1-5 | schematic | CI run 1; slow: signoff sim |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 2: -2.5, 0.5 | every corner, seeds 1-5 | schematic | CI run 1 |
+| first_code | <= 16 us | 10.35 us at every run that reached it | every corner, seeds 1-5 | schematic | CI run 1 |
+| power | <= 12 uW | 3.68 uW (fast, direct: 5.24 uW) | tt | schematic | CI run 1 |
+| pd_current | <= 300 nA | 131.0 nA; shares of the blocks alone: drivers and stepgen 44.1, pdctl 43.2, clkgen 18.7, sampler 12.9, comparator 8.3, reservoir 2.2 (sum 129.3); vddl at 0.01 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 1 |
+| comp_noise | <= 0.8 mV rms | 0.22 / 0.16 / 0.28 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 1 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs; sigma 4.8 mV | every corner, seeds 1-5 | schematic | CI run 1 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 1 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 1 |
+| switch_stress | <= 1.0 | 0.894 / 0.939 / 0.882 | tt / slow / fast | schematic | CI run 1 |
+| msb_energy (stretch) | <= 0.6 | 0.480 (19.8 pJ step-wise against 41.3 pJ direct, 8 conversions) | tt | schematic | CI run 1 |
+| sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
+| model_agreement | <= 1 LSB | not built (pending) | every corner | model and schematic | none |
+| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
+| ctl_reset | 0 unknown outputs | 0 (1930 checks of the power-down state) | none (logic) | RTL in Icarus | CI run 1 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 1 |
+| ctl_setup_slack | >= 0 ns | +3.589 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 1 |
+| ctl_hold_slack | >= 0 ns | +0.126 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 1 |
+| ctl_leakage (reported) | none | 577 nW (slow Liberty view; 124 nW typical) | ORFS corners | routed controller, Liberty | CI run 1 |
+
+The controller's dynamic power is not in the power row, which holds the analog supply and the
+reference (the controller is co-simulated, not on transistors); an estimate from the converter's own
+switching activity is not made yet. Its leakage is the ctl_leakage row.
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons; CI prints
 that list.
@@ -59,7 +86,13 @@ that list.
 Bench cpar (bench/cpar.sp) measures, on the schematic, the capacitance of one top plate in the hold
 state with a 1 MHz AC current: the whole top plate, the cdac alone without its wire load, and one unit.
 
-CPAR_TABLE
+| corner | Cu | Cpar | Cd built | Cd wanted (9 Cu - Cpar) | gain error left |
+|---|---|---|---|---|---|
+| tt | 13.98 fF | 41.8 fF | 84.0 fF | 84.1 fF | -0.0004 % |
+| slow (cap wcs) | 15.33 fF | 41.8 fF | 92.3 fF | 96.1 fF | -0.048 % (0.2 LSB at the ends of the range) |
+| fast (cap bcs) | 12.63 fF | 41.6 fF | 75.7 fF | 72.1 fF | +0.057 % |
+
+(bench cpar, direct ngspice runs of the deck at each corner, schematic.)
 
 Cd is the one cap_cmim that makes the gain exact, Cd = 9 Cu - Cpar (architecture, section 1): 8.03 x
 8.03 um, 84.0 fF at tt, against Cpar = 41.8 fF (25 fF of it the top-plate wire estimate, 17.2 fF the
@@ -69,7 +102,28 @@ replace the wire estimate.
 
 ## Run time (design review R6)
 
-RUNTIME_TEXT
+One whole-converter run is the adc deck: 181 clock cycles (27.8 us) of wake-up, four calibration
+conversions and nine conversions. It does not meet the 3-minute target:
+
+| run | time | what shared the machine |
+|---|---|---|
+| adc at tt, no mismatch, direct ngspice run | 1878 s (31 min) | about 8 ngspice runs on 8 cores |
+| adc at tt, no mismatch, CI run 1 | 2608 s (43 min) | 8 runs of CI and up to 6 other ngspice runs on 8 cores |
+| adc at tt, seeds 1-5, CI run 1 | 2312 to 2644 s | as above |
+| adc at fast, seeds 1-2, CI run 1 | 2478 and 2853 s | as above |
+| adc at slow (reltol 3e-5), seeds 1-2, signoff sim | 3406 s each | as above |
+| dac_energy at tt, CI run 1 | 1019 s | as above |
+| whole CI run 1 (.ci/run) | 85 min | the machine's 8 cores |
+
+(The times of CI run 1 are from its run folders: the deck's start to its last write.) A run is ten to
+fifteen times the target. Why: the converter has 873 MOS devices on the kit's PSP model and 1042
+cap_cmim instances, each a 55 mohm resistor and a capacitor, about 2900 nodes; a run takes about
+70,000 time points, some 400 a clock cycle, since the comparator's regeneration, the controller's
+100 ps output edges and the MSB steps each force short steps, at about 25 ms a point on one core.
+Letting the step grow to 20 ns over quiet stretches stopped the runs (doc/design-notes.md, 15).
+CI runs 16 such runs (tt without mismatch, seeds 1 to 5 at three corners) with the other benches, 8 at
+a time, and stays under its 120-minute limit (85 minutes in CI run 1). From this version on each run
+prints its own analysis time ("Total analysis time" in its run.log).
 
 ## Set-up and tests
 

@@ -79,12 +79,18 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
     (.tran 10n ... 0 20n) stopped the adc run at 17 us and the dac_energy run at 2.6 us with
     "timestep too small" (tt). Fix: the adc and pd benches keep a 2 ns step ceiling; dac_energy runs
     with a 5 ns ceiling, which completes (ratio 0.480 at tt) in 14 minutes.
-16. **Open: the slow-corner converter runs stop.** The adc deck at slow (ss, 1.08 V, -40 C, no
-    mismatch) stops with "timestep too small" 10 or 20 ns after a falling clock edge that starts MSB
-    steps, where the stepgen's second and third phases switch all the moving halves between the
-    reservoirs; the first stop is at 1.93 us (in the first calibration conversion), and ngspice names
-    the comparator's integration node dp when it names a node. Tried, each a run of the same deck:
-    trtol 1 and 7; reltol 1e-4 and 3e-5; abstol 1e-10; rshunt 1e12; gmin 1e-10; method trap; gear
-    with maxord 1; a plain capacitor or a MOS capacitor in place of the comparator's cap_cmim
-    (ruling out the cap_cmim's 55 mohm series resistor). Each either stopped at or near the same
-    instants or failed its operating point. Not fixed yet: the rows at slow stand in signoff/pending.
+16. **The slow-corner converter runs stopped.** The adc deck at slow (ss, 1.08 V, -40 C) stopped with
+    "timestep too small" 10 or 20 ns after a falling clock edge that starts MSB steps, where the
+    stepgen's second and third phases switch all the moving halves between the reservoirs (the first
+    stop at 1.93 us, in the first calibration conversion; ngspice named the comparator's node dp when
+    it named a node), and the mismatch samples failed their operating point. Tried, each a run of
+    the same deck without mismatch: trtol 1 and 7; abstol 1e-10; rshunt 1e12 alone; gmin 1e-10;
+    method trap; gear with maxord 1 (ngspice itself crashed); a plain capacitor or a MOS capacitor in
+    place of the comparator's cap_cmim, ruling out its 55 mohm series resistor. Each stopped at or
+    near the same instants, or failed its operating point. Cause: not found; the stops move with any
+    change of the numerics, so they look like the solver's, not the circuit's. Partial fix: at
+    1.08 V the deck sets reltol 3e-5 and rshunt 1e12 before its run. The run without mismatch then
+    completes (code_error_lsb 1, residual_offset_lsb 0, t_first_code_us 10.35, power_uw 3.56, 44
+    minutes), and so do seeds 1 and 2 (signoff sim, slow); seed 4 still stops at 6.78 us with
+    trouble at the comparator's node dp. Still open (signoff/pending). The other corners keep
+    reltol 1e-4, so their runs are unchanged.
