@@ -19,13 +19,15 @@ What is built:
 
 - msbdrv, lsbdrv and trimdrv: the last gate before each vref PMOS and each ground NMOS is on the uncut
   vdd, with inputs that hold the PMOS off and the NMOS on however far the cut rail vddl has fallen.
-- pdctl: an sg13_hv NMOS discharges vddl as soon as its header opens, so the rail collapses within
-  nanoseconds instead of tens of microseconds.
+- pdctl: an sg13_hv NMOS discharges vddl as soon as its header opens, so the rail does not wait for
+  leakage to collapse: at the fast corner it is at 0.01 mV at the end of the measuring window
+  (pd bench, vddl_end_mv, CI run 1 of the README).
 - bench pd (fast corner): averages the supply plus reference current over the last 13 cycles of a
   30-cycle power-down, and tools/pd_figures.py fails the run unless vddl is below 50 mV at the end of
   that window (vddl_end_mv), so the row can only pass on the collapsed rail.
 
-Status: fixed in the circuit; the pd bench shows the current on the collapsed rail (README, results).
+Status: fixed in the circuit; the pd bench shows the current on the collapsed rail: 131 nA at the
+fast corner against 300 nA (README, results).
 
 Case 2: the code/valid handshake, and power-down clearing the code
 ------------------------------------------------------------------

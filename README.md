@@ -12,9 +12,9 @@ estimated wire loads; nothing is drawn yet.
 
 ```
              +---------------------- nowsar_analog (transistors, netlist/) -------------------------+
- inp --1k--> | sampler: bootsw P --topp--+-- cdac P <-- msbdrv x3 pairs, trimdrv, lsbdrv x5            |
- inn --1k--> |          bootsw N --topn--+-- cdac N <-- (each msbdrv drives P's A and N's B half,        |
-             |          bootsw S (topp-topn short, cal)     or N's A and P's B half, of one MSB)       |
+ inp --1k--> | sampler: bootsw P --topp--+-- cdac P <-- trimdrv, lsbdrv x5; msbdrv x6, shared:         |
+ inn --1k--> |          bootsw N --topn--+-- cdac N <-- trimdrv, lsbdrv x5  each drives P's A and N's B  |
+             |          bootsw S (topp-topn short, cal)     half of one MSB, or N's A and P's B half   |
              |          comparator (first instance) on topp, topn                                    |
  vref -50--> | 20 pF decap; reservoir R1, R2 <-- stepgen (one three-step timer for all MSB halves)   |
  clk --50--> | clkgen: input buffer gated by pd, cmp_clk = clk AND cmp_en                            |
@@ -48,31 +48,31 @@ doc/design-notes.md.
 
 Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file). All transistor
 figures are from the schematic netlists with estimated wire loads, not from an extracted layout.
-CI run 1 is `bash .ci/run` on a clean clone of this project, 2026-12-23 (its signoff report: build/signoff/nowsar/report.json); the slow-corner adc figures are from `signoff sim signoff/nowsar.toml adc --corner slow` on the same day, with the slow-corner options of bench/adc.sp; "direct" runs are ngspice runs of the same deck at tt and fast without mismatch.
+CI run 2 is `bash .ci/run` on a clean clone of this project at the commit that added the slow-corner options of bench/adc.sp, 2026-12-23 (its signoff report: build/signoff/nowsar/report.json); CI run 1 is the same at the commit before, whose slow-corner runs all stopped. "Direct" runs are ngspice runs of the same deck at tt and fast without mismatch.
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 1 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 2: 1, 1; seed 4 stops at 6.78 us (timestep too small); seeds 3, 5: see CI run 2 | every corner, seeds 1-5 | schematic | CI run 1; slow: signoff sim |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast seeds 1-5: 0, 0, -1, -1, -1; slow seeds 1, 2: 0, -1; seed 4 stops | every corner, seeds 1-5 | schematic | CI run 1; slow: signoff sim |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 2: -2.5, 0.5 | every corner, seeds 1-5 | schematic | CI run 1 |
-| first_code | <= 16 us | 10.35 us at every run that reached it | every corner, seeds 1-5 | schematic | CI run 1 |
-| power | <= 12 uW | 3.68 uW (fast, direct: 5.24 uW) | tt | schematic | CI run 1 |
-| pd_current | <= 300 nA | 131.0 nA; shares of the blocks alone: drivers and stepgen 44.1, pdctl 43.2, clkgen 18.7, sampler 12.9, comparator 8.3, reservoir 2.2 (sum 129.3); vddl at 0.01 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 1 |
-| comp_noise | <= 0.8 mV rms | 0.22 / 0.16 / 0.28 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 1 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs; sigma 4.8 mV | every corner, seeds 1-5 | schematic | CI run 1 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 1 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 1 |
-| switch_stress | <= 1.0 | 0.894 / 0.939 / 0.882 | tt / slow / fast | schematic | CI run 1 |
-| msb_energy (stretch) | <= 0.6 | 0.480 (19.8 pJ step-wise against 41.3 pJ direct, 8 conversions) | tt | schematic | CI run 1 |
+| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 2 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 2, 3, 5: 1, 1, 1, 1; slow seed 4 stops at 6.78 us (timestep too small) | every corner, seeds 1-5 | schematic | CI run 2 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast seeds 1-5: 0, 0, -1, -1, -1; slow seeds 1, 2, 3, 5: 0, -1, 0, -1; slow seed 4 stops | every corner, seeds 1-5 | schematic | CI run 2 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 2, 3, 5: -2.5, 0.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 2 |
+| first_code | <= 16 us | 10.35 us at every run that reached it | every corner, seeds 1-5 | schematic | CI run 2 |
+| power | <= 12 uW | 3.68 uW (fast, direct: 5.24 uW) | tt | schematic | CI run 2 |
+| pd_current | <= 300 nA | 131.0 nA; shares of the blocks alone: drivers and stepgen 44.1, pdctl 43.2, clkgen 18.7, sampler 12.9, comparator 8.3, reservoir 2.2 (sum 129.3); vddl at 0.01 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 2 |
+| comp_noise | <= 0.8 mV rms | 0.22 / 0.16 / 0.28 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 2 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs; sigma 4.8 mV | every corner, seeds 1-5 | schematic | CI run 2 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 2 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 2 |
+| switch_stress | <= 1.0 | 0.894 / 0.939 / 0.882 | tt / slow / fast | schematic | CI run 2 |
+| msb_energy (stretch) | <= 0.6 | 0.480 (19.8 pJ step-wise against 41.3 pJ direct, 8 conversions) | tt | schematic | CI run 2 |
 | sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
 | model_agreement | <= 1 LSB | not built (pending) | every corner | model and schematic | none |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
-| ctl_reset | 0 unknown outputs | 0 (1930 checks of the power-down state) | none (logic) | RTL in Icarus | CI run 1 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 1 |
-| ctl_setup_slack | >= 0 ns | +3.589 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 1 |
-| ctl_hold_slack | >= 0 ns | +0.126 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 1 |
-| ctl_leakage (reported) | none | 577 nW (slow Liberty view; 124 nW typical) | ORFS corners | routed controller, Liberty | CI run 1 |
+| ctl_reset | 0 unknown outputs | 0 (1930 checks of the power-down state) | none (logic) | RTL in Icarus | CI run 2 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 2 |
+| ctl_setup_slack | >= 0 ns | +3.589 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 2 |
+| ctl_hold_slack | >= 0 ns | +0.126 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 2 |
+| ctl_leakage (reported) | none | 577 nW (slow Liberty view; 124 nW typical) | ORFS corners | routed controller, Liberty | CI run 2 |
 
 The controller's dynamic power is not in the power row, which holds the analog supply and the
 reference (the controller is co-simulated, not on transistors); an estimate from the converter's own
@@ -95,10 +95,10 @@ state with a 1 MHz AC current: the whole top plate, the cdac alone without its w
 (bench cpar, direct ngspice runs of the deck at each corner, schematic.)
 
 Cd is the one cap_cmim that makes the gain exact, Cd = 9 Cu - Cpar (architecture, section 1): 8.03 x
-8.03 um, 84.0 fF at tt, against Cpar = 41.8 fF (25 fF of it the top-plate wire estimate, 17.2 fF the
-sampler's switches by bench sampler, the rest the comparator's input in reset). The comparator's input
-capacitance rises by about 5 fF while it decides; its reset value is used. The extracted array will
-replace the wire estimate.
+8.03 um, 84.0 fF at tt, against Cpar = 41.8 fF: the top-plate wire estimate (25 fF in cdac), the
+sampler's switches and the comparator's input in reset. The comparator's input capacitance is 4.5 fF
+in reset and about 10 fF after a decision (netlist/comparator.sp); the reset value is used, as the
+comparator is in reset at the sampling instant. The extracted array will replace the wire estimate.
 
 ## Run time (design review R6)
 
@@ -108,22 +108,22 @@ conversions and nine conversions. It does not meet the 3-minute target:
 | run | time | what shared the machine |
 |---|---|---|
 | adc at tt, no mismatch, direct ngspice run | 1878 s (31 min) | about 8 ngspice runs on 8 cores |
-| adc at tt, no mismatch, CI run 1 | 2608 s (43 min) | 8 runs of CI and up to 6 other ngspice runs on 8 cores |
-| adc at tt, seeds 1-5, CI run 1 | 2312 to 2644 s | as above |
-| adc at fast, seeds 1-2, CI run 1 | 2478 and 2853 s | as above |
-| adc at slow (reltol 3e-5), seeds 1-2, signoff sim | 3406 s each | as above |
-| dac_energy at tt, CI run 1 | 1019 s | as above |
-| whole CI run 1 (.ci/run) | 85 min | the machine's 8 cores |
+| adc at tt, no mismatch, CI run 2 | 1880 s | the 8 runs of CI on 8 cores |
+| adc at tt, seeds 1-5, CI run 2 | 1755 to 1863 s | as above |
+| adc at fast, seeds 1-5, CI run 2 | 1683 to 1891 s | as above |
+| adc at slow (reltol 3e-5, rshunt), seeds 1, 2, 3, 5, CI run 2 | 2414 to 2482 s | as above |
+| pd at fast, CI run 2 | 1876 s | as above |
+| whole CI run 2 (.ci/run) | 75 min | the machine's 8 cores |
+| whole CI run 1 (.ci/run; its slow runs stopped early) | 85 min | 8 cores, with up to 6 other ngspice runs beside it |
 
-(The times of CI run 1 are from its run folders: the deck's start to its last write.) A run is ten to
-fifteen times the target. Why: the converter has 873 MOS devices on the kit's PSP model and 1042
-cap_cmim instances, each a 55 mohm resistor and a capacitor, about 2900 nodes; a run takes about
+(The times of CI run 2 are the "Total analysis time" that each run prints in its run.log.) A run is ten to
+fourteen times the target. Why: the converter has 873 MOS devices on the kit's PSP model and 1042
+cap_cmim instances, each a 55 mohm resistor and a capacitor with a node between; a run takes about
 70,000 time points, some 400 a clock cycle, since the comparator's regeneration, the controller's
 100 ps output edges and the MSB steps each force short steps, at about 25 ms a point on one core.
 Letting the step grow to 20 ns over quiet stretches stopped the runs (doc/design-notes.md, 15).
 CI runs 16 such runs (tt without mismatch, seeds 1 to 5 at three corners) with the other benches, 8 at
-a time, and stays under its 120-minute limit (85 minutes in CI run 1). From this version on each run
-prints its own analysis time ("Total analysis time" in its run.log).
+a time, and stays under its 120-minute limit (75 minutes in CI run 2).
 
 ## Set-up and tests
 

@@ -91,6 +91,7 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
     change of the numerics, so they look like the solver's, not the circuit's. Partial fix: at
     1.08 V the deck sets reltol 3e-5 and rshunt 1e12 before its run. The run without mismatch then
     completes (code_error_lsb 1, residual_offset_lsb 0, t_first_code_us 10.35, power_uw 3.56, 44
-    minutes), and so do seeds 1 and 2 (signoff sim, slow); seed 4 still stops at 6.78 us with
-    trouble at the comparator's node dp. Still open (signoff/pending). The other corners keep
+    minutes), and so do seeds 1, 2, 3 and 5 (CI run 2 of the README); seed 4 still stops at
+    6.78 us with trouble at the comparator's node dp, the same instant in every run of it. Still
+    open (signoff/pending). The other corners keep
     reltol 1e-4, so their runs are unchanged.
