@@ -55,13 +55,17 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
 
 ## The whole converter
 
-11. **Calibration read below a zero input.** The adc bench at tt (schematic, first whole run) gave
-    calibration raw codes of 510 while the centre of code 512 converted as 513 after calibration:
-    the calibration conversions read about 1.5 LSB lower than a normal conversion at zero input,
-    leaving a residual offset of +1 LSB. Cause: the topp-topn short was one bootstrapped switch whose
-    driver follows topp; at turn-off its driver refills the boost capacitor's bottom from its input
-    node while the gate falls, and that charge came from topp alone. Fix: the short is two bootstrapped
-    halves in series, each driven from its own plate (sampler), so the two plates give equal charge.
+11. **Calibration read below a zero input.** The adc bench at tt without mismatch (schematic, first
+    whole run) gave calibration raw codes of 510 while the centre of code 512 converted as 513 after
+    calibration: a residual offset of +1 LSB, at the limit. Suspected cause: the topp-topn short is one
+    bootstrapped switch whose driver follows topp, and at turn-off it refills its boost capacitor from
+    topp alone. The sampler bench ruled it out: cal_zero_mv was -0.21 mV with the one switch and
+    +0.25 mV with two bootstrapped halves in series, each driven from its own plate, both near 0.1 LSB,
+    so the short was left as it is. Cause found instead: without mismatch the comparator is exactly
+    symmetric and a calibration conversion's difference is exactly zero, so its decisions are set by
+    the solver's rounding (the same circuit gave raw codes of 511 after the change of note 12, and the
+    512 centre then converted as 512). No circuit change; with mismatch (seeds 1 to 5) every completed
+    run holds the residual offset within +-1 LSB (README, results).
 12. **Gain 0.27 % low.** The same run's codes were drawn toward midscale (+2 LSB at code 64, 0 at
     960). Cause: the dummy Cd had been sized from the cap_cmim's area at 1.5 fF/um^2 (7.2 x 7.2 um
     taken as 78 fF) and an estimated Cpar; the kit's cap_cmim of that size is 64.9 fF, so the input
