@@ -71,8 +71,9 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 
 .options method=gear reltol=1e-4 trtol=1
 * At the slow corner (the only one at 1.08 V) the run stops with "timestep too small" at MSB step
-* transitions under these options (doc/design-notes.md); reltol 3e-5 with a 1 Tohm shunt on every
-* node completes it. The shunts draw about 1 pA a node, nothing against the measured power. The
+* transitions under these options (doc/design-notes.md, 16); with reltol 3e-5 and a 1 Tohm shunt on
+* every node the run without mismatch and seeds 1, 2, 3 and 5 complete, seed 4 still stops
+* (signoff/pending). The shunts draw about 1 pA a node, nothing against the measured power. The
 * other corners keep the faster options.
 .csparam vdd_run = {vdd}
 .save v(inps) v(inns) v(pd) v(trk) v(cal) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
