@@ -6,6 +6,9 @@
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
 #   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
+#   make speed   a benchmark, not a test: the adc deck's first 4 us at tt, its time points and seconds
+#   make crossings  each block's shortest bench once at the crossings of the specification's ranges
+#                (outside CI; results go to doc/crossings.md by hand, failures too)
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -15,7 +18,7 @@ CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl adc sim cpar check test gmid clean
+.PHONY: all setup rtl adc sim cpar speed crossings check test gmid clean
 
 all: rtl
 
@@ -39,6 +42,25 @@ sim: rtl
 
 cpar:
 	signoff sim signoff/nowsar.toml cpar
+
+# The benchmark runs the whole deck through signoff with tstop = 4 us; the deck's code figures need the
+# whole run, so its rows say "not measured" there, which is expected: only the run's own time points
+# and analysis time are read, and a run that stopped fails the target.
+speed: rtl
+	-signoff sim signoff/nowsar.toml adc --corner tt --samples 0 --at tstop=4u --out build/speed >build/speed.log 2>&1
+	@log=build/speed/spec/adc/tt_tstop_4u/run.log; test -f $$log || { echo "speed: no run log $$log" >&2; exit 1; }; \
+	! grep -E "Timestep too small|aborted" $$log || { echo "speed: the run stopped" >&2; exit 1; }; \
+	grep -E "No. of Data Rows|Total analysis time" $$log | sed 's/No. of Data Rows/time points/'
+
+# Crossings of the specification's ranges (crossings/crossings.toml adds their corners to the
+# converter's configuration); each block's shortest bench once at each, in build/crossings.
+CROSS_CORNERS := ff_lv_hot ss_lv_hot ff_hv_cold ss_passive_bcs ff_passive_wcs
+CROSS_BENCHES := comp_noise comp_offset sampler msbstep pdstress cpar
+crossings: rtl
+	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  echo "== $$b at $$c"; \
+	  signoff sim crossings/crossings.toml $$b --corner $$c --samples 1 --out build/crossings/$$b-$$c 2>&1 | tail -n 20; \
+	done; done
 
 check:
 	$(PYTHON) -m pytest -q tests

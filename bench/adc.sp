@@ -8,8 +8,9 @@ nowsar adc bench: the whole converter on transistors with its co-simulated contr
 * (n = 0..3 calibration) samples at edge 6 + 13 n, at (11.5 + 13 n) T. The input for conversion n is
 * set at (3.5 + 13 n) T, five cycles after the sampling instant before it and three before its own
 * track phase opens. The run ends at 181 T, past the sampling instant that follows the last
-* conversion's code. tools/adc_figures.py reads adc.txt and prints the code figures; this deck prints
-* power_uw itself.
+* conversion's code. tools/adc_figures.py reads adc.txt and prints the code figures, and cmp_pd_mv,
+* the comparator output's distance from the nearer rail just before the release (design review R13);
+* this deck prints power_uw itself.
 .param tclk = {1/6.5e6}
 .param lsb = {2.0/1024}
 .param vcal = 0.3
@@ -17,12 +18,14 @@ nowsar adc bench: the whole converter on transistors with its co-simulated contr
 
 * ---- the converter (first instance: its comparator draws the first mismatch)
 xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
-+ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 clk_d cmp nowsar_analog
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
 
 * ---- the controller, co-simulated (rtl/nowsar_ctrl.sv)
 .include $ROOT/bench/ctrl_cosim.inc
 xctl clk_d pd cmp trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ mp8 mp7 mp6 mn8 mn7 mn6
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 o5 o4 o3 o2 o1 o0
 + nowsar_ctrl_xs vdd={vdd}
 
@@ -69,26 +72,18 @@ rinn inns inn 1k
 bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 .meas tran power_uw avg v(pw) from={tp0} to={tp1}
 
-.options method=gear reltol=1e-4 trtol=1
-* At the slow corner (the only one at 1.08 V) the run stops with "timestep too small" at MSB step
-* transitions under these options (doc/design-notes.md, 16); with reltol 3e-5 and a 1 Tohm shunt on
-* every node the run without mismatch and seeds 1, 2, 3 and 5 complete, seed 4 still stops
-* (signoff/pending). The shunts draw about 1 pA a node, nothing against the measured power. The
-* other corners keep the faster options.
-.csparam vdd_run = {vdd}
 .save v(inps) v(inns) v(pd) v(trk) v(cal) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw)
-.tran 2n {181*tclk}
++ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp)
+* tstop: the whole run; make speed sets a shorter one (its first 4 us) to time the deck
+.param tstop = {181*tclk}
+.tran 5n {tstop}
 .control
 set num_threads=1
-if vdd_run < 1.1
-  option reltol=3e-5 rshunt=1e12
-end
 run
 let vin = v(inps) - v(inns)
 set wr_singlescale
 set wr_vecnames
-wrdata adc.txt vin pd trk cal valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+wrdata adc.txt vin pd trk cal valid cmp c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 echo "adc: schematic netlists with estimated wire loads; figures of this run: power_uw here, codes from tools/adc_figures.py"
 * the run time, for the README's table (design review R6)
 rusage time

@@ -39,7 +39,7 @@
 
 .param vcm=0.62 rforce=1e15 clklo=0 vpq=1.0
 
-XDUT inp inn clk outp outn vdd 0 comparator
+XDUT inp inn clk outp outn vdd vdd 0 comparator
 
 VDD vdd 0 {vdd}
 VCLK clks 0 PULSE({clklo} {vdd} 5n 1n 1n 75.9n 153.8n)

@@ -18,7 +18,7 @@
 
 .param vcm=0.58 vid=0 vos=0 alt=0 vstep=1m
 
-XDUT inp inn clk outp outn vdd 0 comparator
+XDUT inp inn clk outp outn vdd vdd 0 comparator
 
 VDD vdd 0 {vdd}
 VCLK clks 0 PULSE(0 {vdd} 20n 1n 1n 75.9n 153.8n)

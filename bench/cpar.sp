@@ -25,7 +25,7 @@ vcm cms 0 0.6
 rinp cms inp 1k
 rinn cms inn 1k
 vlow lo 0 0
-xcmp topp topn lo cmpo cmpn vdd 0 comparator
+xcmp topp topn lo cmpo cmpn vdd vdd 0 comparator
 xsmp inp inn topp topn lo lo lo vdd 0 sampler
 xdac topp vr 0 vr 0 vr 0 vr vr vr vr vr vr 0 cdac
 xdacn topn vr 0 vr 0 vr 0 vr vr vr vr vr vr 0 cdac

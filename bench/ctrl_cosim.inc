@@ -7,6 +7,7 @@
 * (.include $ROOT/bench/ctrl_cosim.inc), and runs a private copy of the compiled file.
 *
 * Ports: clk pd cmp in; then out trk cal cmp_en wake step, dp8..dp0 (dac_p), dn8..dn0 (dac_n),
+* mp8..mp6 and mn8..mn6 (mv_p, mv_n: the MSB pairs' move flags),
 * c9..c0 (code), valid, and for benches only r9..r0 (the last raw code) and o5..o0 (the offset
 * register, two's complement, o5 its sign). Parameter vdd: the logic supply; inputs switch at
 * vdd/2, outputs swing 0 to vdd.
@@ -21,6 +22,7 @@
 .subckt nowsar_ctrl_xs clk pd cmp trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ mp8 mp7 mp6 mn8 mn7 mn6
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid
 + r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 + o5 o4 o3 o2 o1 o0
@@ -32,11 +34,12 @@
 * analog inputs to digital: clk, pd, cmp
 abr_in [clk pd cmp] [d_clk d_pd d_cmp] nctl_in
 
-* the controller: din = {cmp, pd, clk}; dana (23 bits), then dobs (27 bits), MSB first
+* the controller: din = {cmp, pd, clk}; dana (29 bits), then dobs (27 bits), MSB first
 actl [d_cmp d_pd d_clk]
 + [d_trk d_cal d_cmp_en d_wake d_step
 +  d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
++  d_mp8 d_mp7 d_mp6 d_mn8 d_mn7 d_mn6
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid
 +  d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
 +  d_o5 d_o4 d_o3 d_o2 d_o1 d_o0] nowsar_ctrl_vvp
@@ -46,12 +49,14 @@ abr_out
 + [d_trk d_cal d_cmp_en d_wake d_step
 +  d_dp8 d_dp7 d_dp6 d_dp5 d_dp4 d_dp3 d_dp2 d_dp1 d_dp0
 +  d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
++  d_mp8 d_mp7 d_mp6 d_mn8 d_mn7 d_mn6
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid
 +  d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0
 +  d_o5 d_o4 d_o3 d_o2 d_o1 d_o0]
 + [trk cal cmp_en wake step
 +  dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 +  dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++  mp8 mp7 mp6 mn8 mn7 mn6
 +  c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid
 +  r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 +  o5 o4 o3 o2 o1 o0] nctl_out

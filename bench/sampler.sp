@@ -7,8 +7,9 @@ sampler: the sampler with its DAC over conversions, calibration, power-down and 
 *   (the seventh is cut in its track):
 *     1  +FS (inp 1.1 V, inn 0.1 V)   decisions all "P above": code 1023
 *     2  -FS                          all "P below": code 0
-*     3  calibration at +FS inputs     cal = 1 at n = 31, trk and cal fall together at n = 32; the
-*                                      short gives zero, decisions as for code 512
+*     3  calibration at +FS inputs     cal = 1 at n = 31, trk and cal fall together at n = 32 (cal
+*                                      tskew earlier, design review R12); the short gives zero,
+*                                      decisions as for code 512
 *     4  -FS, power-down entered after four decisions (clr = 1 at n = 50.25), bottoms to 0 one cycle
 *        later (n = 51.25), release at n = 57, wake (bottoms to the sampling state) at n = 59
 *     5  +FS      6  -FS
@@ -31,7 +32,8 @@ sampler: the sampler with its DAC over conversions, calibration, power-down and 
 *   settle_mv        worst |(topp - topn) - (inp - inn) at the source| at the end of track, over the
 *                    five input conversions
 *   sample_err_mv    the same 5 ns after the sampling instant (charge injection included)
-*   cal_zero_mv      topp - topn 5 ns after the calibration conversion's sampling instant
+*   cal_zero_mv      topp - topn 5 ns after the calibration conversion's sampling instant (trk's
+*                    fall), with cal falling tskew before it
 *   i_pd_na          sampler supply current in power-down (clr = 1, trk = cal = 0), last cycle of it
 *   i_pd_in_na       current drawn from the two input sources in power-down
 *   p_uw             sampler supply power over conversions 5 and 6
@@ -42,6 +44,9 @@ sampler: the sampler with its DAC over conversions, calibration, power-down and 
 .param tc = {1/6.5e6}
 .param t0 = 100n
 .param te = 1n
+* tskew: how much earlier cal falls than trk at the end of the calibration conversion (design review
+* R12: trk and cal come from two flops of the routed controller); signoff sweeps it with at = {tskew}.
+.param tskew = 0
 
 VDD vdd 0 {vdd}
 VDDF vddf 0 {vdd}
@@ -68,7 +73,7 @@ VTRK dtrk 0 PWL(
 + {t0+73*tc} 0  {t0+73*tc+te} {vdd}  {t0+76*tc} {vdd}  {t0+76*tc+te} 0
 + {t0+86*tc} 0  {t0+86*tc+te} {vdd}  {t0+87.5*tc} {vdd}  {t0+87.5*tc+te} 0 )
 VCAL dcal 0 PWL(
-+ 0 0  {t0+31*tc} 0  {t0+31*tc+te} {vdd}  {t0+32*tc} {vdd}  {t0+32*tc+te} 0 )
++ 0 0  {t0+31*tc} 0  {t0+31*tc+te} {vdd}  {t0+32*tc-tskew} {vdd}  {t0+32*tc+te-tskew} 0 )
 VCLR dclr 0 PWL(
 + 0 {vdd}  {t0} {vdd}  {t0+te} 0  {t0+50.25*tc} 0  {t0+50.25*tc+te} {vdd}
 + {t0+57*tc} {vdd}  {t0+57*tc+te} 0  {t0+87.5*tc} 0  {t0+87.5*tc+te} {vdd} )
@@ -314,8 +319,8 @@ XSC cinp cinn ctp ctn 0 0 0 vddf 0 sampler
 * Every net of XS, for tools/stress.py (it stops if a terminal of any device of XS is missing here).
 .save v(inp) v(inn) v(topp) v(topn) v(trk) v(cal) v(clr) v(vdd) v(srcp) v(srcn) v(ro1) v(ro2) v(ro3)
 + v(ro4) i(vdd) i(vinp) i(vinn) i(vctp) i(vctn) v(dtrk)
-+ v(xs.trkb) v(xs.calb) v(xs.cald) v(xs.clrb) v(xs.clrd) v(xs.enp) v(xs.ens)
-+ v(xs.xnp.n1) v(xs.xns.n1)
++ v(xs.trkb) v(xs.calx) v(xs.clrb) v(xs.clrd) v(xs.enp) v(xs.ens)
++ v(xs.xnp.n1) v(xs.xns.n1) v(xs.xnx.n1)
 + v(xs.xbp.g) v(xs.xbp.xd.enb) v(xs.xbp.xd.cbn) v(xs.xbp.xd.cbp) v(xs.xbp.xd.x)
 + v(xs.xbp.xd.gl) v(xs.xbp.xd.cbm)
 + v(xs.xbn.g) v(xs.xbn.xd.enb) v(xs.xbn.xd.cbn) v(xs.xbn.xd.cbp) v(xs.xbn.xd.x)

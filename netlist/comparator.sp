@@ -1,8 +1,12 @@
 * comparator: StrongARM latch, buffered into a NAND SR latch that holds the decision through reset.
 *
 * clk high = evaluate (the rising edge strobes), clk low = reset. outp = 1 when inp > inn at the
-* strobe, outn its complement; both hold until the next decision. No static current: in reset the
-* tail is off, and after a decision every path from vdd to vss has a device off.
+* strobe, outn its complement; both hold until the next decision. rstb = 0 holds outp = 1, outn = 0.
+* In the converter it runs on the cut rail vddl: in power-down every node of it is at 0, so its input
+* pair has no supply across it when the top plates are pushed below vss (design review R9) and it
+* draws no leakage; the drivers' power-down (pdctl) releases rstb once vddl is up.
+* No static current: in reset the tail is off, and after a decision every path from vdd to vss has a
+* device off.
 *
 * Operation: in reset four PMOS switches hold dp, dn, xp, xn at vdd. On the rising edge the tail
 * turns on and the input pair discharges dp and dn, each integrating its drain current on its own
@@ -28,7 +32,7 @@
 * common mode) at 1 mV from the flip point; 91 fJ a decision from vdd at tt, plus 3.9 fJ for the
 * clock input (2.7 fF); input capacitance 4.5 fF in reset, 4.8 fF while integrating, 10 fF after
 * the decision (tt); 8.4 nA from vdd with the clock held low at ff, 85 C, 1.32 V.
-.subckt comparator inp inn clk outp outn vdd vss
+.subckt comparator inp inn clk outp outn rstb vdd vss
 
 * Input pair, W = 4 um, L = 0.2 um. At the integration operating point each device carries 2.6 uA
 * (ss), 5.3 uA (tt), 8.3 uA (ff), 0.6 to 2.1 uA/um: moderate inversion, gm/ID = 33, 23 and 19.
@@ -78,9 +82,12 @@ XBN1 xn bn vdd vss inv wn=0.15u wp=0.3u
 XBP2 bp sp vdd vss inv wn=0.15u wp=0.3u
 XBN2 bn sn vdd vss inv wn=0.15u wp=0.3u
 
-* NAND SR latch (the project's nand2 at 0.3 um): sp low sets outp = 1, sn low sets outn = 1; both
-* high in reset hold the decision, and drive the 10 fF that follows.
-XSRP sp outn outp vdd vss nand2 wn=0.3u wp=0.3u
+* NAND SR latch (the project's gates at 0.3 um): sp low sets outp = 1, sn low sets outn = 1; both
+* high in reset hold the decision, and drive the 10 fF that follows. rstb low sets outp = 1 whatever
+* the latch held: the latch has a defined state while its supply comes up after power-down, where
+* the comparator's nodes all start at 0 and a symmetric latch would sit at its metastable point
+* (design review R13). The third input only loads the latch side of the buffers.
+XSRP sp outn rstb outp vdd vss nand3 wn=0.45u wp=0.3u
 XSRN sn outp outn vdd vss nand2 wn=0.3u wp=0.3u
 
 .ends comparator

@@ -1,71 +1,70 @@
 * msbdrv: the bottom-plate drivers of one MSB decision: the A half of one side and the B half of the
 * other side, both moved by the same DAC bit go (architecture, section 1: "P above N" moves P's A half
-* down and N's B half up). Each half has a four-way break-before-make switch (vref, r2, r1, 0) that
-* steps through the reservoirs ("Low-power analog-to-digital conversion", section 6.3.6).
-*   go  the controller's dac bit (1 = moved): bota goes vref -> r2 -> r1 -> 0, botb goes 0 -> r1 ->
-*       r2 -> vref; go = 0 brings both back the same way;
-*   q1 q2 q3  the shared timer's levels (stepgen): q1 rises at the step trigger, q2 and q3 one step
-*       later each; all fall at the next rising clock edge; q2b is q2 inverted;
-*   pd  1 in power-down (vdd domain): both bottoms to 0, the state latch loads the rest level.
-* The A half's target is t = !go (1 = vref); the B half's is always !t. A latch s holds the level the A
-* half has settled at; it is transparent while q3 or pd is high. While t differs from s (moving) and q1
-* is high, bota goes to (t ? r1 : r2) until q2, then to (t ? r2 : r1) until q3, when s takes t and the
-* half goes to its final level; botb takes the mirror reservoir at the same time, so the charge bota
-* leaves in a reservoir is taken by botb in the same phase. Pairs that do not move stay put.
-* The decode runs on vddl, the rail cut in power-down (design review R5). The gates that hold the vref
-* and ground switches are on the uncut vdd, so with vddl collapsed the vref PMOS gates stay at vdd and
-* the ground NMOS stay on for as long as power-down lasts.
-* One decode for both halves: the pair shares go, the latch and the phase decode (half the devices of
-* a decode per half; the converter's run time is set by its device count, design review R6).
+* down and N's B half up). Each half steps through the reservoirs, vref -> r2 -> r1 -> 0 down and
+* 0 -> r1 -> r2 -> vref up ("Low-power analog-to-digital conversion", section 6.3.6).
+*   go   the controller's dac bit: the A half rests at vref when go = 0 and at 0 when go = 1; the B
+*        half is its mirror;
+*   mv   the controller's move flag of this pair: high from the falling clock edge at which go
+*        changes to the next rising edge (the step window). The pair keeps no state: outside the
+*        window each half sits at the level go gives it, inside it at the reservoir that the phase
+*        lines name, until the timer's final phase;
+*   ga1 ga1b ga2 ga2b  the shared timer's phase lines (stepgen), one at a time and never overlapping:
+*        ga1 = "A halves on r1, B halves on r2", ga2 = "A halves on r2, B halves on r1"; the timer
+*        orders them by the direction of the move;
+*   nf   the timer's "not final": high from the step trigger until the last phase, with a gap after
+*        the reservoir phase ends;
+*   pdb  the drivers' power-down, active low (pdctl, on vdd): both halves to 0.
+* Decode: h = !(mv & nf) enables each half's output stage (a tri-state inverter from vref to 0 whose
+* data gate is gA = go | pd for the A half and gB = !go | pd for the B half); hb = !h enables the
+* series switches to the reservoirs. So a half is connected to vref or 0 only while h = 1 and to a
+* reservoir only while h = 0 and a phase line is high: break-before-make by construction (design
+* review R10), with no latch and no per-pair phase decode (the controller holds the state, the timer
+* the phases: 32 devices a pair, against 88 in the first cut, whose run time was set by its
+* devices). The gates that take pd, and h, are on the uncut vdd: in power-down mv = 0 and nf = 0 give
+* h = 1, gA = gB = 1, so both halves sit on their ground NMOS, every vref PMOS has its gate at vdd and
+* no reservoir switch conducts, however far the cut rail vddl has fallen; no vref switch is on while
+* its ground switch is (design review R11: the output stage's two data devices share one gate).
 * k scales the switches with the half's size: 4 for C8 (128 Cu, 1.7 pF), 2 for C7, 1 for C6.
-.subckt msbdrv bota botb go q1 q2 q2b q3 pd r1 r2 vref vddl vdd vss k=4
-xig go t vddl vss inv
-xig2 t tb vddl vss inv
-* latch enable en = q3 | pd
-xen q3 pd enb vddl vss nor2
-xen2 enb en vddl vss inv
-* state latch s of the A half (transparent on en): input TG, weak keeper through the feedback TG
-xl1 t n1 en enb vddl vss tgate wn=0.3u wp=0.3u
-xl2 n1 sb vddl vss inv
-xl3 sb s vddl vss inv
-xl4 s n1 enb en vddl vss tgate wn=0.15u wp=0.15u
-* moving m = t xor s: a TG mux on s (s ? tb : t)
-xm1 tb m s sb vddl vss tgate wn=0.3u wp=0.3u
-xm2 t m sb s vddl vss tgate wn=0.3u wp=0.3u
-* a = m & q1 (the pair has started moving); ab its complement
-xa1 m q1 ab vddl vss nand2
-xa2 ab a vddl vss inv
-* x2 = t xor q2: the A half takes r1 when x2 = 1, r2 when 0; the B half the other one
-xx1 tb x2 q2 q2b vddl vss tgate wn=0.3u wp=0.3u
-xx2 t x2 q2b q2 vddl vss tgate wn=0.3u wp=0.3u
-xx3 x2 x2b vddl vss inv
-xr1a a x2 e1b vddl vss nand2
-xr1b e1b e1 vddl vss inv
-xr2a a x2b e2b vddl vss nand2
-xr2b e2b e2 vddl vss inv
-xpd pd pdb vdd vss inv
-* ---- A half: vref gate (active low, on vdd) = nand(ab, s); ground gate (on vdd) = pd | (!a & !s)
-xava ab s evba vdd vss nand2 wn=0.6u wp=0.6u
-xaoa a s aosba vddl vss nor2
-xaob aosba aosa vddl vss inv
-xa0 pdb aosa e0a vdd vss nand2 wn=0.6u wp=0.6u
-* ---- B half: its level is !s: vref gate = nand(ab, sb); ground gate = pd | (!a & s)
-xbvb ab sb evbb vdd vss nand2 wn=0.6u wp=0.6u
-xboa a sb aosbb vddl vss nor2
-xbob aosbb aosb vddl vss inv
-xb0 pdb aosb e0b vdd vss nand2 wn=0.6u wp=0.6u
-* ---- switches. Last step tau <= 2.5 ns at slow on a C8 half (1.7 pF): R <= 1.4 kohm.
-* vref PMOS: |Vgs| = vref = 1.0 V, Vov about 0.5 V at ss -40 C: W = 1.5 um * k (6 um for C8)
-XMVA bota evba vref vdd sg13_lv_pmos w={1.5u*k} l=0.13u as={1.5u*k*0.3u} ad={1.5u*k*0.3u} ps={2*(1.5u*k+0.3u)} pd={2*(1.5u*k+0.3u)}
-XMVB botb evbb vref vdd sg13_lv_pmos w={1.5u*k} l=0.13u as={1.5u*k*0.3u} ad={1.5u*k*0.3u} ps={2*(1.5u*k+0.3u)} pd={2*(1.5u*k+0.3u)}
-* ground NMOS: Vgs = vdd: W = 0.5 um * k
-XM0A bota e0a vss vss sg13_lv_nmos w={0.5u*k} l=0.13u as={0.5u*k*0.3u} ad={0.5u*k*0.3u} ps={2*(0.5u*k+0.3u)} pd={2*(0.5u*k+0.3u)}
-XM0B botb e0b vss vss sg13_lv_nmos w={0.5u*k} l=0.13u as={0.5u*k*0.3u} ad={0.5u*k*0.3u} ps={2*(0.5u*k+0.3u)} pd={2*(0.5u*k+0.3u)}
-* r1 switches (vref/3): the NMOS carries them (Vgs >= 0.75 V); a PMOS beside it for r1's upper swing.
-* A half on r1 during e1, B half on r1 during e2.
-xs1a bota r1 e1 e1b vddl vss tgate wn={0.6u*k} wp={0.6u*k}
-xs1b botb r1 e2 e2b vddl vss tgate wn={0.6u*k} wp={0.6u*k}
-* r2 switches (2 vref/3): the PMOS carries them (|Vgs| about 0.67 V), the NMOS is weak at ss -40 C
-xs2a bota r2 e2 e2b vddl vss tgate wn={0.6u*k} wp={1.2u*k}
-xs2b botb r2 e1 e1b vddl vss tgate wn={0.6u*k} wp={1.2u*k}
+.subckt msbdrv bota botb go mv ga1 ga1b ga2 ga2b nf pdb r1 r2 vref vddl vdd vss k=4
+* ---- decode: go enters through its own inverter (on vddl, 0 in power-down), mv through a nand2.
+* The controller changes go and mv at the same edge; the output stages must be off (h = 0, one gate
+* after mv; hb = 1, two gates) before their data gates see the new go, or a moving half takes a
+* glitch toward its final level through its vref or ground switch (msbstep at slow: about 90 uA for
+* a nanosecond from a C8 half into ground). So go reaches the data gates through two more inverters
+* of long channel (L = 0.4 um, about three times the delay of a minimum one): four and three gates
+* in all, against one and two.
+xgo go gob vddl vss inv
+xgo2 gob god vddl vss inv lnm=0.4u lpm=0.4u
+xgo3 god gobd vddl vss inv lnm=0.4u lpm=0.4u
+* gA = go | pd = nand(gobd, pdb); gB = !go | pd = nand(god, pdb). Each drives the two data devices
+* of an output stage, 4*k um of gate: widths scaled so the edge stays near 0.3 ns
+xga gobd pdb ga vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
+xgb god pdb gb vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
+* h = !(mv & nf): each drives 2 output-stage enables and 2 reservoir switches (about 8.4*k um of gate)
+xh mv nf h vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
+xhb h hb vdd vss inv wn={0.3u*k+0.3u} wp={0.6u*k+0.3u}
+* ---- output stages (tri-state inverters). Last step tau <= 2.5 ns at slow on a C8 half (1.7 pF)
+* needs R <= 1.4 kohm; two devices in series, each twice the width of a single switch:
+* PMOS 3*k um (|Vgs| = vref = 1.0 V), NMOS 1*k um (Vgs = vdd).
+XPA1 xa ga vref vdd sg13_lv_pmos w={3u*k} l=0.13u as={3u*k*0.3u} ad={3u*k*0.3u} ps={2*(3u*k+0.3u)} pd={2*(3u*k+0.3u)}
+XPA2 bota hb xa vdd sg13_lv_pmos w={3u*k} l=0.13u as={3u*k*0.3u} ad={3u*k*0.3u} ps={2*(3u*k+0.3u)} pd={2*(3u*k+0.3u)}
+XNA2 bota h ya vss sg13_lv_nmos w={1u*k} l=0.13u as={1u*k*0.3u} ad={1u*k*0.3u} ps={2*(1u*k+0.3u)} pd={2*(1u*k+0.3u)}
+XNA1 ya ga vss vss sg13_lv_nmos w={1u*k} l=0.13u as={1u*k*0.3u} ad={1u*k*0.3u} ps={2*(1u*k+0.3u)} pd={2*(1u*k+0.3u)}
+XPB1 xb gb vref vdd sg13_lv_pmos w={3u*k} l=0.13u as={3u*k*0.3u} ad={3u*k*0.3u} ps={2*(3u*k+0.3u)} pd={2*(3u*k+0.3u)}
+XPB2 botb hb xb vdd sg13_lv_pmos w={3u*k} l=0.13u as={3u*k*0.3u} ad={3u*k*0.3u} ps={2*(3u*k+0.3u)} pd={2*(3u*k+0.3u)}
+XNB2 botb h yb vss sg13_lv_nmos w={1u*k} l=0.13u as={1u*k*0.3u} ad={1u*k*0.3u} ps={2*(1u*k+0.3u)} pd={2*(1u*k+0.3u)}
+XNB1 yb gb vss vss sg13_lv_nmos w={1u*k} l=0.13u as={1u*k*0.3u} ad={1u*k*0.3u} ps={2*(1u*k+0.3u)} pd={2*(1u*k+0.3u)}
+* ---- reservoir switches, two in series: the pair's window (hb or h) and the shared phase line.
+* r1 (vref/3) by NMOS alone: Vgs >= vdd - r1 = 0.75 V at slow, where a PMOS beside it would have
+* |Vgs| <= 0.67 V and add little; 1.2*k um each. r2 (2 vref/3) by PMOS alone: |Vgs| >= r2 = 0.67 V,
+* while an NMOS would have Vgs = vdd - r2 = 0.41 V at slow, under its threshold; 2.4*k um each.
+* A reservoir phase only has to carry most of the charge: the last step goes to vref or 0.
+XNA3 bota hb ra1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
+XNA4 ra1 ga1 r1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
+XPA3 bota h ra2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
+XPA4 ra2 ga2b r2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
+XNB3 botb hb rb1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
+XNB4 rb1 ga2 r1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
+XPB3 botb h rb2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
+XPB4 rb2 ga1b r2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
 .ends msbdrv

@@ -4,22 +4,29 @@
 *     the input switches are open and the two arrays share charge, so the sampled difference is zero
 *     whatever the source impedance, and the common mode stays the input's.
 *   clr = 1 pulls both top plates to vss (power-down, design review R8), before the bottoms move.
-* Each digital input enters through the block's own inverter. The sampling instant is trk's fall.
-* trk reaches the input switches' NOR through one inverter and cal through two, so when cal falls at
-* the same edge as trk (end of a calibration conversion) the input switches cannot close for a glitch.
+* Each digital input enters through the block's own gate. The sampling instant is trk's fall.
+* Enables (design review R12): ens = trk AND (cal OR ens), enp = trk AND NOT ens. ens is its own
+* latch, set by cal while trk = 1 and cleared only by trk's fall, so cal's fall does nothing until
+* trk falls, whenever cal falls: cal falling early (the two come from two flops of the routed
+* controller) cannot close the input switches after the short has opened, and cal falling late
+* finds both enables already off. At trk's fall trkb rises first and holds enp at 0 while ens falls
+* one gate later. The controller raises cal only while trk = 1 (at f11); cal rising before trk would
+* give enp a pulse of about one gate delay at trk's rise, a sequence it never makes.
 * Junctions: as = ad = w*0.30u, ps = pd = 2*(w + 0.30u) on every MOS (project convention).
 .subckt sampler inp inn topp topn trk cal clr vdd vss
 * Input inverters, minimum size: each drives one or two gate inputs. In power-down (trk = cal = 0,
-* clr = 1) trkb and calb are high, so only their 0.3 um NMOS leak.
+* clr = 1) trkb is high, so only its 0.3 um NMOS leaks.
 XIT trk trkb vdd vss inv wn=0.3u wp=0.6u
-XIC cal calb vdd vss inv wn=0.3u wp=0.6u
-XIC2 calb cald vdd vss inv wn=0.3u wp=0.6u
 XIR clr clrb vdd vss inv wn=0.3u wp=0.6u
 XIR2 clrb clrd vdd vss inv wn=0.3u wp=0.6u
-* Enables: enp = trk AND NOT cal, ens = trk AND cal. PMOS stacks at 0.6 um: the loads are one
-* bootsw inverter and two gates, and in power-down the series stack keeps leakage low.
-XNP trkb cald enp vdd vss nor2 wn=0.3u wp=0.6u
-XNS trkb calb ens vdd vss nor2 wn=0.3u wp=0.6u
+* The latch, two cross-coupled NORs gated by trkb: calx = NOT (cal OR ens), ens = NOR(trkb, calx).
+* XNX drives one gate input: minimum size; cal enters the block here. In power-down calx is high
+* with both NMOS off, and ens low with its series PMOS off.
+XNX cal ens calx vdd vss nor2 wn=0.3u wp=0.6u
+* Enables: enp = NOR(trkb, ens), ens = NOR(trkb, calx). PMOS stacks at 0.6 um: enp drives two bootsw
+* inverters, ens one and two gates (XNP, XNX), and in power-down the series stack keeps leakage low.
+XNP trkb ens enp vdd vss nor2 wn=0.3u wp=0.6u
+XNS trkb calx ens vdd vss nor2 wn=0.3u wp=0.6u
 * The three switches.
 XBP inp topp enp vdd vss bootsw
 XBN inn topn enp vdd vss bootsw

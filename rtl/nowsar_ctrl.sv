@@ -15,8 +15,11 @@
 //                                   open, topp-topn short closes) until f12
 //   step                            rises at f0, f1, f2 (an MSB moves) and at f9 (the MSBs
 //                                   return) and falls at the next rising edge; it triggers the
-//                                   analog step timer, whose drivers keep their old state
-//                                   themselves
+//                                   analog step timer (stepgen)
+//   mv_p[k], mv_n[k] (k = 8, 7, 6)  high from the falling edge at which dac_p[k] (dac_n[k])
+//                                   changes to the next rising edge: the MSB pair driver that the
+//                                   bit moves steps through the reservoirs in that window and holds
+//                                   its level outside it (the driver keeps no state of its own)
 //
 // Power-down (design review R4): pd is an asynchronous reset. pd = 1 sets at once every output
 // to its power-down state: trk, cal, cmp_en, wake, step, dac_p, dac_n, code, valid all 0. The
@@ -53,6 +56,8 @@ module nowsar_ctrl (
     output logic              step,    // trigger of the shared MSB step timer
     output logic        [8:0] dac_p,   // dac_p[k] = 1: P was above N at the decision for Ck
     output logic        [8:0] dac_n,   // mirror of dac_p; both 0 = sampling state
+    output logic        [8:6] mv_p,    // MSB pair moved by dac_p[k] is stepping (see header)
+    output logic        [8:6] mv_n,    // the same for dac_n[k]
     output logic        [9:0] code,    // calibrated code, 0..1023
     output logic              valid,   // code holds a calibrated result
     output logic        [9:0] raw,     // bench only: last raw code
@@ -154,11 +159,22 @@ module nowsar_ctrl (
         end
     end
 
-    // ---- rising edges: end of the step pulse
+    // ---- rising edges: end of the step pulse and of the move flags
+    logic [8:6] dp_r, dn_r;     // dac_p[8:6], dac_n[8:6] as at the last rising edge
     always_ff @(posedge clk or negedge run)
-        if (!run) s_p <= 1'b0;
-        else      s_p <= s_n;
+        if (!run) begin
+            s_p  <= 1'b0;
+            dp_r <= 3'd0;
+            dn_r <= 3'd0;
+        end else begin
+            s_p  <= s_n;
+            dp_r <= dac_p[8:6];
+            dn_r <= dac_n[8:6];
+        end
 
     assign step = s_n ^ s_p;
+    // one input of each XOR changes at a time (a falling edge, then a rising one): no glitch
+    assign mv_p = dac_p[8:6] ^ dp_r;
+    assign mv_n = dac_n[8:6] ^ dn_r;
 
 endmodule

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 // ctl_reset_tb: reset test of nowsar_ctrl in Icarus. Fails on any unknown output.
 //
-// Every output bit (all 50: trk cal cmp_en wake step dac_p dac_n code valid, and the bench ports
+// Every output bit (all 56: trk cal cmp_en wake step dac_p dac_n mv_p mv_n code valid, and the bench ports
 // raw and off) is looked at, from the first assertion of pd on:
 //   1. at every change of any output (a monitor), and
 //   2. at each step of the sequence below,
@@ -28,22 +28,23 @@ module ctl_reset_tb;
     logic clk, pd, cmp;                   // all x from time 0
     logic trk, cal, cmp_en, wake, step, valid;
     logic [8:0] dac_p, dac_n;
+    logic [8:6] mv_p, mv_n;
     logic [9:0] code, raw;
     logic [5:0] off;
 
-    nowsar_ctrl dut (.clk, .pd, .cmp, .trk, .cal, .cmp_en, .wake, .step, .dac_p, .dac_n,
+    nowsar_ctrl dut (.clk, .pd, .cmp, .trk, .cal, .cmp_en, .wake, .step, .dac_p, .dac_n, .mv_p, .mv_n,
                      .code, .valid, .raw, .off);
 
-    wire [49:0] outs = {trk, cal, cmp_en, wake, step, dac_p, dac_n, code, valid, raw, off};
+    wire [55:0] outs = {trk, cal, cmp_en, wake, step, dac_p, dac_n, mv_p, mv_n, code, valid, raw, off};
 
     bit   judging = 0;                    // from the first assertion of pd on
-    logic [49:0] seen_unknown = '0;       // each bit that was ever x or z
+    logic [55:0] seen_unknown = '0;       // each bit that was ever x or z
     int   reset_value_errors = 0, checks = 0;
     int   seed = 1;
 
     task automatic look(input string where);
-        logic [49:0] unk;
-        for (int i = 0; i < 50; i++) unk[i] = (outs[i] !== 1'b0) && (outs[i] !== 1'b1);
+        logic [55:0] unk;
+        for (int i = 0; i < 56; i++) unk[i] = (outs[i] !== 1'b0) && (outs[i] !== 1'b1);
         checks++;
         if (unk & ~seen_unknown)
             $display("unknown output bits %b %s at %0t ns", unk, where, $time);

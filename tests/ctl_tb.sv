@@ -36,10 +36,11 @@ module ctl_tb;
 
     logic trk, cal, cmp_en, wake, step, valid;
     logic [8:0] dac_p, dac_n;
+    logic [8:6] mv_p, mv_n;
     logic [9:0] code, raw;
     logic signed [5:0] off;
 
-    nowsar_ctrl dut (.clk, .pd, .cmp, .trk, .cal, .cmp_en, .wake, .step, .dac_p, .dac_n,
+    nowsar_ctrl dut (.clk, .pd, .cmp, .trk, .cal, .cmp_en, .wake, .step, .dac_p, .dac_n, .mv_p, .mv_n,
                      .code, .valid, .raw, .off);
 
     int checks = 0, failures = 0;
@@ -89,6 +90,7 @@ module ctl_tb;
     typedef struct packed {
         logic trk, cal, cmp_en, wake, step;
         logic [8:0] dac_p, dac_n;
+        logic [8:6] mv_p, mv_n;
         logic [9:0] code;
         logic valid;
         logic [9:0] raw;
@@ -99,7 +101,7 @@ module ctl_tb;
         outs_t e;
         int p, n, ndone, nsamp;
         logic [9:0] r;
-        logic [8:0] dp, dn;
+        logic [8:0] dp, dn, mp, mn;
         e = '0;
         dp = '0;
         dn = '0;
@@ -128,11 +130,28 @@ module ctl_tb;
             e.valid = 1'b1;
         end
         e.step = after_fall && (p <= 2 || (p == 9 && m > 3));
+        // move flags: between a falling edge and the next rising one, the MSB pairs whose dac bit
+        // that edge changed (f0..f2: the one set; f9: the ones that return)
+        mp = '0;
+        mn = '0;
+        if (after_fall && p <= 2 && m >= 7) begin
+            mp[8 - p] = dp[8 - p];
+            mn[8 - p] = dn[8 - p];
+        end
+        if (after_fall && p == 9 && m >= 16) begin
+            r = raw_seq[(m - 16) / 13];
+            for (int j = 0; j <= 2; j++) begin
+                mp[8 - j] = r[9 - j];
+                mn[8 - j] = !r[9 - j];
+            end
+        end
+        e.mv_p = mp[8:6];
+        e.mv_n = mn[8:6];
         return e;
     endfunction
 
     function automatic outs_t actual();
-        return {trk, cal, cmp_en, wake, step, dac_p, dac_n, code, valid, raw, off};
+        return {trk, cal, cmp_en, wake, step, dac_p, dac_n, mv_p, mv_n, code, valid, raw, off};
     endfunction
 
     task automatic check(input bit after_fall, input string where);
@@ -143,7 +162,7 @@ module ctl_tb;
         if (a !== e) begin
             failures++;
             if (failures <= 20)
-                $display("FAIL %s at %0t ns, pd=%b m=%0d: got %h expected %h (trk cal cmp_en wake step dac_p dac_n code valid raw off)",
+                $display("FAIL %s at %0t ns, pd=%b m=%0d: got %h expected %h (trk cal cmp_en wake step dac_p dac_n mv_p mv_n code valid raw off)",
                          where, $time, pd, m, a, e);
         end
     endtask

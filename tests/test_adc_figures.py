@@ -11,10 +11,11 @@ T = 153.8e-9
 VDD = 1.2
 
 
-def synth(codes, raws, cal_flags, vins, t_rel=1e-6, valid_from=None, path=None):
+def synth(codes, raws, cal_flags, vins, t_rel=1e-6, valid_from=None, path=None, cmp_pd=0.0):
     """A record of len(codes) conversions: conversion n samples vins[n] at trk's fall, its code and
-    raw word appear 10 cycles later and hold until the next sampling instant."""
-    names = ["time", "vin", "pd", "trk", "cal", "valid"] + [f"c{i}" for i in range(9, -1, -1)] + \
+    raw word appear 10 cycles later and hold until the next sampling instant. cmp sits at cmp_pd
+    until a cycle after the release and at VDD / 2 from then on."""
+    names = ["time", "vin", "pd", "trk", "cal", "valid", "cmp"] + [f"c{i}" for i in range(9, -1, -1)] + \
             [f"r{i}" for i in range(9, -1, -1)]
     rows = []
     t0 = t_rel + 5 * T
@@ -41,7 +42,8 @@ def synth(codes, raws, cal_flags, vins, t_rel=1e-6, valid_from=None, path=None):
         vin = vins[min(j, len(vins) - 1)]
         bits_c = [VDD if (code >> i) & 1 else 0.0 for i in range(9, -1, -1)]
         bits_r = [VDD if (raw >> i) & 1 else 0.0 for i in range(9, -1, -1)]
-        rows.append([t, vin, pd, trk, cal, valid] + bits_c + bits_r)
+        cmp = cmp_pd if t < t_rel + T else VDD / 2
+        rows.append([t, vin, pd, trk, cal, valid, cmp] + bits_c + bits_r)
         t += step
     text = " ".join(names) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in r) for r in rows) + "\n"
     with open(path, "w") as f:
@@ -53,12 +55,12 @@ def centre(k):
     return (k - 511.5) * af.LSB
 
 
-def good_run(tmp_path, residual=0, errors=None, raws=(510, 511, 511, 512)):
+def good_run(tmp_path, residual=0, errors=None, raws=(510, 511, 511, 512), cmp_pd=0.0):
     errors = errors or [0] * 8
     codes = list(raws) + [512 + residual] + [k + e for k, e in zip(af.DC_CODES, errors)]
     vins = [0.3] * 4 + [centre(512)] + [centre(k) for k in af.DC_CODES]
     p = tmp_path / "adc.txt"
-    synth(codes, list(raws) + codes[4:], [True] * 4 + [False] * 9, vins, path=p)
+    synth(codes, list(raws) + codes[4:], [True] * 4 + [False] * 9, vins, path=p, cmp_pd=cmp_pd)
     return p
 
 
@@ -135,3 +137,19 @@ def test_main_exit_code(tmp_path, capsys):
     assert af.main(["x", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "code_error_lsb = 0" in out
+
+
+def test_cmp_rail_known_answers(tmp_path):
+    # distance from the nearer rail before the release: 0 V, near the top, mid-rail (both sides)
+    for v, want in ((0.0, 0.0), (1.19, 10.0), (0.58, 580.0), (0.62, 580.0), (0.03, 30.0)):
+        f = af.figures(af.read_wrdata(good_run(tmp_path, cmp_pd=v)))
+        assert f["cmp_pd_mv"] == pytest.approx(want, abs=1e-6)
+
+
+def test_cmp_missing_fails(tmp_path):
+    p = good_run(tmp_path)
+    lines = p.read_text().splitlines()
+    cut = [" ".join(w for i, w in enumerate(line.split()) if i != 6) for line in lines]
+    p.write_text("\n".join(cut) + "\n")
+    with pytest.raises(af.FigureError, match="cmp"):
+        af.figures(af.read_wrdata(p))

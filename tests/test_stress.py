@@ -167,3 +167,27 @@ def test_no_device_fails(tmp_path):
 def test_rating_table():
     assert stress.rating_of("xs.a:sg13g2_lv_pmos_psp") == 1.65
     assert stress.rating_of("xs.a:sg13g2_hv_pmos_psp_rf") == 3.3
+
+
+def test_several_instances(tmp_path):
+    # xs holds a 1.0 V lv device, xb one of 1.5 V: judged together the worst is xb's, in both orders
+    t = np.linspace(0, 1e-6, 101)
+    bump = np.exp(-((t - 0.5e-6) / 0.05e-6) ** 2)
+    write_raw(tmp_path / "stress.raw", {"time": t, "v(a)": 1.0 * bump, "v(b)": 1.5 * bump,
+                                        "v(g1)": np.zeros_like(t)})
+    write_listing(tmp_path / "stress_devices.txt",
+                  [("n.xs.xm1.nsg13_lv_nmos", "a", "g1", "0", "0", LV),
+                   ("n.xb.xm9.nsg13_lv_nmos", "b", "g1", "0", "0", "xb.xm9:sg13g2_lv_nmos_psp")])
+    for order in (["xs", "xb"], ["xb", "xs"]):
+        args = [a for inst in order for a in ("--instance", inst)]
+        out = subprocess.run([sys.executable, SCRIPT, "--dir", str(tmp_path)] + args,
+                             capture_output=True, text=True)
+        assert out.returncode == 0, out.stderr
+        assert "stress_ratio = 0.9091" in out.stdout and "2 devices judged" in out.stdout
+    out = subprocess.run([sys.executable, SCRIPT, "--dir", str(tmp_path), "--instance", "xs"],
+                         capture_output=True, text=True)
+    assert "stress_ratio = 0.6061" in out.stdout
+    # an instance with no device fails, even beside one that has devices
+    out = subprocess.run([sys.executable, SCRIPT, "--dir", str(tmp_path), "--instance", "xs",
+                          "--instance", "xq"], capture_output=True, text=True)
+    assert out.returncode == 1 and "xq" in out.stderr

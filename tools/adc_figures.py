@@ -15,6 +15,8 @@ Definitions are the specification's (section 4):
   t_first_code_us     = first rise of valid - pd release (falling pd)
   residual_offset_lsb = the first calibrated code, whose input is the centre of code 512, minus 512
   code_error_lsb      = largest |code - k| over the next eight conversions (inputs at code centres)
+  cmp_pd_mv           = the comparator's output (cmp) 1 ns before the release: its distance from the
+                        nearer rail (0 or the logic high, pd's level), in mV (design review R13)
 Prints 'name = value' lines; exits non-zero with a message on any missing or inconsistent input.
 """
 import math
@@ -141,7 +143,11 @@ def figures(cols):
     if not valid_rises:
         raise FigureError("valid never rises after the release")
 
+    cmp = _col(cols, "cmp")
+    v_cmp = value_at(t, cmp, t_rel - 1e-9)
+    vhigh = max(pd)
     out = {}
+    out["cmp_pd_mv"] = 1e3 * min(abs(v_cmp), abs(vhigh - v_cmp))
     out["raw_offset_lsb"] = sum(c["raw"] for c in cal_convs) / 4.0 - 511.5
     out["t_first_code_us"] = (valid_rises[0] - t_rel) * 1e6
     first = after[0]
@@ -174,7 +180,7 @@ def main(argv):
         return 1
     print("adc codes (first calibrated, then the 8 DC inputs): " + " ".join(map(str, f["_codes"])))
     print("adc calibration raw codes: " + " ".join(map(str, f["_cal_raw"])))
-    for name in ("code_error_lsb", "residual_offset_lsb", "raw_offset_lsb", "t_first_code_us"):
+    for name in ("code_error_lsb", "residual_offset_lsb", "raw_offset_lsb", "t_first_code_us", "cmp_pd_mv"):
         print(f"{name} = {f[name]:.6g}")
     return 0
 

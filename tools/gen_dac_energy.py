@@ -29,15 +29,20 @@ def pwl(events, vhi="{vdd}"):
 
 
 def bit_events(nbit):
-    """Events of dac_p for decision nbit (0: b9 at f0, 1: b8 at f1, 2: b7 at f2) and of dac_n."""
-    p, n = [], []
+    """Events of dac_p for decision nbit (0: b9 at f0, 1: b8 at f1, 2: b7 at f2) and of dac_n, and
+    of their move flags mv_p, mv_n: high from the falling edge at which the bit changes to the next
+    rising edge, as the controller makes them."""
+    p, n, mp, mn = [], [], [], []
     for c in range(NCONV):
         code = SEQUENCE[(c - WARM) % len(SEQUENCE)] if c >= WARM else SEQUENCE[c % len(SEQUENCE)]
         t0 = 2 + 13 * c
         b = code[nbit]
         p += [(t0 + nbit + 0.5, b), (t0 + 9.5, 0)]
         n += [(t0 + nbit + 0.5, 1 - b), (t0 + 9.5, 0)]
-    return p, n
+        for bits, moved in ((mp, b), (mn, 1 - b)):
+            if moved:
+                bits += [(t0 + nbit + 0.5, 1), (t0 + nbit + 1, 0), (t0 + 9.5, 1), (t0 + 10, 0)]
+    return p, n, mp, mn
 
 
 def main():
@@ -79,9 +84,11 @@ rinp inps inp 1k
 rinn inns inn 1k
 """)
     for nbit, k in ((0, 8), (1, 7), (2, 6)):
-        p, n = bit_events(nbit)
+        p, n, mp, mn = bit_events(nbit)
         out.write(f"vdp{k} dp{k}s 0 {pwl(p)}\nrdp{k} dp{k}s dp{k} 50\n")
         out.write(f"vdn{k} dn{k}s 0 {pwl(n)}\nrdn{k} dn{k}s dn{k} 50\n")
+        out.write(f"vmp{k} mp{k}s 0 {pwl(mp)}\nrmp{k} mp{k}s mp{k} 50\n")
+        out.write(f"vmn{k} mn{k}s 0 {pwl(mn)}\nrmn{k} mn{k}s mn{k} 50\n")
         out.write(f"xip{k} dp{k} dp{k}b vdd 0 inv\nxin{k} dn{k} dn{k}b vdd 0 inv\n")
     out.write("""
 * ---- step-wise copy
@@ -94,17 +101,17 @@ xdv2 vref 0 cap_cmim w=58u l=58u
 xdl1 vrefl 0 cap_cmim w=58u l=58u
 xdl2 vrefl 0 cap_cmim w=58u l=58u
 xsmp inp inn topp topn trk 0 clr vdd 0 sampler
-xpdc wake wke wkl clr dpd vddl vdd 0 pdctl
+xpdc wake wke wkl clr dpd dpdb vddl vdd 0 pdctl
 xres r1 r2 wke wkl vref vdd 0 reservoir
-xstp step dpd q1 q2 q2b q3 vddl 0 stepgen
+xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
-xm8p b8ap b8bn dp8 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=4
-xm8n b8an b8bp dn8 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=4
-xm7p b7ap b7bn dp7 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=2
-xm7n b7an b7bp dn7 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=2
-xm6p b6ap b6bn dp6 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=1
-xm6n b6an b6bp dn6 q1 q2 q2b q3 dpd r1 r2 vref vddl vdd 0 msbdrv k=1
+xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=4
+xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=4
+xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=2
+xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=2
+xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=1
+xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=1
 
 * ---- direct copy (the bench's reference): A halves fall when their bit is set, B halves rise
 vrd vrd 0 {vref}
@@ -121,10 +128,10 @@ xdacpd toppd d8ap d8bp d7ap d7bp d6ap d6bp vrefdl vrefdl vrefdl vrefdl vrefdl vr
 xdacnd topnd d8an d8bn d7an d7bn d6an d6bn vrefdl vrefdl vrefdl vrefdl vrefdl vrefdl 0 cdac
 """)
     for k, (wp, wn) in ((8, ("6u", "2u")), (7, ("3u", "1u")), (6, ("1.5u", "0.5u"))):
-        out.write(f"xd{k}ap d{k}ap dp{k} 0 vrefd vddd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}bn d{k}bn dp{k}b 0 vrefd vddd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}an d{k}an dn{k} 0 vrefd vddd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}bp d{k}bp dn{k}b 0 vrefd vddd vddd 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}ap d{k}ap dp{k} 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}bn d{k}bn dp{k}b 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}an d{k}an dn{k} 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}bp d{k}bp dn{k}b 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
     out.write(f"""
 .param tm0 = {{{t_meas0}*tclk}}
 .param tm1 = {{{t_meas1}*tclk}}
@@ -141,7 +148,6 @@ bpl plog 0 v = {{-1e12}}*v(vdd)*i(vdd)
 .meas tran r1_end_mv param='v_r1*1e3'
 .meas tran r2_end_mv param='v_r2*1e3'
 
-.options method=gear reltol=1e-4 trtol=1
 .save v(ps) v(pdir) v(plog) v(r1) v(r2)
 .tran 5n {{{t_meas1 + 1}*tclk}} 0 5n
 .control

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Voltage stress of every MOS device of one instance over a transient run.
+"""Voltage stress of every MOS device of one or more instances over a transient run.
 
 For each device the largest |Vgs|, |Vgd| and |Vds| over the run is divided by the device's rating
 (sg13_lv 1.65 V, sg13_hv 3.3 V: SG13G2 Process Specification, sections 2.1 to 2.5), and the largest
@@ -133,12 +133,15 @@ def stress(devices, names, values):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    ap.add_argument("--instance", default="xs", help="instance whose devices are judged")
+    ap.add_argument("--instance", action="append",
+                    help="instance whose devices are judged (repeat for several; default xs)")
     ap.add_argument("--raw", default="stress.raw")
     ap.add_argument("--devices", default="stress_devices.txt")
     args = ap.parse_args(argv)
     try:
-        devices = read_devices(os.path.join(args.dir, args.devices), args.instance)
+        devices = []
+        for inst in args.instance or ["xs"]:
+            devices += read_devices(os.path.join(args.dir, args.devices), inst)
         names, values = read_raw(os.path.join(args.dir, args.raw))
         ratio, name, kind, volts, t, by_rating = stress(devices, names, values)
     except StressError as e:

@@ -1,0 +1,99 @@
+nowsar pdstress bench: device voltages on the top plates through a power-down entry (design review R9)
+* The whole converter on transistors, with the bench in the controller's place (its outputs as the
+* controller sets them, through 50 ohm with 1 ns edges; clock as in the adc bench). Full scale held:
+* inp = 1.1 V, inn = 0.1 V through 1 kohm.
+*   pd released at 0.25 T; wake and trk rise at the falling edge 0.5 T; three cycles of track;
+*   trk falls at 3.5 T (the sampling instant, cmp_en rises); strobes at 4 T and 5 T; at f0 (4.5 T)
+*   and f1 (5.5 T) the decisions "P above N" move the C8 and C7 pairs (dac bits, move flags and
+*   step as the controller makes them); pd rises at 6.25 T, in the middle of the conversion, and at
+*   once every controller output returns to 0 (its asynchronous reset), as in silicon. The run goes
+*   on for three cycles of power-down, through pdctl's whole entry: the cut rail falls, the
+*   comparator's nodes with it, then the bottom plates and the clamps.
+* stress_ratio (tools/stress.py): the largest |Vgs|, |Vgd| or |Vds| over its rating of every device of
+* the sampler, of the comparator's input pair and of the two trim drivers' shorts, all the devices
+* with a terminal on topp or topn (sg13_lv 1.65 V, sg13_hv 3.3 V).
+* Schematic netlists with estimated wire loads.
+.param tclk = {1/6.5e6}
+.param trel = {0.25*tclk}
+.param tpd = {6.25*tclk}
+
+xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
++ dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
+
+vdd vdd 0 {vdd}
+vrefs vrefs 0 {vref}
+rref vrefs vref 50
+vclks clks 0 pulse(0 {vdd} {-0.5n} 1n 1n {tclk/2-1n} {tclk})
+rclk clks clk 50
+vpds pds 0 pwl(0 {vdd} {trel-0.5n} {vdd} {trel+0.5n} 0 {tpd-0.5n} 0 {tpd+0.5n} {vdd})
+rpd pds pd 50
+vinps inps 0 1.1
+vinns inns 0 0.1
+rinp inps inp 1k
+rinn inns inn 1k
+
+* the controller's outputs (each 0 from pd's rise on)
+vwk wks 0 pwl(0 0 {0.5*tclk-0.5n} 0 {0.5*tclk+0.5n} {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
+rwk wks wake 50
+vtk tks 0 pwl(0 0 {0.5*tclk-0.5n} 0 {0.5*tclk+0.5n} {vdd} {3.5*tclk-0.5n} {vdd} {3.5*tclk+0.5n} 0)
+rtk tks trk 50
+vce ces 0 pwl(0 0 {3.5*tclk-0.5n} 0 {3.5*tclk+0.5n} {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
+rce ces cmp_en 50
+vst sts 0 pwl(0 0 {4.5*tclk-0.5n} 0 {4.5*tclk+0.5n} {vdd} {5*tclk-0.5n} {vdd} {5*tclk+0.5n} 0
++ {5.5*tclk-0.5n} 0 {5.5*tclk+0.5n} {vdd} {6*tclk-0.5n} {vdd} {6*tclk+0.5n} 0)
+rst sts step 50
+vdp8 dp8s 0 pwl(0 0 {4.5*tclk-0.5n} 0 {4.5*tclk+0.5n} {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
+rdp8 dp8s dp8 50
+vmp8 mp8s 0 pwl(0 0 {4.5*tclk-0.5n} 0 {4.5*tclk+0.5n} {vdd} {5*tclk-0.5n} {vdd} {5*tclk+0.5n} 0)
+rmp8 mp8s mp8 50
+vdp7 dp7s 0 pwl(0 0 {5.5*tclk-0.5n} 0 {5.5*tclk+0.5n} {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
+rdp7 dp7s dp7 50
+vmp7 mp7s 0 pwl(0 0 {5.5*tclk-0.5n} 0 {5.5*tclk+0.5n} {vdd} {6*tclk-0.5n} {vdd} {6*tclk+0.5n} 0)
+rmp7 mp7s mp7 50
+* outputs that stay 0 in this run
+vlo lo 0 0
+rcal lo cal 50
+rdp6 lo dp6 50
+rdp5 lo dp5 50
+rdp4 lo dp4 50
+rdp3 lo dp3 50
+rdp2 lo dp2 50
+rdp1 lo dp1 50
+rdp0 lo dp0 50
+rdn8 lo dn8 50
+rdn7 lo dn7 50
+rdn6 lo dn6 50
+rdn5 lo dn5 50
+rdn4 lo dn4 50
+rdn3 lo dn3 50
+rdn2 lo dn2 50
+rdn1 lo dn1 50
+rdn0 lo dn0 50
+rmp6 lo mp6 50
+rmn8 lo mn8 50
+rmn7 lo mn7 50
+rmn6 lo mn6 50
+
+* every net of the judged devices, for tools/stress.py (it stops on any that is missing)
+.save v(inp) v(inn) v(vdd) v(xdut.topp) v(xdut.topn) v(trk) v(cal) v(xdut.clr) v(pd) v(xdut.vddl)
++ v(xdut.xsmp.trkb) v(xdut.xsmp.calx) v(xdut.xsmp.clrb) v(xdut.xsmp.clrd) v(xdut.xsmp.enp)
++ v(xdut.xsmp.ens) v(xdut.xsmp.xnp.n1) v(xdut.xsmp.xns.n1) v(xdut.xsmp.xnx.n1)
++ v(xdut.xsmp.xbp.g) v(xdut.xsmp.xbp.xd.enb) v(xdut.xsmp.xbp.xd.cbn) v(xdut.xsmp.xbp.xd.cbp)
++ v(xdut.xsmp.xbp.xd.x) v(xdut.xsmp.xbp.xd.gl) v(xdut.xsmp.xbp.xd.cbm)
++ v(xdut.xsmp.xbn.g) v(xdut.xsmp.xbn.xd.enb) v(xdut.xsmp.xbn.xd.cbn) v(xdut.xsmp.xbn.xd.cbp)
++ v(xdut.xsmp.xbn.xd.x) v(xdut.xsmp.xbn.xd.gl) v(xdut.xsmp.xbn.xd.cbm)
++ v(xdut.xsmp.xbs.g) v(xdut.xsmp.xbs.xd.enb) v(xdut.xsmp.xbs.xd.cbn) v(xdut.xsmp.xbs.xd.cbp)
++ v(xdut.xsmp.xbs.xd.x) v(xdut.xsmp.xbs.xd.gl) v(xdut.xsmp.xbs.xd.cbm)
++ v(xdut.xcmp.dp) v(xdut.xcmp.dn) v(xdut.xcmp.tail)
++ v(xdut.b3p) v(xdut.b3n) v(xdut.xt3p.trkb) v(xdut.xt3p.trkbb) v(xdut.xt3n.trkb) v(xdut.xt3n.trkbb)
+.tran 2n {9*tclk}
+.control
+set num_threads=1
+run
+write stress.raw
+listing e > stress_devices.txt
+echo "pdstress: schematic netlists with estimated wire loads"
+quit
+.endc
+.end

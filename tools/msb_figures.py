@@ -1,0 +1,114 @@
+#!/usr/bin/env python3
+"""Figures of the msbstep bench (design review R10) from msbstep.txt.
+
+The deck writes, with ngspice's wrdata (single scale, vector names in the first line): time, step
+(the timer's trigger) and, for each MSB half and each of its four paths, the current flowing from the
+path's rail toward the half, read at both ends of the path: i_<bit><side><half>_<path><end>, bit 8,
+7 or 6, side p or n (the pair that dac_p or dac_n moves), half a or b, path v (vref), 0 (ground),
+1 (r1) or 2 (r2), end r (the device at the rail) or h (the device at the half). A path carries from
+rail to half only what flows the same way at both its ends: the smaller of the two, 0 where they
+differ in sign (the current that charges or empties the node between its two devices stays out).
+
+  shoot_fc   the charge that went straight through one half from a rail to another: at each instant
+             the smaller of the total that its paths carry in and the total they carry out,
+             integrated over the record; the largest over the halves (a half whose paths conduct one
+             at a time passes none: all its current goes into or out of its capacitor)
+Also printed, as a table and not as figures: the charge through each path of the C8 halves in each
+step window (from a rise of step to the next rise, or to the end of the record), in fC.
+Exits non-zero with a message on a missing file or column, a garbled record or a record with no
+step window.
+"""
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from adc_figures import FigureError, _col, crossings, read_wrdata  # noqa: E402
+
+PATHS = ("v", "0", "1", "2")
+HALF = re.compile(r"^i_([876][pn][ab])_([v012])([rh])$")
+
+
+def carried(rail_end, half_end):
+    """What a path carries from its rail to its half: the smaller of its two end currents where
+    they flow the same way, else 0."""
+    same = np.sign(rail_end) == np.sign(half_end)
+    return np.where(same, np.sign(rail_end) * np.minimum(np.abs(rail_end), np.abs(half_end)), 0.0)
+
+
+def halves(cols):
+    """{half: {path: carried current}}, every half with both ends of all four paths."""
+    ends = {}
+    for name in cols:
+        m = HALF.match(name)
+        if m:
+            ends.setdefault(m.group(1), {})[m.group(2) + m.group(3)] = np.asarray(cols[name])
+    if not ends:
+        raise FigureError("no path current (i_<bit><side><half>_<path><end>) in the record")
+    found = {}
+    for half, got in ends.items():
+        missing = [p + e for p in PATHS for e in "rh" if p + e not in got]
+        if missing:
+            raise FigureError(f"half {half} lacks the current(s) {', '.join(missing)}")
+        for name, arr in got.items():
+            if not np.all(np.isfinite(arr)):
+                raise FigureError(f"i_{half}_{name}: not a finite number in the record")
+        found[half] = {p: carried(got[p + "r"], got[p + "h"]) for p in PATHS}
+    return found
+
+
+def shoot_through(t, paths):
+    """Charge (C) passed straight through a half: integral of min(given, taken) by its rails."""
+    cur = np.vstack([paths[p] for p in PATHS])
+    inflow = np.clip(cur, 0, None).sum(axis=0)
+    outflow = np.clip(-cur, 0, None).sum(axis=0)
+    return float(np.trapezoid(np.minimum(inflow, outflow), t))
+
+
+def window_charges(t, paths, windows):
+    """[(t0, {path: charge in C})] for each window (t0, t1)."""
+    out = []
+    for t0, t1 in windows:
+        m = (t >= t0) & (t <= t1)
+        out.append((t0, {p: float(np.trapezoid(paths[p][m], t[m])) for p in PATHS}))
+    return out
+
+
+def figures(cols):
+    t = np.asarray(_col(cols, "time"))
+    step = np.asarray(_col(cols, "step"))
+    hs = halves(cols)
+    for name, arr in (("time", t), ("step", step)):
+        if not np.all(np.isfinite(arr)):
+            raise FigureError(f"{name}: not a finite number in the record")
+    rises = crossings(list(t), list(step), 0.5 * float(step.max()), falling=False)
+    if step.max() < 0.3 or not rises:
+        raise FigureError("step never rises: no step window in the record")
+    windows = list(zip(rises, rises[1:] + [float(t[-1])]))
+    shoot = {h: shoot_through(t, p) for h, p in hs.items()}
+    worst = max(shoot, key=lambda h: shoot[h])
+    table = {h: window_charges(t, hs[h], windows) for h in sorted(hs) if h.startswith("8")}
+    return {"shoot_fc": shoot[worst] * 1e15, "_worst": worst, "_table": table}
+
+
+def main(argv):
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        f = figures(read_wrdata(os.path.join(run_dir, "msbstep.txt")))
+    except FigureError as e:
+        print(f"msb_figures: error: {e}", file=sys.stderr)
+        return 1
+    print("charge through each path of the C8 halves per step window, fC (vref, 0, r1, r2):")
+    for half, rows in f["_table"].items():
+        for t0, q in rows:
+            vals = "  ".join(f"{q[p] * 1e15:9.2f}" for p in PATHS)
+            print(f"  {half}  window at {t0 * 1e9:8.1f} ns: {vals}")
+    print(f"worst half {f['_worst']}")
+    print(f"shoot_fc = {f['shoot_fc']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
