@@ -54,13 +54,17 @@ speed: rtl
 
 # Crossings of the specification's ranges (crossings/crossings.toml adds their corners to the
 # converter's configuration); each block's shortest bench once at each, in build/crossings.
+# signoff sim refuses --samples 1 (it takes 0, or 2 or more), so comp_offset runs seeds 1 and 2, the
+# fewest it allows; the other benches run without mismatch. The sampler's cal_zero_skew row sweeps
+# tskew over six values: --at tskew=0 keeps its one run. Exit 1 if any run failed or missed a row.
 CROSS_CORNERS := ff_lv_hot ss_lv_hot ff_hv_cold ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := comp_noise comp_offset sampler msbstep pdstress cpar
 crossings: rtl
-	@for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	@set -o pipefail; fail=0; for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
+	  case $$b in comp_offset) f="--samples 2";; sampler) f="--at tskew=0";; *) f="";; esac; \
 	  echo "== $$b at $$c"; \
-	  signoff sim crossings/crossings.toml $$b --corner $$c --samples 1 --out build/crossings/$$b-$$c 2>&1 | tail -n 20; \
-	done; done
+	  signoff sim crossings/crossings.toml $$b --corner $$c $$f --out build/crossings/$$b-$$c 2>&1 | tail -n 20 || fail=1; \
+	done; done; exit $$fail
 
 check:
 	$(PYTHON) -m pytest -q tests

@@ -76,7 +76,7 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 + v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp)
 * tstop: the whole run; make speed sets a shorter one (its first 4 us) to time the deck
 .param tstop = {181*tclk}
-.tran 5n {tstop}
+.tran 2n {tstop}
 .control
 set num_threads=1
 run

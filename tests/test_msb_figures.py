@@ -12,10 +12,11 @@ from adc_figures import FigureError, read_wrdata  # noqa: E402
 HALVES = [f"{b}{s}{h}" for b in "876" for s in "pn" for h in "ab"]
 
 
-def record(path, overlap=None, extra=None, drop=None, inner=None):
+def record(path, overlap=None, extra=None, drop=None, inner=None, leak=0.0):
     """Each half takes 1 uA for 10 ns from r2, then gives 1 uA for 10 ns to r1, one path at a time.
-    overlap = (half, amps): that half also passes `amps` from vref to ground for 5 ns (in through
-    vref, out through ground at the same time): a shoot-through of amps * 5 ns.
+    overlap = (half, amps): that half also passes `amps` from vref to ground for 5 ns within the
+    step window (in through vref, out through ground at the same time): amps * 5 ns.
+    leak: a standing current from vref to ground through every half, all the record long.
     inner = (half, amps): while its ground path carries `amps` out, its r2 path charges its inner
     node with `amps` at the rail end only: nothing passes through the half."""
     t = np.linspace(0, 100e-9, 2001)
@@ -24,15 +25,15 @@ def record(path, overlap=None, extra=None, drop=None, inner=None):
     for h in HALVES:
         i2 = np.where((t >= 20e-9) & (t < 30e-9), 1e-6, 0.0)
         i1 = np.where((t >= 40e-9) & (t < 50e-9), -1e-6, 0.0)
-        iv = np.zeros_like(t)
-        i0 = np.zeros_like(t)
+        iv = np.full_like(t, leak)
+        i0 = np.full_like(t, -leak)
         if overlap and overlap[0] == h:
-            pulse = (t >= 70e-9) & (t < 75e-9)
+            pulse = (t >= 50e-9) & (t < 55e-9)
             iv = np.where(pulse, overlap[1], 0.0)
             i0 = np.where(pulse, -overlap[1], 0.0)
         i2r = i2.copy()
         if inner and inner[0] == h:
-            pulse = (t >= 80e-9) & (t < 85e-9)
+            pulse = (t >= 56e-9) & (t < 59e-9)
             i0 = np.where(pulse, -inner[1], i0)
             i2r = np.where(pulse, inner[1], i2r)
         for name, arr, arr_r in (("v", iv, iv), ("0", i0, i0), ("1", i1, i1), ("2", i2, i2r)):
@@ -110,3 +111,10 @@ def test_garbled_and_missing_file(tmp_path):
     with pytest.raises(FigureError):
         mf.figures(read_wrdata(p))
     assert mf.main(["msb_figures", str(tmp_path / "nowhere")]) == 1
+
+
+def test_standing_leakage_counts_only_inside_the_window(tmp_path):
+    # 1 nA through every half for 100 ns: the window (10 ns to 5 ns after step's fall at 60 ns)
+    # holds 55 ns of it: 0.055 fC, not the record's 0.1 fC
+    f = mf.figures(read_wrdata(record(tmp_path / "m.txt", leak=1e-9)))
+    assert f["shoot_fc"] == pytest.approx(0.055, rel=0.03)

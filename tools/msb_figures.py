@@ -9,12 +9,15 @@ path's rail toward the half, read at both ends of the path: i_<bit><side><half>_
 rail to half only what flows the same way at both its ends: the smaller of the two, 0 where they
 differ in sign (the current that charges or empties the node between its two devices stays out).
 
-  shoot_fc   the charge that went straight through one half from a rail to another: at each instant
-             the smaller of the total that its paths carry in and the total they carry out,
-             integrated over the record; the largest over the halves (a half whose paths conduct one
-             at a time passes none: all its current goes into or out of its capacitor)
+  shoot_fc   the charge that went straight through one half from a rail to another within one step
+             window: at each instant the smaller of the total that its paths carry in and the total
+             they carry out, integrated over the window; the largest over the halves and windows (a
+             half whose paths conduct one at a time passes none: all its current goes into or out of
+             its capacitor). A step window runs from a rise of step to 5 ns after its fall, so the
+             standing leakage of a half at rest (a few nA through an off switch at 85 C) adds only
+             what it carries in one window, under 1 fC, and a record's length does not add up.
 Also printed, as a table and not as figures: the charge through each path of the C8 halves in each
-step window (from a rise of step to the next rise, or to the end of the record), in fC.
+step window, in fC.
 Exits non-zero with a message on a missing file or column, a garbled record or a record with no
 step window.
 """
@@ -59,21 +62,23 @@ def halves(cols):
     return found
 
 
-def shoot_through(t, paths):
-    """Charge (C) passed straight through a half: integral of min(given, taken) by its rails."""
+def shoot_through(t, paths, windows):
+    """Largest charge (C) passed straight through a half in one window: the integral of the smaller
+    of what its paths carry in and what they carry out."""
     cur = np.vstack([paths[p] for p in PATHS])
-    inflow = np.clip(cur, 0, None).sum(axis=0)
-    outflow = np.clip(-cur, 0, None).sum(axis=0)
-    return float(np.trapezoid(np.minimum(inflow, outflow), t))
+    through = np.minimum(np.clip(cur, 0, None).sum(axis=0), np.clip(-cur, 0, None).sum(axis=0))
+    return max(windowed(t, through, t0, t1) for t0, t1 in windows)
+
+
+def windowed(t, y, t0, t1):
+    """Integral of y over [t0, t1] (trapezoids on the record's own points inside it)."""
+    m = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(y[m], t[m])) if m.sum() > 1 else 0.0
 
 
 def window_charges(t, paths, windows):
     """[(t0, {path: charge in C})] for each window (t0, t1)."""
-    out = []
-    for t0, t1 in windows:
-        m = (t >= t0) & (t <= t1)
-        out.append((t0, {p: float(np.trapezoid(paths[p][m], t[m])) for p in PATHS}))
-    return out
+    return [(t0, {p: windowed(t, paths[p], t0, t1) for p in PATHS}) for t0, t1 in windows]
 
 
 def figures(cols):
@@ -83,11 +88,16 @@ def figures(cols):
     for name, arr in (("time", t), ("step", step)):
         if not np.all(np.isfinite(arr)):
             raise FigureError(f"{name}: not a finite number in the record")
-    rises = crossings(list(t), list(step), 0.5 * float(step.max()), falling=False)
+    half_level = 0.5 * float(step.max())
+    rises = crossings(list(t), list(step), half_level, falling=False)
+    falls = crossings(list(t), list(step), half_level, falling=True)
     if step.max() < 0.3 or not rises:
         raise FigureError("step never rises: no step window in the record")
-    windows = list(zip(rises, rises[1:] + [float(t[-1])]))
-    shoot = {h: shoot_through(t, p) for h, p in hs.items()}
+    windows = []
+    for r in rises:
+        after = [f for f in falls if f > r]
+        windows.append((r, min(after[0] + 5e-9, float(t[-1])) if after else float(t[-1])))
+    shoot = {h: shoot_through(t, p, windows) for h, p in hs.items()}
     worst = max(shoot, key=lambda h: shoot[h])
     table = {h: window_charges(t, hs[h], windows) for h in sorted(hs) if h.startswith("8")}
     return {"shoot_fc": shoot[worst] * 1e15, "_worst": worst, "_table": table}

@@ -99,3 +99,65 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
     6.78 us with trouble at the comparator's node dp, the same instant in every run of it. Still
     open (signoff/pending). The other corners keep
     reltol 1e-4, so their runs are unchanged.
+
+## Second cut: run time, power-down order, review of the first cut (R9 to R13)
+
+Runs named "4 us at tt" are the adc deck's first 4 us at tt without mismatch (`make speed`), from
+`signoff sim` on the schematic; their seconds are ngspice's "Total analysis time" on one core of a
+machine running other simulations beside it, so only the time points compare exactly.
+
+17. **Where a converter run spent its time.** 4 us at tt on the first cut: 8,147 time points,
+    204.6 s (25 ms a point); ngspice's own accounting (rusage all, 1.5 us): 24.2 of 30.5 s in loading
+    the devices, 4.1 s factoring the matrix. Cause: the PSP devices' evaluation, 873 of them, 528 in
+    msbdrv. Fix: notes 18 to 21; 4 us at tt after them: 8,449 points, 108 to 120 s (13 to 14 ms a
+    point) with the same options.
+18. **msbdrv kept state and made before it broke (R10).** Each pair latched its settled level and
+    decoded the timer's levels itself: 88 devices a pair, and at q2 and q3 a switch closed before the
+    one it replaced had opened. Cause: the state lived in the driver, whose timing sat on gate delays
+    of unequal paths. Fix: the controller, which knows which pair a bit moves, gives a move flag per
+    pair (mv_p, mv_n, high from the falling edge to the next rising one); stepgen makes the phase
+    lines once for all pairs, each enabled only when the one before it has ended (p2 waits for p1, nf
+    for the buffered lines themselves); the pair has a tri-state output stage (h = !(mv & nf)) and
+    reservoir switches in series with the phase lines. 36 devices a pair. msbstep at slow: shoot_fc
+    0.00046 fC (build/msb6).
+19. **A moving half glitched toward its final level at the start of its window.** msbstep at slow
+    showed about 90 uA for 1 ns from a C8 half into ground as its step began (build/msb5). Cause: the
+    controller changes go and mv at the same edge, and the data gate of the B half turned one gate
+    after go while its output stage's PMOS enable turned off two gates after mv. Fix: go reaches the
+    data gates through two more inverters of 0.4 um channel (four and three gates against one and
+    two).
+20. **The first shoot-through figure counted charge that never left a rail.** msbstep's first
+    figure, read at the half's end of each path, gave 34.8 fC (build/msb3); read at the rail's end,
+    19.9 fC (build/msb4). Cause: each series path has an inner node that a closing switch charges
+    or empties (about 10 fC on a C8 half's 12 um devices), which one end sees and the other does
+    not. Fix: the deck records both ends of each path and tools/msb_figures.py counts what flows the
+    same way at both (0.00046 fC). The change of nf and p2 made in between (note 18) was made on the
+    first reading and kept: it makes the interlock independent of the buffers' delays.
+21. **The other drivers' device counts.** lsbdrv is a NOR gate whose supply is vref (4 devices, 8
+    before); trimdrv puts pd, d and its enable straight on its output stage (26, 38 before); pdctl has
+    no delay lines (26, 38 before). The LSB and trim drivers no longer use the cut rail at all.
+22. **The power-down order could not protect the comparator (R9).** The first cut closed the
+    top-plate clamps first and let the bottoms fall about 3 ns later; the review asked for the bottoms
+    to wait until the clamps had brought the plates near 0. Cause, by hand: the bottoms' fall from
+    the sampling state pushes a plate down by 287/521 of vref, 0.55 V, from wherever it is, so a
+    plate clamped to 0 first goes to -0.5 V (the junctions stop it) while the comparator, in reset,
+    holds dp and dn at vdd: 1.8 V across its input pair at 1.32 V. Waiting for the clamp cannot help.
+    Fix: the comparator runs on the cut rail vddl, so its nodes are at 0 in power-down, and pdctl
+    reads that rail: the drivers' power-down (dpd) and the clamps follow vddl's fall, so the bottoms
+    move only once dp and dn are down. pdstress at fast: 0.884, the sampler's own XNS the worst
+    device, the input pair below it (build/pds2).
+23. **vref to ground at power-down entry (R11).** The first cut's vref gates in msbdrv and trimdrv
+    did not take pd while pd turned the ground switches on (35 pC an entry, review of the first cut).
+    Fix: in each output stage one data signal drives both the vref and the ground device, or pd sits
+    in series with the vref path and beside the ground path (lsbdrv, trimdrv).
+24. **The comparator's latch had no state in power-down (R13).** Fix: on vddl every node is at 0 in
+    power-down; while the rail comes back, the drivers' power-down holds outp at 1 through a third
+    input of its NAND (nand3), so the latch leaves power-down in a defined state. adc at tt:
+    cmp_pd_mv 0.0009 mV (build/v_tt).
+25. **Calibration zero lost when cal fell before trk (R12).** enp = trk and not cal had one inverter
+    of margin: with cal falling early the input switches closed after the short had opened (45.5 mV
+    at fast with 1 ns of skew, 4.0 mV at slow with 2 ns; the sampler bench's 1 ns edges hide skews
+    under about 0.5 ns). Cause: the two enables were decoded from trk and cal directly. Fix: ens is a
+    latch, ens = trk and (cal or ens), of two NOR gates, enp = trk and not ens: only trk's fall ends
+    the short. Calibration zero -0.12 mV (slow) and -0.32 mV (fast) for skews of 0 to 4 ns, with the
+    sampler's 62 devices.

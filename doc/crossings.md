@@ -1,0 +1,182 @@
+# nowsar at the crossings of the specification's ranges
+
+The specification (section 5) asks for each block's shortest bench to be run once, outside CI, at the
+crossings that its ranges allow. crossings/crossings.toml takes the converter's configuration
+(signoff/nowsar.toml) and adds five corners (vref 1.0 V at each):
+
+| corner | process | vdd | temp | res, cap | hbt |
+|---|---|---|---|---|---|
+| ff_lv_hot | ff | 1.08 V | 85 C | bcs | bcs |
+| ss_lv_hot | ss | 1.08 V | 85 C | wcs | wcs |
+| ff_hv_cold | ff | 1.32 V | -40 C | bcs | bcs |
+| ss_passive_bcs | ss | 1.08 V | -40 C | bcs | wcs |
+| ff_passive_wcs | ff | 1.32 V | 85 C | wcs | bcs |
+
+Run on 2026-12-23 (17:52 to 18:02 UTC) from commit b75bfb1, with the `make crossings` target
+corrected as below and no other change. All 30 runs (six benches, five corners) ran. Every figure is from
+the hand-written schematic netlists of netlist/ with their estimated wire loads (signoff printed
+"Schematic of ..." for every run; the cpar, msbstep and pdstress decks print "schematic netlists with
+estimated wire loads"; comp_noise prints that vn_mv is a .noise estimate, not a periodic noise
+analysis); nothing is extracted. ngspice
+45 (`ngspice -v`: ngspice-45), solver options of signoff/nowsar.toml [spice] at the time:
+`method=gear reltol=1e-4 chgtol=5e-16`, one thread a run. The run for bench B at corner C:
+
+    signoff sim crossings/crossings.toml B --corner C [flags] --out build/crossings/B-C
+
+with flags `--samples 2` for comp_offset (mismatch seeds 1 and 2), `--at tskew=0` for sampler, none
+for the others (no mismatch). A script ran at most three ngspice runs at once (comp_offset's two seeds
+count as two), in place of the target's one at a time; the commands are the target's.
+
+**The target as it was did not run.** It passed `--samples 1` to every bench, and `signoff sim`
+refuses that: `SIGNOFF ERROR: --at takes NAME=VALUES, and --samples 0, or 2 or more` (tried once, at
+cpar ff_lv_hot), and `| tail -n 20` hid the exit status, so the loop would have printed that error
+30 times and ended with success. Corrected in the Makefile: comp_offset gets `--samples 2`, the fewest
+that signoff takes (seed 1 alone cannot be asked for; seed 2 comes with it); the other benches get no
+`--samples` (given to a bench whose rows have no samples, it would add mismatch runs beside the
+nominal one); sampler gets `--at tskew=0`, since its row cal_zero_skew otherwise sweeps tskew over six
+values; the loop now exits 1 if any run failed or missed a row. The corrected target was checked with
+`make -n crossings`; it was not itself run.
+
+Run time is each `signoff sim`'s wall time (netlisting, ngspice, post script) on a machine running
+another designer's simulations beside these. Sum of the 30: 1,365 s (22.7 min); wall time of the
+whole set, three at a time: 601 s (10.0 min).
+
+Limits: comp_noise.vn_mv max 0.8 mV (comp_noise); sampler.stress_ratio max 1.0 (switch_stress);
+sampler.cal_zero_mv within +-0.49 mV (cal_zero_skew); msbstep.shoot_fc max 5 fC (msb_shoot);
+pdstress.stress_ratio max 1.0 (pd_entry_stress). comp_offset and cpar are reported only.
+msb_shoot and cal_zero_skew name only the slow (and fast) corners in signoff/nowsar.toml; here
+they are judged at every crossing, as the specification's section 5 asks.
+
+## comp_noise (row comp_noise, max 0.8 mV)
+
+| corner | t_int_ns | id_ua | gm_us | i_white_pa | pend (V) | t_edge (s) | t_end (s) | vn_mv | comp_noise | time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 1.6851 | 5.0365 | 102.16 | 1.6839 | 0.77696 | 5.5001e-09 | 7.1852e-09 | 0.28605 | met | 2.6 s |
+| ss_lv_hot | 3.9723 | 2.5048 | 58.885 | 1.2326 | 0.72107 | 5.5001e-09 | 9.4724e-09 | 0.23833 | met | 2.2 s |
+| ff_hv_cold | 1.072 | 10.21 | 230.53 | 2.2288 | 0.94632 | 5.5001e-09 | 6.5721e-09 | 0.20849 | met | 3.6 s |
+| ss_passive_bcs | 3.5586 | 2.5999 | 84.751 | 1.2175 | 0.70424 | 5.5001e-09 | 9.0587e-09 | 0.17311 | met | 3.6 s |
+| ff_passive_wcs | 1.3183 | 8.2781 | 154.28 | 2.1419 | 0.96956 | 5.5001e-09 | 6.8185e-09 | 0.27153 | met | 2.7 s |
+
+## comp_offset (row comp_offset, reported; seeds 1 and 2)
+
+| corner | seed | vos_mv | dec_errors | t_dec_ns | e_dec_fj | e_clk_fj | time (both seeds) |
+|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 1 | 3.44483 | 0 | 3.8 | 78.0132 | 3.30066 | 58.2 s |
+| ff_lv_hot | 2 | -2.45849 | 0 | 4.06 | 78.3862 | 3.3308 | |
+| ss_lv_hot | 1 | 3.50342 | 0 | 9.3 | 75.7051 | 2.98789 | 47.5 s |
+| ss_lv_hot | 2 | -1.83837 | 0 | 10.16 | 75.8657 | 3.01449 | |
+| ff_hv_cold | 1 | 4.11864 | 0 | 2.48 | 106.714 | 4.99632 | 48.2 s |
+| ff_hv_cold | 2 | -0.959473 | 0 | 2.56 | 106.897 | 5.04265 | |
+| ss_passive_bcs | 1 | 4.04541 | 0 | 9.14 | 67.9555 | 2.94477 | 49.8 s |
+| ss_passive_bcs | 2 | -0.607911 | 0 | 10.22 | 66.5964 | 2.9677 | |
+| ff_passive_wcs | 1 | 3.7378 | 0 | 2.94 | 128.34 | 5.02347 | 39.2 s |
+| ff_passive_wcs | 2 | -2.08252 | 0 | 3.08 | 129.691 | 5.07391 | |
+
+Every seed made its ten decisions at vos +- 1 mV right (dec_errors 0), so every vos_mv was printed.
+
+## sampler (rows switch_stress, max 1.0, and cal_zero_skew, +-0.49 mV; tskew = 0)
+
+| corner | stress_ratio | switch_stress | cal_zero_mv | cal_zero_skew | stress_lv_v | stress_hv_v | worst device (post.log) | time |
+|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 0.8455 | met | -0.21312 | met | 1.395 | 2.0642 | xs.xbp.xmsw, vds 1.3950 V at 13.7161 us | 50.0 s |
+| ss_lv_hot | 0.8309 | met | -0.13633 | met | 1.371 | 2.0966 | xs.xbp.xmsw, vds 1.3710 V at 13.7164 us | 51.3 s |
+| ff_hv_cold | 0.9097 | met | -0.32253 | met | 1.501 | 2.2882 | xs.xns.xmpb, vds -1.5010 V at 9.7930 us | 49.0 s |
+| ss_passive_bcs | 0.9481 | met | -0.12823 | met | 1.5644 | 2.0872 | xs.xbp.xmsw, vds 1.5644 V at 13.7164 us | 53.6 s |
+| ff_passive_wcs | 0.8839 | met | -0.29274 | met | 1.4585 | 2.3131 | xs.xns.xmpb, vds -1.4585 V at 3.0238 us | 63.5 s |
+
+The sampler's other figures (no row reads them):
+
+| corner | ron_lo_ohm | ron_mid_ohm | ron_hi_ohm | ron_s_ohm | settle_mv | sample_err_mv | i_pd_na | i_pd_in_na | p_uw | i_hold_na | cpar_topp_ff | cpar_topn_ff |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 149.01 | 174.67 | 206.16 | 1433.3 | 5.2622e-05 | 0.36881 | 8.9302 | 20.459 | 0.069449 | 0.68981 | 11.981 | 11.349 |
+| ss_lv_hot | 164.31 | 199.1 | 242.33 | 2513.2 | 0.00011878 | 0.29399 | 0.16091 | 0.46142 | 0.052272 | 0.012635 | 12.441 | 11.78 |
+| ff_hv_cold | 93.54 | 106.97 | 122.48 | 532.29 | 5.8941e-05 | 0.35465 | 0.30662 | 0.070902 | 0.087029 | 0.0017853 | 11.879 | 11.253 |
+| ss_passive_bcs | 147.31 | 193.47 | 255.67 | 2771.8 | 7.2908e-05 | 0.35021 | 0.027568 | 0.00070591 | 0.049212 | 6.3052e-05 | 12.301 | 11.648 |
+| ff_passive_wcs | 115.07 | 125.85 | 137.67 | 761.26 | 7.5751e-05 | 0.29922 | 10.525 | 20.465 | 0.1109 | 0.68981 | 11.981 | 11.349 |
+
+## msbstep (row msb_shoot, max 5 fC)
+
+| corner | shoot_fc | worst half | msb_shoot | time |
+|---|---|---|---|---|
+| ff_lv_hot | 31.9732 | 8pa | **missed** | 105.1 s |
+| ss_lv_hot | 0.608622 | 8pa | met | 108.1 s |
+| ff_hv_cold | 0.07423 | 8pa | met | 114.0 s |
+| ss_passive_bcs | none: ngspice stopped at 1.787 us | - | **not measured** | 59.9 s |
+| ff_passive_wcs | 25.7167 | 8na | **missed** | 94.9 s |
+
+## pdstress (row pd_entry_stress, max 1.0)
+
+| corner | stress_ratio | pd_entry_stress | stress_lv_v | stress_hv_v | worst device (post.log) | time |
+|---|---|---|---|---|---|---|
+| ff_lv_hot | 0.735 | met | 1.2128 | 2.0668 | xdut.xsmp.xns.xmpb, vds -1.2128 V at 0.5387 us | 72.1 s |
+| ss_lv_hot | 0.7565 | met | 1.2482 | 2.0983 | xdut.xsmp.xns.xmpb, vds -1.2482 V at 0.5388 us | 74.2 s |
+| ff_hv_cold | 0.9105 | met | 1.5023 | 2.291 | xdut.xsmp.xns.xmpb, vds -1.5023 V at 0.5387 us | 68.7 s |
+| ss_passive_bcs | 0.7758 | met | 1.2801 | 2.0895 | xdut.xsmp.xns.xmpb, vds -1.2801 V at 0.5389 us | 67.7 s |
+| ff_passive_wcs | 0.8841 | met | 1.4588 | 2.3156 | xdut.xsmp.xns.xmpb, vds -1.4588 V at 0.5386 us | 62.3 s |
+
+## cpar (reported; no row)
+
+| corner | ctop_ff | carr_ff | cu_ff | cpar_ff | cd_ff | cd_target_ff | gain_err_pct | vtop | varr | vu | time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 6585.4 | 6543.7 | 12.633 | 41.695 | 75.72 | 71.999 | 0.057527 | 24168 | 24322 | 1.2599e+07 | 3.7 s |
+| ss_lv_hot | 7985 | 7943 | 15.333 | 42.013 | 92.368 | 95.986 | -0.046088 | 19932 | 20037 | 1.038e+07 | 3.7 s |
+| ff_hv_cold | 6582.2 | 6540.7 | 12.627 | 41.496 | 75.686 | 72.148 | 0.054731 | 24179 | 24333 | 1.2604e+07 | 1.2 s |
+| ss_passive_bcs | 6582.6 | 6540.7 | 12.627 | 41.843 | 75.686 | 71.801 | 0.060098 | 24178 | 24333 | 1.2604e+07 | 1.2 s |
+| ff_passive_wcs | 7984.7 | 7943 | 15.333 | 41.679 | 92.368 | 96.321 | -0.050349 | 19932 | 20037 | 1.038e+07 | 3.1 s |
+
+The operating point of the cpar deck was not found directly at the three 85 C corners: the log reads
+"Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed", "Warning: source
+stepping failed", "Note: Transient op finished successfully" (ff_lv_hot, ss_lv_hot, ff_passive_wcs);
+at ss_passive_bcs "Dynamic gmin stepping completed"; at ff_hv_cold no stepping. The .ac figures
+were printed at all five.
+
+## Failures and misses
+
+1. **msbstep at ss_passive_bcs: ngspice stopped** (build/crossings/msbstep-ss_passive_bcs). The
+   log: `doAnalyses: TRAN:  Timestep too small; time = 1.78701e-06, timestep = 6.25e-21: trouble
+   with node "wake"`, `run simulation(s) aborted`; msb_shoot not measured. Reading: the deck's own
+   run.sp, rerun by hand with every node saved (build/crossings/_diag/msbstep-ss_passive_bcs, 58 s),
+   stops at the same instant. wake sits at 1.0800 V throughout (a bench input through 50 ohm from a
+   constant source into pdctl). The stop is 17.8 ns after the step edge at 11.5 T that moves the
+   pairs back at the second conversion's track; there stepgen's first delay has ended (d1 high at
+   1779 ns) and its second is ending: the delay node xstp.xd2.n falls through the inverter's
+   threshold (0.495 V, d2 at 0.366 V and rising) and nand2 xa5 (q2, d2) is about to end phase 2
+   (q3b still 1.083 V), with vddl at 1.079 V. It matches the signature of design note 16 (stops 10 or
+   20 ns after an edge that starts MSB steps, at stepgen's second and third phases). The same
+   run.sp with `option reltol=3e-5 rshunt=1e12` added before its run (the partial fix that note 16
+   names for the adc deck at 1.08 V; no deck of the tree sets it now) completed: 9,962 points, 97 s,
+   shoot_fc = 0.000364797 fC from tools/msb_figures.py (build/crossings/_diag/msbstep-ss_passive_bcs-reltol3e-5).
+   That is a diagnostic with other solver options, not the crossing run; the crossing row stays
+   not measured.
+2. **msbstep at ff_lv_hot: msb_shoot missed**, 31.9732 fC against 5 fC
+   (build/crossings/msbstep-ff_lv_hot). Reading (from its msbstep.txt): the charge is static
+   leakage, not an overlap at a step. For the worst half 8pa, 1.30 fC of the 31.97 falls within
+   -2 to +40 ns of the eight rises of step, 30.67 fC elsewhere; cycle by cycle the figure grows by
+   0.6 to 1.3 fC per 153.8 ns (4 to 8.5 nA) over all 28 cycles of the 4.31 us record, with no jump at
+   the steps. While 8pa sits at vref (from 1.85 us on) its vref path carries about 1.4 fC in and its
+   ground path 1.2 fC out in each quiet cycle: about 8 nA from vref to ground through the off ground path.
+   While it sits at ground (0.46 to 1.69 us), about 0.5 fC comes in through the off vref path and
+   0.2 to 0.3 fC through the off r1 path each cycle, and about 1.0 fC leaves through the ground path. In the post script's
+   per-window table every C8 half that sits at vref loses about 1.24 fC a cycle through its ground
+   path.
+   The figure integrates whatever flows in and out of a half at once over the whole record, so at
+   fast and hot it counts the off devices' leakage (about 4 to 8 nA a C8 half) as shoot-through.
+   At ss_lv_hot (same supply and temperature, slow devices) the figure is 0.61 fC, at ff_hv_cold 0.07 fC.
+3. **msbstep at ff_passive_wcs: msb_shoot missed**, 25.7167 fC against 5 fC
+   (build/crossings/msbstep-ff_passive_wcs). The same reading: for the worst half 8na, 1.04 fC within
+   -2 to +40 ns of the step rises, 24.67 fC elsewhere, 0.7 to 1.3 fC per cycle (up to about 8 nA) for most
+   of the record and 0.15 to 0.32 fC per cycle from 2.46 to 3.69 us. This corner is the
+   specification's fast corner (ff, 1.32 V, 85 C) with res and cap wcs in place of bcs; msb_shoot
+   names only the slow corner, so signoff run does not run it at fast. I did not run it at fast.
+
+Every other run held its row: comp_noise, switch_stress, cal_zero_skew and pd_entry_stress are met at
+all five crossings; the closest to its limit is the sampler's stress_ratio at ss_passive_bcs, 0.9481
+(xs.xbp.xmsw, vds 1.5644 V at 13.716 us, in the seventh conversion's power-down entry during track).
+
+## What was not done
+
+- No netlist, bench or configuration was changed; the misses and the stop are left to the lead.
+- The corrected `make crossings` was not run as a target (its commands were run by the script).
+- comp_offset ran seeds 1 and 2 only; cal_zero_skew was judged at tskew = 0 only.
+- No waveform was looked at for the ff misses beyond the path currents in msbstep.txt; the leaking
+  device within the ground path was not identified.
