@@ -4,7 +4,7 @@ nowsar is a 10-bit, 500 kS/s differential SAR ADC on IHP SG13G2, for the diagnos
 optical-link transceiver. It wakes from power-down, calibrates its own offset with four conversions of
 its shorted inputs, gives a valid code within 16 us, and powers down again. Top-plate sampling onto a
 differential capacitive DAC; the three MSBs are charged step-wise through two reservoirs (vref/3 and
-2 vref/3); a StrongARM comparator; a SystemVerilog controller. This is a first cut on transistors:
+2 vref/3); a StrongARM comparator; a SystemVerilog controller. This is the second cut on transistors:
 every analog block is a hand-written SPICE netlist on the kit's devices, simulated as a schematic with
 estimated wire loads; nothing is drawn yet.
 
@@ -18,26 +18,31 @@ estimated wire loads; nothing is drawn yet.
              |          comparator (first instance) on topp, topn                                    |
  vref -50--> | 20 pF decap; reservoir R1, R2 <-- stepgen (one three-step timer for all MSB halves)   |
  clk --50--> | clkgen: input buffer gated by pd, cmp_clk = clk AND cmp_en                            |
- pd ---50--> | pdctl: wake order, cut logic rail vddl (sg13_hv header, hv discharge)                 |
+ pd ---50--> | pdctl: cut rail vddl (hv header, hv discharge), power-down order read off that rail   |
              +------|-----------|---------------------------------------|---------------------------+
-                  clk_d        cmp                 trk cal cmp_en wake step dac_p[8:0] dac_n[8:0]
+                  clk_d        cmp     trk cal cmp_en wake step dac_p[8:0] dac_n[8:0] mv_p[8:6] mv_n[8:6]
              +------v-----------v---------------------------------------|---------------------------+
  pd -------> |  nowsar_ctrl (rtl/nowsar_ctrl.sv; d_cosim in the benches): pd = asynchronous reset    | --> code[9:0], valid
              +--------------------------------------------------------------------------------------+
 ```
 
 Blocks, one a file in netlist/: bootsw (and bootsw_s, bootdrv), sampler, cdac, msbdrv, stepgen, trimdrv,
-lsbdrv, reservoir, comparator, clkgen, pdctl, nowsar_analog, and the gates inv, nand2, nor2, tgate.
-Departures from the plan's port lists (pdctl as a block, the sampler's clr, the cut rail vddl, msbdrv
-driving a pair of halves) are written at the head of netlist/nowsar_analog.sp and in
-doc/design-notes.md.
+lsbdrv, reservoir, comparator, clkgen, pdctl, nowsar_analog, and the gates inv, nand2, nand3, nor2,
+nor3, aoi22, tgate. Departures from the plan's port lists (pdctl as a block, the sampler's clr, the cut
+rail vddl, msbdrv driving a pair of halves with the controller's move flag and the timer's phase
+lines, stepgen taking trk as the direction of a move, the comparator on vddl with a reset input) are
+written at the head of netlist/nowsar_analog.sp and in doc/design-notes.md. The controller has six
+outputs beyond the plan's: mv_p[8:6] and mv_n[8:6], high from the falling edge at which dac_p[k]
+(dac_n[k]) changes to the next rising edge (rtl/nowsar_ctrl.sv, header).
 
 ## Using it
 
 - Clock 6.5 MHz (13 cycles a conversion, 500 kS/s); vref 1.0 V; vdd 1.08 to 1.32 V; inputs about a
   0.6 V common mode, full scale +-1.0 V differential. LSB = 2.0 V / 1024.
-- pd = 1 powers down at once, whatever the converter is doing: every bottom plate, both reservoirs and
-  both top plates go to 0, the clock stops at clkgen's first gate, and code and valid are cleared.
+- pd = 1 powers down at once, whatever the converter is doing: code and valid are cleared, the clock
+  stops at clkgen's first gate, the cut rail vddl falls (the comparator and the drivers' logic with
+  it), and then every bottom plate, both reservoirs and both top plates go to 0 (design review R9:
+  doc/design-notes.md, 22).
 - After pd falls: two clock cycles of synchroniser, wake and track, four calibration conversions, then
   the first calibrated code at the 68th falling clock edge, about 10.4 us after the release.
 - valid is a level: it rises with the first calibrated code and stays high until pd. code changes only
@@ -140,7 +145,10 @@ and runs `make test`; it fails on a failed test, SIGNOFF FAIL or SIGNOFF ERROR.
 
 Other targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make check` (the short tests
 alone: Python figure scripts on known answers, and the controller's Icarus bench tests/ctl_tb.sv),
-`make gmid` (gm/ID tables of the kit's devices and doc/gmid.png), `make rtl`.
+`make speed` (a benchmark, not a test: the adc deck's first 4 us at tt, its time points and analysis
+time), `make crossings` (each block's shortest bench at the five crossings of the specification's
+ranges, outside CI; results in doc/crossings.md), `make cpar`, `make gmid` (gm/ID tables of the kit's
+devices and doc/gmid.png), `make rtl`.
 
 ## Where things are
 
@@ -152,6 +160,7 @@ alone: Python figure scripts on known answers, and the controller's Icarus bench
 | tools/ | figure scripts run after the decks, the controller's reset test and flow script, the generator of bench/dac_energy.sp |
 | gmid/ | the gm/ID deck and script (make gmid) |
 | flow/ctl/ | the controller's configuration for the kit's OpenROAD flow |
-| signoff/ | the configuration, the locked limits, the pending list |
-| tests/ | short tests (pytest), the controller's Icarus benches, tests/cases/ |
-| doc/ | design-notes.md (each design failure: cause, fix), review.md (R1 to R8), design_review.rst (later review cases), gmid.png |
+| signoff/ | the configuration, the locked limits (nowsar.limits.toml, dac.limits.toml for the drawn core to come), the pending list |
+| crossings/ | the configuration of the crossings (the converter's, with five more corners), run by make crossings |
+| tests/ | short tests (pytest), the controller's Icarus benches, tests/cases/, tests/faults/ (planted faults, each a patch that the sign-off applies to a copy) |
+| doc/ | design-notes.md (each design failure: cause, fix), review.md (the review table, R1 to R13 and two later cases), crossings.md, gmid.png |

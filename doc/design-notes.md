@@ -97,8 +97,7 @@ Runs named here are ngspice runs of the schematic netlists (estimated wire loads
     completes (code_error_lsb 1, residual_offset_lsb 0, t_first_code_us 10.35, power_uw 3.56, 44
     minutes), and so do seeds 1, 2, 3 and 5 (CI run 2 of the README); seed 4 still stops at
     6.78 us with trouble at the comparator's node dp, the same instant in every run of it. Still
-    open (signoff/pending). The other corners keep
-    reltol 1e-4, so their runs are unchanged.
+    open at the time; see note 26 for what replaced these deck options.
 
 ## Second cut: run time, power-down order, review of the first cut (R9 to R13)
 
@@ -161,3 +160,27 @@ machine running other simulations beside it, so only the time points compare exa
     latch, ens = trk and (cal or ens), of two NOR gates, enp = trk and not ens: only trk's fall ends
     the short. Calibration zero -0.12 mV (slow) and -0.32 mV (fast) for skews of 0 to 4 ns, with the
     sampler's 62 devices.
+26. **The stops were numerical, and one charge floor moves them off every converter run tried.**
+    The second cut stopped too: the adc deck at tt with reltol 1e-3 at 1.848 us (the first strobe)
+    and, after other changes, at 1.931 us (the q2 edge of the first MSB step); at slow with the first
+    cut's reltol 3e-5 and rshunt at 4.78 us; msbstep at slow with reltol 1e-4 at 0.39 us, ngspice
+    naming the bench node wake, which a constant source holds through 50 ohm. Every stop falls at a
+    logic transition whose input ramps slowly (stepgen's delay inverters at q2 or q3) or at a latch's
+    decision, after a long accepted step, and the step then falls to 1e-21 s, where the rounding of
+    the devices' charges alone defeats Newton's test. Tried on msbstep at slow (reltol 1e-4), each
+    stopping within 0.39 to 0.55 us: method trap; a 1 ns step ceiling; reltol 5e-5; abstol 1e-14 with
+    vntol 1e-7; rshunt 1e12; itl4 100; maxord 3; 1 Gohm on every inner node of msbdrv's series
+    switches; on the adc deck at tt with reltol 1e-3: sparse and KLU, gmin 1e-15, a 0.5 ns ceiling,
+    trtol 7 (which changed no time point at all), a resistor in place of the delay's long NMOS. What
+    completed: a lower chgtol, the charge floor of the truncation-error test (1e-14 C by default, more
+    than the whole gate charge of a minimum device of this kit, about 1 fC, so the truncation error of
+    most gates went unchecked). With reltol 1e-4 and chgtol 5e-16 the adc deck completed at slow
+    without mismatch, at slow with seed 4 (which stopped in every run of the first cut), at tt and
+    at fast: 147,000 to 155,000 time points, 40 to 43 minutes each with seven runs at once on eight
+    cores (runs X5, X5s4, X5t, X5f). The floor is no cure: on msbstep at slow reltol 2e-4 completes
+    with 5e-16 and stops with 2e-16, reltol 5e-4 completes with 1e-16 and stops with 3e-16, and the
+    crossing ss_passive_bcs stops with 5e-16 (doc/crossings.md). Cause: numerical, as above; not
+    found deeper. Kept: reltol 1e-4 and chgtol 5e-16 in the configuration for every corner and
+    bench, no option in any deck. Cost: twice the time points of the default floor at tt (the whole
+    adc deck without mismatch: 73,405 points, 1,020 s, with reltol 1e-4 and the default floor, run
+    full_tt; 148,936 points, 2,387 s with these, run X5t, both while other runs shared the machine).
