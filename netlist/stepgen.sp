@@ -30,11 +30,16 @@
 xi0 trig tb vddl vss inv
 xi1 tb q1 vddl vss inv
 xi2 q1 q1b vddl vss inv
+* the delayed input of each NAND (d1, d2, the late, slow edge) drives its top NMOS, next to the output,
+* and q1, q2 (high long before) the bottom one: the stack's inner node is then already at 0 when the
+* delay ends. With d on the bottom NMOS that node sat at vddl - Vt, both devices in weak inversion,
+* until the slow ramp turned the bottom one on and emptied it at once (charge sharing onto q2b, q3b);
+* every stop of msbstep at ss_passive_bcs fell there (doc/design-notes.md 27)
 xd1 q1 d1 vddl vss stepdly
-xa2 q1 d1 q2b vddl vss nand2
+xa2 d1 q1 q2b vddl vss nand2
 xa3 q2b q2 vddl vss inv
 xd2 q2 d2 vddl vss stepdly
-xa5 q2 d2 q3b vddl vss nand2
+xa5 d2 q2 q3b vddl vss nand2
 xa6 q3b q3 vddl vss inv
 * ---- phases, interlocked
 xp1 q1b q2 p1 vddl vss nor2

@@ -19,8 +19,9 @@ xd1 trkb n1 vddl vss inv lnm=0.8u lpm=0.8u wn=0.15u wp=0.3u
 xd2 n1 n2 vddl vss inv lnm=0.8u lpm=0.8u wn=0.15u wp=0.3u
 xd3 n2 n3 vddl vss inv lnm=0.8u lpm=0.8u wn=0.15u wp=0.3u
 xd4 n3 trkbd vddl vss inv lnm=0.8u lpm=0.8u wn=0.15u wp=0.3u
-* en = !trk & !trk_delayed: rises 2 ns after trk falls, falls as soon as trk rises
-xe1 trkb trkbd enb vddl vss nand2
+* en = !trk & !trk_delayed: rises 2 ns after trk falls, falls as soon as trk rises; the delayed, slow
+* input on the NAND's top NMOS, next to the output (as in stepgen: no inner node left at vddl - Vt)
+xe1 trkbd trkb enb vddl vss nand2
 xe2 enb en vddl vss inv
 * output stage: C3 = 8 Cu = 108 fF; a single 0.6/0.3 um pair settles it in well under 1 ns, so the
 * three series PMOS take 1.8 um each and the series NMOS 0.6 um

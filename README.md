@@ -51,33 +51,45 @@ outputs beyond the plan's: mv_p[8:6] and mv_n[8:6], high from the falling edge a
 
 ## Results
 
-Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file). All transistor
-figures are from the schematic netlists with estimated wire loads, not from an extracted layout.
-CI run 2 is `bash .ci/run` on a clean clone of this project at the commit that added the slow-corner options of bench/adc.sp, 2026-12-23 (its signoff report: build/signoff/nowsar/report.json); CI run 1 is the same at the commit before, whose slow-corner runs all stopped. "Direct" runs are ngspice runs of the same deck at tt and fast without mismatch.
+Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file) and the
+project's own rows for the repairs of the design review of the first cut (signoff/nowsar.toml). All
+transistor figures are from the schematic netlists with estimated wire loads, not from an extracted
+layout. CI run 3 is `bash .ci/run` on a clean clone of commit 8a99512, 2026-12-23, with an empty HOME
+(its signoff report: build/signoff/nowsar/report.json; verdict in the last section). Seeds are the
+mismatch samples 1 to 5 of the converter rows (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 2 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 2, 3, 5: 1, 1, 1, 1; slow seed 4 stops at 6.78 us (timestep too small) | every corner, seeds 1-5 | schematic | CI run 2 |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast seeds 1-5: 0, 0, -1, -1, -1; slow seeds 1, 2, 3, 5: 0, -1, 0, -1; slow seed 4 stops | every corner, seeds 1-5 | schematic | CI run 2 |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 2, 3, 5: -2.5, 0.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 2 |
-| first_code | <= 16 us | 10.35 us at every run that reached it | every corner, seeds 1-5 | schematic | CI run 2 |
-| power | <= 12 uW | 3.68 uW (fast, direct: 5.24 uW) | tt | schematic | CI run 2 |
-| pd_current | <= 300 nA | 131.0 nA; shares of the blocks alone: drivers and stepgen 44.1, pdctl 43.2, clkgen 18.7, sampler 12.9, comparator 8.3, reservoir 2.2 (sum 129.3); vddl at 0.01 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 2 |
-| comp_noise | <= 0.8 mV rms | 0.22 / 0.16 / 0.28 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 2 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs; sigma 4.8 mV | every corner, seeds 1-5 | schematic | CI run 2 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 2 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 2 |
-| switch_stress | <= 1.0 | 0.894 / 0.939 / 0.882 | tt / slow / fast | schematic | CI run 2 |
-| msb_energy (stretch) | <= 0.6 | 0.480 (19.8 pJ step-wise against 41.3 pJ direct, 8 conversions) | tt | schematic | CI run 2 |
+| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 3 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 3, 4, 5: 1, 1, 1, 1; slow seed 2 stops at 23.09 us (timestep too small), so the row has no value (pending) | every corner, seeds 1-5 | schematic | CI run 3 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast: 0, 0, -1, -1, -1; slow seeds 1, 3, 4, 5: 0, -1, 0, -1; slow seed 2 stops (pending) | every corner, seeds 1-5 | schematic | CI run 3 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 3, 4, 5: -2.5, 0.5, -0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 3 |
+| first_code | <= 16 us | 10.35 us in every run that gave figures | every corner, seeds 1-5 | schematic | CI run 3 |
+| power | <= 12 uW | 4.18 uW | tt | schematic | CI run 3 |
+| pd_current | <= 300 nA | 127.7 nA; vddl at 0.005 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 3 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 3 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 3 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 3 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 3 |
+| switch_stress | <= 1.0 | 0.895 / 0.940 / 0.884 | tt / slow / fast | schematic | CI run 3 |
+| msb_energy (stretch) | <= 0.6 | 0.516 (21.7 pJ step-wise against 42.1 pJ direct, 8 conversions) | tt | schematic | CI run 3 |
 | sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
 | model_agreement | <= 1 LSB | not built (pending) | every corner | model and schematic | none |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
-| ctl_reset | 0 unknown outputs | 0 (1930 checks of the power-down state) | none (logic) | RTL in Icarus | CI run 2 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 2 |
-| ctl_setup_slack | >= 0 ns | +3.589 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 2 |
-| ctl_hold_slack | >= 0 ns | +0.126 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 2 |
-| ctl_leakage (reported) | none | 577 nW (slow Liberty view; 124 nW typical) | ORFS corners | routed controller, Liberty | CI run 2 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 3 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 3 |
+| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 3 |
+| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 3 |
+| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 3 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.116 mV, fast: -0.320 to -0.322 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic | CI run 3 |
+| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884, worst device the sampler's XNS PMOS in each | tt / slow / fast | schematic | CI run 3 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | schematic | CI run 3 |
+| pd_entry_vref (project, R11) | <= 10 pC | 3.22 pC from vref (2.10 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic | CI run 3 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.005 mV; the adc runs print 0.0001 to 0.005 mV before their release at every corner and seed | fast | schematic | CI run 3 |
+| pd_shares (project, reported, R5) | none | sum 126.9 nA: drivers and stepgen 77.5, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | schematic | CI run 3 |
+
+The cal-short fault (tests/faults/cal_short_open.patch, design review R1) is caught: with it the row
+cal_zero_skew fails (faults check of CI run 3).
 
 The controller's dynamic power is not in the power row, which holds the analog supply and the
 reference (the controller is co-simulated, not on transistors); an estimate from the converter's own

@@ -167,7 +167,7 @@ were printed at all five.
    -2 to +40 ns of the step rises, 24.67 fC elsewhere, 0.7 to 1.3 fC per cycle (up to about 8 nA) for most
    of the record and 0.15 to 0.32 fC per cycle from 2.46 to 3.69 us. This corner is the
    specification's fast corner (ff, 1.32 V, 85 C) with res and cap wcs in place of bcs; msb_shoot
-   names only the slow corner, so signoff run does not run it at fast. I did not run it at fast.
+   names only the slow corner, so signoff run does not run it at fast; it was not run at fast here.
 
 Every other run held its row: comp_noise, switch_stress, cal_zero_skew and pd_entry_stress are met at
 all five crossings; the closest to its limit is the sampler's stress_ratio at ss_passive_bcs, 0.9481
@@ -188,14 +188,36 @@ runs' records (msbstep.txt, not simulated again), read by the revised script:
 | ss_passive_bcs | none: the run stopped (failure 1) | not measured |
 | ff_passive_wcs | 0.620438 | met |
 
-Failure 1 stays: it is the numerical stop of design note 26 (doc/design-notes.md) at a stepgen
-transition, with the solver options that complete every converter run tried at the specification's
-corners; it is listed in signoff/pending (crossing_msbstep_ss_passive_bcs).
+Failure 1 was the numerical stop of design note 26 (doc/design-notes.md) at a stepgen transition;
+the second set below, after the change of design note 27, completes there.
 
 ## What was not done
 
-- No netlist, bench or configuration was changed; the misses and the stop are left to the lead.
+- No netlist, bench or configuration was changed in this first set.
 - The corrected `make crossings` was not run as a target (its commands were run by the script).
 - comp_offset ran seeds 1 and 2 only; cal_zero_skew was judged at tskew = 0 only.
 - No waveform was looked at for the ff misses beyond the path currents in msbstep.txt; the leaking
   device within the ground path was not identified.
+
+## Second set: msbstep and pdstress after the step delays' NAND order (design note 27)
+
+stepgen's two delay NANDs and trimdrv's enable NAND now take their delayed input on the top NMOS
+(doc/design-notes.md 27). msbstep holds stepgen; pdstress holds the whole analog top, with trimdrv.
+Both were run again at the five crossings on 2026-12-23 (23:09 to 23:13 UTC) with the netlists of
+the commit that adds design note 27, with the same commands
+(`signoff sim crossings/crossings.toml B --corner C --out build/crossings/B-C`), four runs at once,
+the same solver options (`method=gear reltol=1e-4 chgtol=5e-16`). The other benches of the set hold
+no block that changed (comparator, sampler, cdac) and were not run again.
+
+| corner | msbstep shoot_fc | worst half | msb_shoot | points | time | pdstress stress_ratio | pd_entry_stress | time |
+|---|---|---|---|---|---|---|---|---|
+| ff_lv_hot | 0.66335 | 8pb | met | 6,191 | 57.3 s | 0.735 | met | 40.6 s |
+| ss_lv_hot | 0.012191 | 8nb | met | 6,532 | 64.3 s | 0.7565 | met | 44.8 s |
+| ff_hv_cold | 0.0017515 | 8na | met | 6,667 | 68.2 s | 0.9105 | met | 51.4 s |
+| ss_passive_bcs | 0.0000028625 | 8pa | met | 6,883 | 79.9 s | 0.7758 | met | 61.3 s |
+| ff_passive_wcs | 0.62309 | 8pb | met | 6,400 | 68.1 s | 0.8841 | met | 60.4 s |
+
+msbstep completes at every crossing, ss_passive_bcs included, and msb_shoot is met at all five.
+pdstress gives the first set's figures to the fourth digit, with the same worst device
+(xdut.xsmp.xns.xmpb, at 0.5386 to 0.5389 us). Every figure is from the schematic netlists with their
+estimated wire loads.

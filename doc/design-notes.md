@@ -184,3 +184,38 @@ machine running other simulations beside it, so only the time points compare exa
     bench, no option in any deck. Cost: twice the time points of the default floor at tt (the whole
     adc deck without mismatch: 73,405 points, 1,020 s, with reltol 1e-4 and the default floor, run
     full_tt; 148,936 points, 2,387 s with these, run X5t, both while other runs shared the machine).
+
+27. **Every stop fell where a step delay's output starts to switch; the delay NANDs took the late
+    input at the wrong end of the stack.** What failed: msbstep at the crossing ss_passive_bcs stopped
+    at 1.787 us (doc/crossings.md, failure 1). Runs: that deck with the clock period scaled by
+    1 + k 3e-5 (k = 1 to 24, moving every edge by picoseconds, nothing else): 5 of 24 stopped, each
+    10 to 18 ns after a step edge, where a stepdly node n crosses its output inverter's threshold
+    (0.48 to 0.49 V) and d rises through 0.37 V into the bottom NMOS of nand2 xa2 or xa5, whose inner
+    node sat at vddl - Vt (0.62 to 0.73 V) with both devices in weak inversion. The node ngspice
+    names means nothing: "wake" in every stop, "step" once wake was driven without its 50 ohm, the
+    first node of the list; at 1e-20 s every node fails the test. Fix: the delayed input (d1, d2)
+    drives the top NMOS, next to the output, and q1, q2 (high long before) the bottom one, the usual
+    order for a late input: the inner node is already at 0 when the delay ends, no charge sharing
+    onto q2b, q3b, a faster edge; the same in trimdrv's enable NAND (trkbd on top). With it 0 of the
+    same 24 decks stopped, and the crossing itself completes (shoot_fc 2.9e-6 fC; all five msbstep
+    crossings met, doc/crossings.md, second set). What it does not cure: with the default charge
+    floor every one of these decks still stops (24 of 24, with and without the change) at the first
+    step delay, just as d starts to rise after an accepted step of 1.6 to 2 ns, and the adc deck at
+    tt with reltol 1e-3 still stops at 1.930 us where stepgen's first delay output starts to rise
+    after a 1.4 ns step. Reduced to stepgen alone on a rail of 300 ohm and 2 pF at ss_passive_bcs
+    (one second a run, eight perturbed copies each): default floor 8 of 8 stop, chgtol 5e-16 3 of
+    8, 1e-16 none; no cure from a Schmitt trigger as the delay's output stage, itl4 50, trap, reltol
+    5e-5 or 3e-5, a rail of 10 to 100 ohm or 10 to 30 pF, or a poly resistor in place of the long
+    NMOS at the same delay (a short delay passes); an ideal rail passed; a 0.3 ns step ceiling
+    passes at 16,000 points against 4,500. Reading: a long accepted step that ends just as a gate
+    on a slow ramp starts to switch is the trigger; that the step then falls to 1e-20 s without
+    recovering is the solver's. ngspice's OSDI load routine (read in a recent copy of ngspice's
+    source, not the installed build) evaluates every device at the last Newton iterate and has no
+    branch for a predicted start (MODEINITPRED), with which ngspice's own device models begin each
+    retried step; if that is the mechanism, every retry after a failed long step starts from the
+    failed iterate. Not shown here: ngspice was not rebuilt to trace it.
+    The converter run that stopped in CI run 3 (adc at slow, mismatch seed 2, at 23.09 us) stops
+    again at 23.088 us when its run folder is rerun by hand as it was (132,488 points, 1,608 s), and
+    completes with the change (158,965 points, 1,934 s; codes 511, then 63 191 319 447 575 704 832
+    960; code error 1 LSB, residual offset -1 LSB, first code 10.35 us, from tools/adc_figures.py),
+    both run side by side with two other runs on the machine.
