@@ -19,7 +19,7 @@
 *   dpd, dpdb = the drivers' power-down and its complement (on vdd);
 *   wke = wake | dpdb, wkl = wake & dpdb: the reservoir's top-clamp release and its bottom drive;
 *   clr = dpd: the sampler's top-plate clamps.
-* Nothing here has a deliberate delay: 26 devices, against 38 with the two long-channel delay lines of
+* Nothing here has a deliberate delay: 24 MOS, against 38 with the two long-channel delay lines of
 * the first cut, and no timing that a corner can undo.
 .subckt pdctl wake wke wkl clr dpd dpdb vddl vdd vss
 * wake's own inverter: the header's gate (wb = 1 in power-down)

@@ -54,42 +54,46 @@ outputs beyond the plan's: mv_p[8:6] and mv_n[8:6], high from the falling edge a
 Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file) and the
 project's own rows for the repairs of the design review of the first cut (signoff/nowsar.toml). All
 transistor figures are from the schematic netlists with estimated wire loads, not from an extracted
-layout. CI run 3 is `bash .ci/run` on a clean clone of commit 8a99512, 2026-12-23, with an empty HOME
-(its signoff report: build/signoff/nowsar/report.json; verdict in the last section). Seeds are the
-mismatch samples 1 to 5 of the converter rows (the comparator is the converter's first instance).
+layout. CI run 4 is `bash .ci/run` on a clean clone of commit d49fdff, 2026-12-23, with an empty HOME:
+exit status 0, 4,676 s, SIGNOFF OPEN with 18 of 22 rows met and the four open rows (the model's and the
+cocotb bench's) on the pending list; faults check passed (its signoff report:
+build/signoff/nowsar/report.json). Seeds are the mismatch samples 1 to 5 of the converter rows (the
+comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 3 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; fast seeds 1-5: 1, 1, 2, 2, 2; slow seeds 1, 3, 4, 5: 1, 1, 1, 1; slow seed 2 stops at 23.09 us (timestep too small), so the row has no value (pending) | every corner, seeds 1-5 | schematic | CI run 3 |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; fast: 0, 0, -1, -1, -1; slow seeds 1, 3, 4, 5: 0, -1, 0, -1; slow seed 2 stops (pending) | every corner, seeds 1-5 | schematic | CI run 3 |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; fast: -2.5, 0.5, 1.5, 0.5, 5.5; slow seeds 1, 3, 4, 5: -2.5, 0.5, -0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 3 |
-| first_code | <= 16 us | 10.35 us in every run that gave figures | every corner, seeds 1-5 | schematic | CI run 3 |
-| power | <= 12 uW | 4.18 uW | tt | schematic | CI run 3 |
-| pd_current | <= 300 nA | 127.7 nA; vddl at 0.005 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 3 |
-| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 3 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 3 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 3 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 3 |
-| switch_stress | <= 1.0 | 0.895 / 0.940 / 0.884 | tt / slow / fast | schematic | CI run 3 |
-| msb_energy (stretch) | <= 0.6 | 0.516 (21.7 pJ step-wise against 42.1 pJ direct, 8 conversions) | tt | schematic | CI run 3 |
+| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 4 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; slow: 1, 1, 1, 1, 1; fast: 1, 1, 2, 2, 2; all 15 runs complete | every corner, seeds 1-5 | schematic | CI run 4 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; slow: 0, -1, -1, 0, -1; fast: 0, 0, -1, -1, -1 | every corner, seeds 1-5 | schematic | CI run 4 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; slow and fast: -2.5, 0.5, 0.5, -0.5, 5.5 and -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 4 |
+| first_code | <= 16 us | 10.346 to 10.347 us in all 16 runs | every corner, seeds 1-5 | schematic | CI run 4 |
+| power | <= 12 uW | 4.18 uW | tt | schematic | CI run 4 |
+| pd_current | <= 300 nA | 127.7 nA; vddl at 0.005 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 4 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 4 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 4 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 4 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 4 |
+| switch_stress | <= 1.0 | 0.895 / 0.940 / 0.884 | tt / slow / fast | schematic | CI run 4 |
+| msb_energy (stretch) | <= 0.6 | 0.516 (21.7 pJ step-wise against 42.1 pJ direct, 8 conversions) | tt | schematic | CI run 4 |
 | sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
 | model_agreement | <= 1 LSB | not built (pending) | every corner | model and schematic | none |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
-| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 3 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 3 |
-| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 3 |
-| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 3 |
-| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 3 |
-| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.116 mV, fast: -0.320 to -0.322 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic | CI run 3 |
-| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884, worst device the sampler's XNS PMOS in each | tt / slow / fast | schematic | CI run 3 |
-| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | schematic | CI run 3 |
-| pd_entry_vref (project, R11) | <= 10 pC | 3.22 pC from vref (2.10 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic | CI run 3 |
-| cmp_pd_rail (project, R13) | <= 60 mV | 0.005 mV; the adc runs print 0.0001 to 0.005 mV before their release at every corner and seed | fast | schematic | CI run 3 |
-| pd_shares (project, reported, R5) | none | sum 126.9 nA: drivers and stepgen 77.5, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | schematic | CI run 3 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 4 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 4 |
+| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 4 |
+| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 4 |
+| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 4 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.116 mV, fast: -0.320 to -0.322 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic | CI run 4 |
+| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884, worst device the sampler's XNS PMOS in each | tt / slow / fast | schematic | CI run 4 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | schematic | CI run 4 |
+| pd_entry_vref (project, R11) | <= 10 pC | 3.22 pC from vref (2.10 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic | CI run 4 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.005 mV; the adc runs print 0.0001 to 0.005 mV before their release at every corner and seed | fast | schematic | CI run 4 |
+| pd_shares (project, reported, R5) | none | sum 126.9 nA: drivers and stepgen 77.5, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | schematic | CI run 4 |
 
 The cal-short fault (tests/faults/cal_short_open.patch, design review R1) is caught: with it the row
-cal_zero_skew fails (faults check of CI run 3).
+cal_zero_skew fails (faults check of CI run 4). CI run 3, on commit 8a99512 before the step delays'
+NAND order of design note 27, gave the same figures, except that its adc run at slow with seed 2
+stopped at 23.09 us ("timestep too small"), so dc_codes, residual_offset and first_code had no value.
 
 The controller's dynamic power is not in the power row, which holds the analog supply and the
 reference (the controller is co-simulated, not on transistors); an estimate from the converter's own
@@ -120,27 +124,39 @@ comparator is in reset at the sampling instant. The extracted array will replace
 ## Run time (design review R6)
 
 One whole-converter run is the adc deck: 181 clock cycles (27.8 us) of wake-up, four calibration
-conversions and nine conversions. It does not meet the 3-minute target:
+conversions and nine conversions. Targets: 8 minutes of ngspice's "Total analysis time" at tt without
+mismatch on one core (the plan's aim: 3), the slow corner within 1.5 times the tt run, and the whole
+.ci/run within 45 minutes on 8 cores. From the log of CI run 4 (each run's run.log; 8 ngspice runs at
+once on the machine's 8 cores):
 
-| run | time | what shared the machine |
+| run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch, direct ngspice run | 1878 s (31 min) | about 8 ngspice runs on 8 cores |
-| adc at tt, no mismatch, CI run 2 | 1880 s | the 8 runs of CI on 8 cores |
-| adc at tt, seeds 1-5, CI run 2 | 1755 to 1863 s | as above |
-| adc at fast, seeds 1-5, CI run 2 | 1683 to 1891 s | as above |
-| adc at slow (reltol 3e-5, rshunt), seeds 1, 2, 3, 5, CI run 2 | 2414 to 2482 s | as above |
-| pd at fast, CI run 2 | 1876 s | as above |
-| whole CI run 2 (.ci/run) | 75 min | the machine's 8 cores |
-| whole CI run 1 (.ci/run; its slow runs stopped early) | 85 min | 8 cores, with up to 6 other ngspice runs beside it |
+| adc at tt, no mismatch | 151,394 | 1,981 s |
+| adc at tt, seeds 1-5 | 151,483 to 152,367 | 2,006 to 2,056 s |
+| adc at slow, seeds 1-5 | 157,587 to 159,378 | 1,934 to 2,291 s |
+| adc at fast, seeds 1-5 | 149,868 to 150,481 | 1,586 to 1,713 s |
+| pd at fast | 77,832 | 835 s |
+| signoff run, spec rows | | 4,577 s |
+| whole .ci/run | | 4,676 s (78 min) |
 
-(The times of CI run 2 are the "Total analysis time" that each run prints in its run.log.) A run is ten to
-fourteen times the target. Why: the converter has 873 MOS devices on the kit's PSP model and 1042
-cap_cmim instances, each a 55 mohm resistor and a capacitor with a node between; a run takes about
-70,000 time points, some 400 a clock cycle, since the comparator's regeneration, the controller's
-100 ps output edges and the MSB steps each force short steps, at about 25 ms a point on one core.
-Letting the step grow to 20 ns over quiet stretches stopped the runs (doc/design-notes.md, 15).
-CI runs 16 such runs (tt without mismatch, seeds 1 to 5 at three corners) with the other benches, 8 at
-a time, and stays under its 120-minute limit (75 minutes in CI run 2).
+The same tt run on an otherwise idle machine (`signoff sim signoff/nowsar.toml adc --corner tt
+--samples 0`, 2026-12-24, after CI run 4; `make speed` ran beside it for its first 3 minutes): the
+same 151,394 points, 1,532 s (26 minutes), 10.1 ms a point.
+
+Met: the slow corner within 1.5 times the tt run (at most 1.16 times: 2,291 s against 1,981 s; the
+first cut's slow runs stopped, or took 2,414 to 2,482 s with their own options against 1,880 s at tt
+in CI run 2). Not met: 8 minutes a run (26 minutes alone, 33 in CI) and 45 minutes of CI (78).
+Why (doc/design-notes.md, 17 to 28): the second cut halved the cost of a time point (529 MOS on the
+kit's PSP model against 873, msbdrv 36 a pair against 88; the first 4 us at tt with the first cut's
+solver options: 8,147 points and 205 s on the first cut, 8,449 points and about 115 s on the second),
+but every converter run now takes about twice the time points (`make speed`, the first 4 us at tt:
+16,896 points and 174 s on 2026-12-24 after CI run 4, with one other ngspice run beside it;
+8,449 with the default floor) because the configuration's solver options set ngspice's charge
+floor to 5e-16 C (chgtol; default 1e-14). With the default floor the runs at slow and fast stop
+with "timestep too small" wherever a logic gate on a slow ramp starts to switch after a long time
+step (notes 26 to 28); a step delay of inverters in place of the capacitor ramp did not survive the crossings either
+(note 28). The 1042 cap_cmim instances (each a 55 mohm resistor and a capacitor) and the
+controller's 100 ps output edges set the rest. CI stays under its 120-minute limit.
 
 ## Set-up and tests
 

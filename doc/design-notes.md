@@ -134,7 +134,8 @@ machine running other simulations beside it, so only the time points compare exa
     first reading and kept: it makes the interlock independent of the buffers' delays.
 21. **The other drivers' device counts.** lsbdrv is a NOR gate whose supply is vref (4 devices, 8
     before); trimdrv puts pd, d and its enable straight on its output stage (26, 38 before); pdctl has
-    no delay lines (26, 38 before). The LSB and trim drivers no longer use the cut rail at all.
+    no delay lines (24 MOS as it stands after note 24, 38 before). The LSB drivers no longer use the
+    cut rail at all; trimdrv keeps only its decode there.
 22. **The power-down order could not protect the comparator (R9).** The first cut closed the
     top-plate clamps first and let the bottoms fall about 3 ns later; the review asked for the bottoms
     to wait until the clamps had brought the plates near 0. Cause, by hand: the bottoms' fall from
@@ -218,4 +219,25 @@ machine running other simulations beside it, so only the time points compare exa
     again at 23.088 us when its run folder is rerun by hand as it was (132,488 points, 1,608 s), and
     completes with the change (158,965 points, 1,934 s; codes 511, then 63 191 319 447 575 704 832
     960; code error 1 LSB, residual offset -1 LSB, first code 10.35 us, from tools/adc_figures.py),
-    both run side by side with two other runs on the machine.
+    both run side by side with two other runs on the machine. CI run 4 (README, results): all 16
+    converter runs complete, and dc_codes, residual_offset and first_code are met at every corner
+    and seed.
+
+28. **The default charge floor with a step delay of inverters: not adopted.** Aim: the default floor
+    (chgtol 1e-14) halves a converter run's time points (adc at tt, first 4 us: 9,168 points against
+    17,024), if nothing stops without the lower floor. Since every stop with the default floor fell
+    on the slow ramp of a step delay's node n (note 27), the delay was built as a chain of
+    long-channel inverters, no capacitor: six of L = 2 um, W = 0.15 / 0.3 um give 8.5 ns at tt and
+    slow, 12.6 ns at ss 1.08 V 85 C and 5.8 ns at ff 1.32 V -40 C (the capacitor delay: 7.7, 9.7,
+    13.5 and 4.5 ns; stepgen alone on an ideal rail, one delay each). With the default floor:
+    stepgen alone on 300 ohm and 2 pF, 0 of 8 perturbed copies stopped (the capacitor delay: 8 of 8);
+    msbstep at ss_passive_bcs, 0 of 24 perturbed copies (3,930 points against 6,883 with chgtol
+    5e-16); msbstep at slow, fast, ss_lv_hot and ff_passive_wcs completed; adc at tt, slow and fast
+    completed their first 4 us (9,168, 9,375 and 9,081 points). But msbstep stopped at ff_lv_hot
+    (1.791 us) and ff_hv_cold (1.769 us); the adc deck at tt with reltol 1e-3 stopped at 2.249 us, on
+    the chain's last output rising into its NAND (pushed 0.14 V below ground by the NAND's
+    gate-drain charge through a weak last stage); with five stages of 2.2 um and a minimum last
+    inverter, msbstep at ss_passive_bcs stopped at 0.701 us inside the chain (c4 rising, c5 pushed
+    0.15 V above vddl by the long devices' gate-drain charge). So a slow ramp anywhere, not the
+    capacitor, is what the default floor does not survive; kept: the capacitor delay and chgtol
+    5e-16 (runs in a scratch copy of the tree, 2026-12-23, schematic).
