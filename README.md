@@ -139,6 +139,11 @@ once on the machine's 8 cores):
 | signoff run, spec rows | | 4,577 s |
 | whole .ci/run | | 4,676 s (78 min) |
 
+CI run 5, the same `.ci/run` on a clean clone of commit 1abe33a (which changed only README.md, doc/
+and one comment), gave the same time points and figures in less time on a quieter machine: adc at tt
+1,581 s, tt seeds 1,594 to 1,623 s, slow 1,739 to 1,828 s, fast 1,551 to 1,607 s, whole .ci/run
+4,036 s (67 min).
+
 The same tt run on an otherwise idle machine (`signoff sim signoff/nowsar.toml adc --corner tt
 --samples 0`, 2026-12-24, after CI run 4; `make speed` ran beside it for its first 3 minutes): the
 same 151,394 points, 1,532 s (26 minutes), 10.1 ms a point.
