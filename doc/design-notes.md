@@ -206,9 +206,10 @@ machine running other simulations beside it, so only the time points compare exa
     after a 1.4 ns step. Reduced to stepgen alone on a rail of 300 ohm and 2 pF at ss_passive_bcs
     (one second a run, eight perturbed copies each): default floor 8 of 8 stop, chgtol 5e-16 3 of
     8, 1e-16 none; no cure from a Schmitt trigger as the delay's output stage, itl4 50, trap, reltol
-    5e-5 or 3e-5, a rail of 10 to 100 ohm or 10 to 30 pF, or a poly resistor in place of the long
-    NMOS at the same delay (a short delay passes); an ideal rail passed; a 0.3 ns step ceiling
-    passes at 16,000 points against 4,500. Reading: a long accepted step that ends just as a gate
+    5e-5 or 3e-5, or a rail of 10 to 100 ohm or 10 to 30 pF; an ideal rail passed (one run); a
+    0.3 ns step ceiling passes at 16,000 points against 4,500. On the whole msbstep deck with the
+    default floor, a poly resistor in place of the long NMOS at the same delay stopped too (6 of 6
+    perturbed copies); with a delay of under 1 ns it passed (4 of 4). Reading: a long accepted step that ends just as a gate
     on a slow ramp starts to switch is the trigger; that the step then falls to 1e-20 s without
     recovering is the solver's. ngspice's OSDI load routine (read in a recent copy of ngspice's
     source, not the installed build) evaluates every device at the last Newton iterate and has no
