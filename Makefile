@@ -3,6 +3,8 @@
 #   make test    the project's own short tests, then the whole sign-off run
 #   make check   the project's own short tests alone (Python, and the controller's Icarus bench)
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
+#   make layout  the drawn core: build/layout/cdac.gds and msbdrv.gds (layout/dac_core.py)
+#   make dac     the drawn core's own sign-off run (DRC, LVS, extraction, its locked rows)
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
 #   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
@@ -12,13 +14,14 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 BENCH ?= adc
 CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl adc sim cpar speed crossings check test gmid clean
+.PHONY: all setup rtl layout dac adc sim cpar speed crossings check test gmid clean
 
 all: rtl
 
@@ -34,19 +37,28 @@ build/rtl/nowsar_ctrl_cosim.vvp: $(RTL)
 
 rtl: build/rtl/nowsar_ctrl_cosim.vvp
 
-adc: setup rtl
+LAYOUT := build/layout/cdac.gds build/layout/msbdrv.gds
+$(LAYOUT) &: layout/dac_core.py layout/msbdrv.py
+	$(PYTHON) layout/dac_core.py build/layout
+
+layout: $(LAYOUT)
+
+dac: layout
+	signoff run signoff/dac.toml
+
+adc: setup rtl layout
 	signoff sim signoff/nowsar.toml adc --corner tt --samples 0
 
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/nowsar.toml $(BENCH) --corner $(CORNER)
 
-cpar:
+cpar: layout
 	signoff sim signoff/nowsar.toml cpar
 
 # The benchmark runs the whole deck through signoff with tstop = 4 us; the deck's code figures need the
 # whole run, so its rows say "not measured" there, which is expected: only the run's own time points
 # and analysis time are read, and a run that stopped fails the target.
-speed: rtl
+speed: rtl layout
 	-signoff sim signoff/nowsar.toml adc --corner tt --samples 0 --at tstop=4u --out build/speed >build/speed.log 2>&1
 	@log=build/speed/spec/adc/tt_tstop_4u/run.log; test -f $$log || { echo "speed: no run log $$log" >&2; exit 1; }; \
 	! grep -E "Timestep too small|aborted" $$log || { echo "speed: the run stopped" >&2; exit 1; }; \
@@ -59,7 +71,7 @@ speed: rtl
 # tskew over six values: --at tskew=0 keeps its one run. Exit 1 if any run failed or missed a row.
 CROSS_CORNERS := ff_lv_hot ss_lv_hot ff_hv_cold ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := comp_noise comp_offset sampler msbstep pdstress cpar
-crossings: rtl
+crossings: rtl layout
 	@set -o pipefail; fail=0; for c in $(CROSS_CORNERS); do for b in $(CROSS_BENCHES); do \
 	  case $$b in comp_offset) f="--samples 2";; sampler) f="--at tskew=0";; *) f="";; esac; \
 	  echo "== $$b at $$c"; \
@@ -70,8 +82,13 @@ check:
 	$(PYTHON) -m pytest -q tests
 	bash tools/ctl_tb.sh
 
-test: setup rtl check
-	signoff run signoff/nowsar.toml
+# The drawn core's run (a few short jobs) goes beside the converter's, whose longest runs set the time;
+# its log is printed after, and either run's failure fails the target.
+test: setup rtl layout check
+	@mkdir -p build; set +e; signoff run signoff/dac.toml >build/dac-signoff.log 2>&1 & pid=$$!; \
+	signoff run signoff/nowsar.toml; s=$$?; wait $$pid; d=$$?; \
+	echo "== signoff run signoff/dac.toml (exit $$d)"; cat build/dac-signoff.log; \
+	test $$s -eq 0 -a $$d -eq 0
 
 gmid:
 	$(PYTHON) gmid/gmid.py --out build/gmid

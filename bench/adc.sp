@@ -20,6 +20,9 @@ nowsar adc bench: the whole converter on transistors with its co-simulated contr
 xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
+* nowsar_analog is the deck's own include, not a listed cell: a listed parent would hide its drawn
+* children, whose extracted netlists (cdac, msbdrv) signoff supplies by name.
+.include $ROOT/netlist/nowsar_analog.sp
 
 * ---- the controller, co-simulated (rtl/nowsar_ctrl.sv)
 .include $ROOT/bench/ctrl_cosim.inc
@@ -84,7 +87,7 @@ let vin = v(inps) - v(inns)
 set wr_singlescale
 set wr_vecnames
 wrdata adc.txt vin pd trk cal valid cmp c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
-echo "adc: schematic netlists with estimated wire loads; figures of this run: power_uw here, codes from tools/adc_figures.py"
+echo "adc: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads; figures of this run: power_uw here, codes from tools/adc_figures.py"
 * the run time, for the README's table (design review R6)
 rusage time
 * batch mode would run the netlist's analysis a second time after this block: stop here

@@ -1,5 +1,5 @@
 nowsar msbstep bench: break-before-make of the MSB pair drivers (design review R10)
-* The converter's MSB stepping on its own, over two conversions: the six msbdrv pairs, the shared
+* The converter's MSB stepping on its own, over two conversions: the six MSB pair drivers, the shared
 * stepgen, the reservoir and pdctl, on both cdac sides with the sampler (the halves' real load), the
 * LSB groups held at their sampling state by a bench source. The bench stands in for the controller:
 * wake, trk, step, the dac bits and the move flags with the controller's timing (architecture,
@@ -14,7 +14,9 @@ nowsar msbstep bench: break-before-make of the MSB pair drivers (design review R
 *   halves; a driver that makes before it breaks (the first cut: r1 to r2 at each
 *   step's second phase, vref to r2 at its third) passes tens of fC here; a break-before-make one
 *   passes only leakage.
-* Schematic netlists with estimated wire loads; run at slow, where the gates are slowest.
+* The arrays extracted from their layout; the six pairs from their schematic (msbpair), because the
+* path currents are read from named devices, which an extracted netlist renumbers (the drawn bank,
+* msbdrv, is these six pairs with the same decode). Run at slow, where the gates are slowest.
 .param tclk = {1/6.5e6}
 
 vdd vdd 0 {vdd}
@@ -65,12 +67,12 @@ xres r1 r2 wke wkl vref vdd 0 reservoir
 xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
-xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=4
-xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=4
-xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=2
-xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=2
-xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=1
-xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv k=1
+xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
+xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
+xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
+xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
+xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
+xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
 
 * the two devices of each path, at its rail (source = the rail) and at its half (drain = the bottom
 * plate): PSP's ids is the channel current's magnitude and sdint the sign of its drain-source voltage,
@@ -194,7 +196,7 @@ let i_6nb_2h = @n.xm6n.xpb3.nsg13_lv_pmos[sdint]*@n.xm6n.xpb3.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata msbstep.txt step i_8pa_vr i_8pa_vh i_8pa_0r i_8pa_0h i_8pa_1r i_8pa_1h i_8pa_2r i_8pa_2h i_8pb_vr i_8pb_vh i_8pb_0r i_8pb_0h i_8pb_1r i_8pb_1h i_8pb_2r i_8pb_2h i_8na_vr i_8na_vh i_8na_0r i_8na_0h i_8na_1r i_8na_1h i_8na_2r i_8na_2h i_8nb_vr i_8nb_vh i_8nb_0r i_8nb_0h i_8nb_1r i_8nb_1h i_8nb_2r i_8nb_2h i_7pa_vr i_7pa_vh i_7pa_0r i_7pa_0h i_7pa_1r i_7pa_1h i_7pa_2r i_7pa_2h i_7pb_vr i_7pb_vh i_7pb_0r i_7pb_0h i_7pb_1r i_7pb_1h i_7pb_2r i_7pb_2h i_7na_vr i_7na_vh i_7na_0r i_7na_0h i_7na_1r i_7na_1h i_7na_2r i_7na_2h i_7nb_vr i_7nb_vh i_7nb_0r i_7nb_0h i_7nb_1r i_7nb_1h i_7nb_2r i_7nb_2h i_6pa_vr i_6pa_vh i_6pa_0r i_6pa_0h i_6pa_1r i_6pa_1h i_6pa_2r i_6pa_2h i_6pb_vr i_6pb_vh i_6pb_0r i_6pb_0h i_6pb_1r i_6pb_1h i_6pb_2r i_6pb_2h i_6na_vr i_6na_vh i_6na_0r i_6na_0h i_6na_1r i_6na_1h i_6na_2r i_6na_2h i_6nb_vr i_6nb_vh i_6nb_0r i_6nb_0h i_6nb_1r i_6nb_1h i_6nb_2r i_6nb_2h
-echo "msbstep: schematic netlists with estimated wire loads; figures from tools/msb_figures.py"
+echo "msbstep: arrays extracted, pair drivers schematic (msbpair); figures from tools/msb_figures.py"
 quit
 .endc
 .end

@@ -25,6 +25,9 @@ nowsar pd bench: power-down current of the whole converter, clock running, and t
 xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
+* nowsar_analog is the deck's own include, not a listed cell: a listed parent would hide its drawn
+* children, whose extracted netlists (cdac, msbdrv) signoff supplies by name.
+.include $ROOT/netlist/nowsar_analog.sp
 .include $ROOT/bench/ctrl_cosim.inc
 xctl clk_d pd cmp trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
@@ -68,7 +71,7 @@ set wr_singlescale
 set wr_vecnames
 let vddl = v(xdut.vddl)
 wrdata pd.txt pd trk cal valid vddl
-echo "pd: schematic netlists with estimated wire loads"
+echo "pd: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads"
 * the run time, for the README's table (design review R6)
 rusage time
 * batch mode would run the netlist's analysis a second time after this block: stop here

@@ -6,7 +6,8 @@ nowsar pdshare bench: each analog block's share of the power-down current (desig
 * inside pdctl's (the header's leakage). Twenty cycles; the shares are the mean currents over the last
 * ten, from a transient (a failed operating point would leave latches undecided). share_sum_na is
 * their total, to hold against the pd bench's i_pd_na (the whole converter, clock running).
-* Sources as in the adc bench (architecture, section 5). Schematic netlists with estimated wire loads.
+* Sources as in the adc bench (architecture, section 5). The DAC arrays and the MSB
+* driver bank extracted from their layout (capacitance), the other blocks schematic.
 .param tclk = {1/6.5e6}
 .param tw0 = {10*tclk}
 .param tw1 = {20*tclk}
@@ -28,12 +29,8 @@ xs_res s_r1 s_r2 s_0 s_0 s_vref s_res 0 reservoir
 vsb_drv s_drv 0 {vdd}
 vsr_drv s_vrefd 0 {vref}
 xs_stp s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_vddl 0 stepgen
-xs_m8p s_b1 s_b2 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=4
-xs_m8n s_b3 s_b4 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=4
-xs_m7p s_b5 s_b6 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=2
-xs_m7n s_b7 s_b8 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=2
-xs_m6p s_b9 s_b10 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=1
-xs_m6n s_b11 s_b12 s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv k=1
+xs_m s_b1 s_b2 s_b3 s_b4 s_b5 s_b6 s_b7 s_b8 s_b9 s_b10 s_b11 s_b12 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0
++ s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv
 xs_l5p s_c1 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=1u wn=0.5u
 xs_l5n s_c2 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=1u wn=0.5u
 xs_l4p s_c3 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=0.6u wn=0.3u
@@ -82,7 +79,7 @@ cs_tn s_tn 0 7p
 .control
 set num_threads=1
 run
-echo "pdshare: schematic netlists with estimated wire loads; each block alone in its power-down state"
+echo "pdshare: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads; each block alone in its power-down state"
 quit
 .endc
 .end

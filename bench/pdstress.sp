@@ -12,7 +12,8 @@ nowsar pdstress bench: device voltages on the top plates through a power-down en
 * stress_ratio (tools/stress.py): the largest |Vgs|, |Vgd| or |Vds| over its rating of every device of
 * the sampler, of the comparator's input pair and of the two trim drivers' shorts, all the devices
 * with a terminal on topp or topn (sg13_lv 1.65 V, sg13_hv 3.3 V).
-* Schematic netlists with estimated wire loads.
+* The DAC arrays and the MSB driver bank extracted from their layout (capacitance); the other blocks
+* schematic with estimated wire loads.
 .param tclk = {1/6.5e6}
 .param trel = {0.25*tclk}
 .param tpd = {6.25*tclk}
@@ -20,6 +21,9 @@ nowsar pdstress bench: device voltages on the top plates through a power-down en
 xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
+* nowsar_analog is the deck's own include, not a listed cell: a listed parent would hide its drawn
+* children, whose extracted netlists (cdac, msbdrv) signoff supplies by name.
+.include $ROOT/netlist/nowsar_analog.sp
 
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
@@ -93,7 +97,7 @@ set num_threads=1
 run
 write stress.raw
 listing e > stress_devices.txt
-echo "pdstress: schematic netlists with estimated wire loads"
+echo "pdstress: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads"
 quit
 .endc
 .end

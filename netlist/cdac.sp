@@ -8,12 +8,15 @@
 * = 0.33 %, gives 3 sigma of the midscale DNL = 3*sqrt(511)*0.33 % = 0.23 LSB against 0.5
 * ("Low-power analog-to-digital conversion", section 6.3.8). Ctot = 512 Cu + Cpar = about 7 pF per
 * side, so kT/C is 0.04 mV rms at 85 C (section 6.3.7 of the same text).
-* Cd = 9 Cu - Cpar sets the gain exactly (design review R2); cdw/cdl size it. Bench cpar at tt on the
-* schematic: Cu = 13.98 fF, Cpar = 41.8 fF (wire estimate, sampler, comparator in reset), so Cd = 84.0 fF:
-* a cap_cmim of 8.03 x 8.03 um gives 84.0 fF (README, "Top-plate parasitic").
-* Estimated wire loads until the array is drawn: ctw on the top plate (long top-plate bus over the
-* array, about 25 fF against the substrate) and 0.05 fF a unit on each bottom-plate net.
-.subckt cdac top b8a b8b b7a b7b b6a b6b b5 b4 b3 b2 b1 b0 vss cdw=8.03u cdl=8.03u ctw=25f
+* Cd = 9 Cu - Cpar sets the gain exactly (design review R2). Bench cpar at tt on the extracted array:
+* the mean unit with its wiring 14.58 fF; inside the array the top plate carries 114.4 fF to vss (Cd,
+* the spare unit and 52 fF of wiring); the sampler and the comparator in reset add 16.8 fF; so Cd is
+* 5.61 x 5.61 um, with layout/dac_core.py's CD_W and CD_L (README, "Top-plate parasitic").
+* Drawn by layout/dac_core.py (common centroid, 32 x 16 sites and a ring of dummies); every bench
+* simulates the extracted layout, so this schematic holds devices only (the wire loads that stood for
+* the metal before the array was drawn are gone). The site left over in the 32 x 16 grid holds a
+* spare unit to vss (xs), mirrored with C0; it adds to Cd.
+.subckt cdac top b8a b8b b7a b7b b6a b6b b5 b4 b3 b2 b1 b0 vss
 x8a top b8a cu128
 x8b top b8b cu128
 x7a top b7a cu64
@@ -26,22 +29,9 @@ x3 top b3 cu8
 x2 top b2 cu4
 x1 top b1 cu2
 x0 top b0 cu1
-* dummy: one cap_cmim sized to 9 Cu - Cpar, bottom plate on vss
-xd top vss cap_cmim w={cdw} l={cdl}
-* estimated wire loads (not devices: they stand for metal until extraction)
-cwt top vss {ctw}
-cw8a b8a vss 6.4f
-cw8b b8b vss 6.4f
-cw7a b7a vss 3.2f
-cw7b b7b vss 3.2f
-cw6a b6a vss 1.6f
-cw6b b6b vss 1.6f
-cw5 b5 vss 1.6f
-cw4 b4 vss 0.8f
-cw3 b3 vss 0.4f
-cw2 b2 vss 0.2f
-cw1 b1 vss 0.1f
-cw0 b0 vss 0.05f
+* dummy: one cap_cmim sized to 9 Cu - Cpar, less the spare unit, bottom plate on vss
+xd top vss cap_cmim w=5.61u l=5.61u
+xs top vss cu1
 .ends cdac
 
 * the unit and its binary tree

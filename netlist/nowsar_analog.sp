@@ -33,12 +33,8 @@ xl1p b1p dp1 dpd vref vdd vss lsbdrv wp=0.3u wn=0.15u
 xl0p b0p dp0 dpd vref vdd vss lsbdrv wp=0.3u wn=0.15u
 xt3p b3p topp trk dp3 dpd vref vddl vdd vss trimdrv
 * ---- MSB pair drivers: dac_p[k] moves P's A half and N's B half, dac_n[k] the other pair
-xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=4
-xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=4
-xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=2
-xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=2
-xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=1
-xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv k=1
+xm b8ap b8bn b8an b8bp b7ap b7bn b7an b7bp b6ap b6bn b6an b6bp dp8 dn8 dp7 dn7 dp6 dn6 mp8 mn8 mp7 mn7 mp6 mn6
++ ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv
 * ---- N side: array and its LSB and trim drivers
 xdacn topn b8an b8bn b7an b7bn b6an b6bn b5n b4n b3n b2n b1n b0n vss cdac
 xl5n b5n dn5 dpd vref vdd vss lsbdrv wp=1u wn=0.5u

@@ -1,0 +1,527 @@
+#!/usr/bin/env python3
+"""msbdrv: layout of the bank of six MSB pair drivers (netlist/msbdrv.sp, netlist/msbpair.sp).
+
+Usage: python3 layout/msbdrv.py build/layout/msbdrv.gds      (msbdrv_cell() returns the top cell)
+
+Layout choices, and why:
+- Devices are the kit's PCells 'nmos' and 'pmos' (SG13_dev), made by $PYTHON_EXE one at a time and
+  written to build/layout/pcells/ afresh each run. One finger each (ng = 1): the extracted netlist keeps every finger as
+  a PSP device and the converter's run time follows the device count, so the bank extracts to exactly
+  the schematic's 216 MOS. Sizes are the schematic's, device for device.
+- Each pair is one horizontal band: a PMOS row on top, an NMOS row below it, and between them a channel
+  of horizontal Metal3 tracks, one per net. PMOS terminals drop to their track on vertical Metal2 stubs;
+  NMOS terminals rise on vertical Metal4 stubs (a via stack at the device), so the two rows' stubs can
+  never collide whatever their x and the track order. Series nodes of a stack (xa, ya, ra1, ra2, the
+  NAND's n1) are short Metal1 bridges between neighbouring devices; sources on vdd or vss run straight
+  out in Metal1 to the row's tap strip. Gates are contacted beside the device (poly jog), on the
+  channel side, so that gate, source and drain stubs rise on three columns 0.51 um apart.
+- Mirror symmetry: in every band the A output stage and its reservoir switches sit at the left end
+  and the B stage at the right end, device for device mirrored about the cell's centre line, and the
+  A and B outputs share one 1 um Metal3 track that leaves at the left and right edges: the output wire
+  to the left array and the one to the right array are mirror images (equal length; the extracted
+  loads of a pair's two outputs agree within 1.5%). The band of pair xKn is the band of xKp mirrored,
+  so every left-edge output comes from a band's left half (bKap, bKbp) and every right-edge output
+  from a right half (bKan, bKbn).
+- Wells: one NWell per row half on vdd, and the three go-path inverters' PMOS (on vddl, whose bulk is
+  vddl) in their own NWell in the middle, 1.8 um clear of the vdd wells (NW.b1). NWell ties are a strip
+  along the top of each PMOS row, substrate ties a strip along the bottom of each NMOS row: every P+ and
+  N+ diffusion is within 13 um of a tie (LU.a, LU.b ask for 20 um).
+- Metal: Metal1 inside a device row, Metal2 PMOS stubs and the vdd and vss rails of a band (over the
+  tie strips), Metal3 channel tracks and the outputs, Metal4 NMOS stubs and the straps that carry the
+  rails and the inputs across the bands (ports at the top and bottom edges; a pair's own go and mv
+  strap runs only from its band to the nearer edge, the shared lines the full height). Tracks run from
+  their strap to their farthest stub only; the two on each side of the output track are made
+  symmetric about the centre line so that both outputs see the same neighbours. The straps sit in two
+  fields of equal width outside the devices, one each side, mirror images of each other, so the
+  outputs cross the same strap geometry on either side. Rails and reservoir lines are 1 um wide
+  (about 0.5 mA peak for a C8 half). Metal5 and TopMetal1 are not used.
+"""
+import os
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PCELLS = os.path.join(ROOT, "build", "layout", "pcells")
+
+ACT, POLY, CONT, NW, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+M1, V1, M2, V2, M3, V3, M4 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0)
+TXT = {M1: (8, 25), M2: (10, 25), M3: (30, 25), M4: (50, 25)}
+
+G = 0.005                      # drawing grid
+
+
+def s(v):
+    return round(round(v / G) * G, 4)
+
+
+# ---------------------------------------------------------------- PCells
+_MAKE = r"""
+import sys, os
+K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
+sys.path[:0] = [K, K + '/pycell4klayout-api/source/python']
+import pya, sg13g2_pycell_lib
+kind, w, l, out = sys.argv[1:5]
+ly = pya.Layout(); ly.dbu = 0.001
+top = ly.create_cell('t')
+pc = ly.create_cell(kind, 'SG13_dev', {'w': w + 'u', 'l': l + 'u', 'ng': '1'})
+top.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
+ly.write(out)
+"""
+_cells = {}
+
+
+def pcell(kind, w, l):
+    """The kit's one-finger device as a gdstk cell, made afresh by the kit's PCell once a run (one
+    PCell at a time; build/layout/pcells holds this run's devices, never read by a later run)."""
+    key = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
+    if key in _cells:
+        return _cells[key]
+    os.makedirs(PCELLS, exist_ok=True)
+    path = os.path.join(PCELLS, key + ".gds")
+    key = "msbdrv_" + key            # our cells' names, apart from any other block's in a shared library
+    if os.path.exists(path):
+        os.remove(path)
+    exe = os.environ.get("PYTHON_EXE")
+    if not exe:
+        sys.exit("msbdrv.py: PYTHON_EXE (the Python with the klayout module) is not set")
+    subprocess.run([exe, "-c", _MAKE, kind, f"{w:g}", f"{l:g}", path], check=True)
+    lib = gdstk.read_gds(path)
+    src = next(c for c in lib.cells if c.name == kind)
+    cell = gdstk.Cell(key)
+    for p in src.polygons:          # shapes only: the PCell's own text is no port of ours
+        cell.add(p.copy())
+    _cells[key[len("msbdrv_"):]] = cell
+    return cell
+
+
+# ---------------------------------------------------------------- the pair's devices
+def devices(k):
+    """(name, kind, w, l, d, g, s, fx) of one msbpair, per row, left to right, as placed.
+    fx = +1: source left, drain right, gate contact right of the drain; fx = -1 mirrored."""
+    wl = 0.3 * k + 0.3                                   # xga, xgb, xh, xhb NMOS
+    wph = 0.6 * k + 0.3                                  # xhb PMOS
+    P_A = [("XPA1", 3 * k, "xa", "ga", "vref", +1), ("XPA2", 3 * k, "bota", "hb", "xa", +1),
+           ("XPA3", 2.4 * k, "bota", "h", "ra2", -1), ("XPA4", 2.4 * k, "ra2", "ga2b", "r2", -1)]
+    P_B = [("XPB1", 3 * k, "xb", "gb", "vref", -1), ("XPB2", 3 * k, "botb", "hb", "xb", -1),
+           ("XPB3", 2.4 * k, "botb", "h", "rb2", +1), ("XPB4", 2.4 * k, "rb2", "ga1b", "r2", +1)]
+    N_A = [("XNA1", k, "ya", "ga", "vss", +1), ("XNA2", k, "bota", "h", "ya", +1),
+           ("XNA3", 1.2 * k, "bota", "hb", "ra1", -1), ("XNA4", 1.2 * k, "ra1", "ga1", "r1", -1)]
+    N_B = [("XNB1", k, "yb", "gb", "vss", -1), ("XNB2", k, "botb", "h", "yb", -1),
+           ("XNB3", 1.2 * k, "botb", "hb", "rb1", +1), ("XNB4", 1.2 * k, "rb1", "ga2", "r1", +1)]
+    P_D = [("xga.XMPA", wl, "ga", "gobd", "vdd", +1), ("xga.XMPB", wl, "ga", "pdb", "vdd", +1),
+           ("xh.XMPA", wl, "h", "mv", "vdd", +1), ("xh.XMPB", wl, "h", "nf", "vdd", +1),
+           "well",
+           ("xgo.XMP", 0.6, "gob", "go", "vddl", +1), ("xgo2.XMP", 0.6, "god", "gob", "vddl", +1, 0.4),
+           ("xgo3.XMP", 0.6, "gobd", "god", "vddl", +1, 0.4),
+           "well",
+           ("xgb.XMPA", wl, "gb", "god", "vdd", +1), ("xgb.XMPB", wl, "gb", "pdb", "vdd", +1),
+           ("xhb.XMP", wph, "hb", "h", "vdd", +1)]
+    N_D = [("xga.XMNB", wl, "n1a", "pdb", "vss", +1), ("xga.XMNA", wl, "ga", "gobd", "n1a", +1),
+           ("xh.XMNB", wl, "n1h", "nf", "vss", +1), ("xh.XMNA", wl, "h", "mv", "n1h", +1),
+           ("xgo.XMN", 0.3, "gob", "go", "vss", +1), ("xgo2.XMN", 0.3, "god", "gob", "vss", +1, 0.4),
+           ("xgo3.XMN", 0.3, "gobd", "god", "vss", +1, 0.4),
+           ("xgb.XMNB", wl, "n1b", "pdb", "vss", +1), ("xgb.XMNA", wl, "gb", "god", "n1b", +1),
+           ("xhb.XMN", wl, "hb", "h", "vss", +1)]
+
+    def norm(lst):
+        out = []
+        for d in lst:
+            if d == "well":
+                out.append(d)
+                continue
+            name, w, dn, gn, sn, fx = d[:6]
+            out.append(dict(name=name, w=round(w, 3), l=d[6] if len(d) > 6 else 0.13, d=dn, g=gn, s=sn, fx=fx))
+        return out
+    return dict(P=(norm(P_A), norm(P_D), norm(P_B)), N=(norm(N_A), norm(N_D), norm(N_B)))
+
+
+LOCAL = {"xa", "xb", "ya", "yb", "ra1", "ra2", "rb1", "rb2", "n1a", "n1b", "n1h"}   # Metal1 bridges
+TIED = {"P": "vdd", "N": "vss"}                                                      # to the tap strip
+
+# geometry of a device in its own frame: gate centre at x = 0, diffusion from y = 0 away from the
+# channel (y > 0), channel side at y < 0.
+GY = -0.40          # gate contact centre (Cnt.e: 0.32 um from the diffusion)
+VY = 0.15           # source/drain via, near the channel end of the diffusion
+PAD = 0.145         # half of a 0.29 um Metal1/2/3 landing pad (via 0.19 + 0.05 all round)
+
+
+def sd_off(l):
+    return l / 2 + 0.19      # source/drain contact column from the gate centre (PCell: 0.11 + 0.08)
+
+
+def extent(dev):
+    """left and right reach (Metal1 pads, poly pad) about the gate centre, in the device's fx."""
+    sd = sd_off(dev["l"])
+    left, right = sd + PAD, sd + 0.51 + 0.15
+    return (-left, right) if dev["fx"] > 0 else (-right, left)
+
+
+def row_geometry(groups):
+    """Positions of one row about its own origins: the A group from 0 rightwards (and its width), the
+    decode centred on 0 (and its half width). Devices are 0.22 um apart pad to pad; where the bulk
+    changes (the "well" marks), diffusions are 0.31 + 1.8 + 0.31 um apart plus margin (NW.b1)."""
+    a, dec, _ = groups
+    gap = 0.22
+    xa, x = [], 0.0
+    for dev in a:
+        lo, hi = extent(dev)
+        xa.append(x - lo)
+        x = x - lo + hi + gap
+    a_width = x - gap
+    xs, prev, well = [], None, False
+    for dev in dec:
+        if dev == "well":
+            well = True
+            continue
+        lo, hi = extent(dev)
+        if prev is None:
+            x = -lo
+        else:
+            pdev, px = prev
+            x = px + extent(pdev)[1] + gap - lo
+            if well:
+                act = 0.31 + 1.8 + 0.31 + 0.05
+                x = max(x, px + pdev["l"] / 2 + 0.34 + act + dev["l"] / 2 + 0.34)
+        well = False
+        xs.append(x)
+        prev = (dev, x)
+    left = xs[0] + extent([d for d in dec if d != "well"][0])[0]
+    right = xs[-1] + extent(prev[0])[1]
+    mid = (left + right) / 2
+    return xa, a_width, [v - mid for v in xs], (right - left) / 2
+
+
+def place_row(groups, xd):
+    """x of every device: the A group from -xd rightwards, the B group its mirror, the decode centred."""
+    xa, a_width, xdec, half = row_geometry(groups)
+    assert a_width + 0.3 + half <= xd + 1e-6
+    return [s(v - xd) for v in xa], [s(v) for v in xdec], [s(xd - v) for v in xa]
+
+
+def half_width(k):
+    """The smallest xd that fits both rows of a band (0.3 um between the output group and the decode)."""
+    g = devices(k)
+    need = 0
+    for row in "PN":
+        _, a_width, _, half = row_geometry(g[row])
+        need = max(need, a_width + 0.3 + half)
+    return s(need + 0.0025)
+
+
+# ---------------------------------------------------------------- straps and tracks
+SIG_W, PWR_W, STRAP_GAP = 0.3, 1.0, 0.3
+LEFT = ["dp8", "mp8", "dp7", "mp7", "dp6", "mp6", "nf", "ga1", "ga1b", ("vss", PWR_W), ("vref", PWR_W), ("r1", PWR_W)]
+RIGHT = ["dn8", "mn8", "dn7", "mn7", "dn6", "mn6", "pdb", "ga2", "ga2b", ("vdd", PWR_W), ("vddl", PWR_W), ("r2", PWR_W)]
+GLOBAL = ["nf", "ga1", "ga1b", "vref", "r1", "pdb", "ga2", "ga2b", "vddl", "r2"]     # channel tracks to straps
+
+# the channel's tracks, top (PMOS side) to bottom (NMOS side); a pair a|b shares one y, a left, b right
+TRACKS = [("vddl", 0.2), ("vref", 1.0), ("r2", 1.0), ("ga2b", 0.2), ("ga1b", 0.2), ("go", 0.2), ("gob", 0.2),
+          ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("pdb", 0.2), ("mv", 0.2), ("nf", 0.2), ("h", 0.2),
+          ("hb", 0.2), ("bota|botb", 1.0), ("ga1", 0.2), ("ga2", 0.2), ("r1", 1.0)]
+TRACK_GAP = 0.25
+_io = [t[0] for t in TRACKS].index("bota|botb")
+NEAR_OUT = {t[0] for t in TRACKS[_io - 2:_io + 3]} - {"bota|botb"}     # the output track's neighbours
+
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+        self.mx, self.y0 = 1, 0.0
+
+    def box(self, layer, x0, y0, x1, y1):
+        xa, xb = sorted((self.mx * x0, self.mx * x1))
+        self.cell.add(gdstk.rectangle((s(xa), s(self.y0 + min(y0, y1))), (s(xb), s(self.y0 + max(y0, y1))),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def via(self, layer, x, y, n_y=1):
+        """n_y vias of 0.19 um, 0.42 um apart in y, centred on (x, y)."""
+        for i in range(n_y):
+            yc = y + (i - (n_y - 1) / 2) * 0.42
+            self.box(layer, x - 0.095, yc - 0.095, x + 0.095, yc + 0.095)
+
+    def device(self, cell, l, xc, yb, fx, fy):
+        """the PCell with its gate centre at xc and its diffusion edge at yb, mirrored by fx, fy."""
+        g = l / 2 + 0.34
+        fx = fx * self.mx
+        xc = self.mx * xc
+        if fx > 0:
+            ref = gdstk.Reference(cell, (s(xc - g), s(self.y0 + yb)), x_reflection=fy < 0)
+        elif fy > 0:
+            ref = gdstk.Reference(cell, (s(xc + g), s(self.y0 + yb)), rotation=3.141592653589793, x_reflection=True)
+        else:
+            ref = gdstk.Reference(cell, (s(xc + g), s(self.y0 + yb)), rotation=3.141592653589793)
+        self.cell.add(ref)
+
+
+def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
+    """Draw one pair at height y0 (mx = -1: mirrored about the centre line). Returns (height, outputs)."""
+    dr.mx, dr.y0 = mx, y0
+    g = devices(k)
+    placed = {}
+    for row in "PN":
+        xa, xdec, xb = place_row(g[row], xd)
+        a, dec, b = g[row]
+        lst = list(zip(a, xa)) + list(zip([d for d in dec if d != "well"], xdec)) + list(zip(b, xb))
+        placed[row] = sorted(lst, key=lambda t: t[1])
+    wmax = {r: max(d["w"] for d, _ in placed[r]) for r in "PN"}
+
+    # ---- vertical plan (band-local y)
+    y_ptap = 0.0                               # substrate tie strip, Metal1 0.6 um
+    y_n = 0.6 + 0.75 + wmax["N"]               # NMOS diffusion edge on the channel side
+    y = y_n + 0.755 + 0.25                      # above the NMOS gate and via-stack pads
+    ty = {}
+    for name, w in reversed(TRACKS):
+        ty[name] = (y + w / 2, w)
+        y += w + TRACK_GAP
+    y_p = y - TRACK_GAP + 0.8                  # PMOS diffusion edge on the channel side
+    y_ntap = y_p + wmax["P"] + 0.75            # NWell tie strip, Metal1 0.6 um
+    y_nw_top = y_ntap + 0.6 + 0.2
+    height = y_nw_top + 0.65
+
+    def track_of(net):
+        for name, (yc, w) in ty.items():
+            if net in name.split("|"):
+                return yc, w
+        raise KeyError(net)
+
+    stubs = {}                                 # net -> list of x of the stubs landing on its track
+    # ---- devices, their contacts, stubs, bridges and tap runs
+    for row in "PN":
+        fy = 1 if row == "P" else -1
+        yb = y_p if row == "P" else y_n
+        for i, (dev, x) in enumerate(placed[row]):
+            kind = "pmos" if row == "P" else "nmos"
+            l, w, fx = dev["l"], dev["w"], dev["fx"]
+            dr.device(pcell(kind, w, l), l, x, yb, fx, fy)
+            sd = sd_off(l)
+
+            def Y(v):            # device frame to band
+                return yb + fy * v
+
+            def X(v):
+                return x + fx * v
+            # gate: poly down from the gate, across to a contact beside the drain
+            gx = sd + 0.51
+            dr.box(POLY, X(-l / 2), Y(-0.18), X(l / 2), Y(GY - 0.065))
+            dr.box(POLY, X(-l / 2), Y(GY - 0.065), X(gx), Y(GY + 0.065))
+            dr.box(POLY, X(gx - 0.15), Y(GY - 0.15), X(gx + 0.15), Y(GY + 0.15))
+            dr.box(CONT, X(gx - 0.08), Y(GY - 0.08), X(gx + 0.08), Y(GY + 0.08))
+            dr.box(M1, X(gx - 0.15), Y(GY - 0.17), X(gx + 0.15), Y(GY + 0.15))   # 0.096 um2 (M1.d)
+            terms = [(gx, GY, dev["g"])]
+            vy = min(VY, w / 2)
+            for side, net in ((-sd, dev["s"]), (sd, dev["d"])):
+                if net == TIED[row]:
+                    # straight out to the tap strip on the far side
+                    y_end = (y_ntap + 0.1) if row == "P" else (y_ptap + 0.5)
+                    dr.box(M1, X(side - 0.08), Y(w - 0.1), X(side + 0.08), y_end)
+                    continue
+                if net in LOCAL:
+                    # Metal1 bridge to the neighbour's facing contact column, beyond the diffusion
+                    nb = [(d2, x2) for d2, x2 in placed[row] if d2 is not dev and net in (d2["d"], d2["s"])]
+                    assert len(nb) == 1, (dev["name"], net)
+                    d2, x2 = nb[0]
+                    assert abs(x2 - x) < 3.0 and d2["w"] == w, (dev["name"], d2["name"])
+                    col2 = x2 + d2["fx"] * sd_off(d2["l"]) * (1 if d2["d"] == net else -1)
+                    assert (col2 - x2) * (X(side) - x) < 0, ("bridge columns do not face", dev["name"], d2["name"])
+                    xl, xr = sorted((X(side), col2))
+                    dr.box(M1, X(side - 0.08), Y(w - 0.1), X(side + 0.08), Y(w + 0.45))
+                    dr.box(M1, xl - 0.08, Y(w + 0.15), xr + 0.08, Y(w + 0.45))
+                    continue
+                if net == "vddl":        # the vddl PMOS: both to the vddl tie strip and to the channel
+                    dr.box(M1, X(side - 0.08), Y(w - 0.1), X(side + 0.08), y_ntap + 0.1)
+                terms.append((side, vy, net))
+            for tx, tyy, net in terms:
+                xx = X(tx)
+                yt, wt = track_of(net)
+                nv = 2 if wt >= 1.0 else 1
+                dr.box(M1, xx - PAD, Y(tyy - PAD - 0.03), xx + PAD, Y(tyy + PAD))   # 0.093 um2 (M1.d)
+                dr.via(V1, xx, Y(tyy))
+                if row == "P":
+                    dr.box(M2, xx - 0.1, yt - 0.21 * (nv - 1) - PAD, xx + 0.1, Y(tyy) + PAD)
+                    dr.via(V2, xx, yt, nv)
+                else:
+                    # via stack to Metal4; pads long enough for the minimum Metal2/3 area
+                    for lay, vl in ((M2, V2), (M3, V3)):
+                        dr.box(lay, xx - PAD, Y(tyy) - PAD, xx + PAD, Y(tyy) + PAD + 0.21)
+                        dr.via(vl, xx, Y(tyy))
+                    top = yt + 0.21 * (nv - 1) + PAD
+                    dr.box(M4, xx - 0.1, Y(tyy) - PAD, xx + 0.1, top)
+                    dr.via(V3, xx, yt, nv)
+                stubs.setdefault(net, []).append(xx)
+
+    # ---- tracks
+    outputs = {}
+    for name, (yc, w) in ty.items():
+        nets = name.split("|")
+        segs = []
+        for net in nets:
+            xs = list(stubs.get(net, []))
+            if net in GLOBAL:                   # from the strap to the farthest stub, no further
+                xs += [strap_x[net] * mx - 0.5, strap_x[net] * mx + 0.5]   # past the strap's vias
+            if net == "go":
+                xs += [strap_x[go_name] * mx - 0.5, strap_x[go_name] * mx + 0.5]
+            if net == "mv":
+                xs += [strap_x[mv_name] * mx - 0.5, strap_x[mv_name] * mx + 0.5]
+            if net == "bota":
+                xs.append(-xc)
+                outputs["bota"] = (-xc * mx, y0 + yc)
+            if net == "botb":
+                xs.append(xc)
+                outputs["botb"] = (xc * mx, y0 + yc)
+            if not xs:
+                continue
+            x0, x1 = min(xs), max(xs)
+            if name in NEAR_OUT:
+                # symmetric about the centre line, so that the A and B output tracks have the same
+                # neighbours over the same length on both sides
+                x1 = max(-x0, x1)
+                x0 = -x1
+            lo, hi = (x0 - 0.15 if x0 > -xc else -xc), (x1 + 0.15 if x1 < xc else xc)
+            segs.append((lo, hi))
+            dr.box(M3, lo, yc - w / 2, hi, yc + w / 2)
+        if len(segs) == 2:
+            assert segs[0][1] + 0.25 <= segs[1][0], (name, segs)
+        outputs[("track",) + tuple(nets)] = (y0 + yc, w)
+
+    # ---- wells and taps
+    for row, (lst, ytap) in (("P", (placed["P"], y_ntap)), ("N", (placed["N"], y_ptap))):
+        if row == "N":
+            dr.box(M1, -xc, ytap, xc, ytap + 0.6)
+            dr.box(M2, -xc, ytap, xc, ytap + 0.6)          # vss rail doubled in Metal2 (NA1's pulls)
+            for i in range(int((2 * xc - 1.2) / 1.0) + 1):
+                dr.via(V1, -xc + 0.6 + i * 1.0, ytap + 0.3)
+            dr.box(ACT, -xd, ytap + 0.09, xd, ytap + 0.51)
+            dr.box(PSD, -xd - 0.03, ytap + 0.06, xd + 0.03, ytap + 0.54)
+            n = int((2 * xd - 0.3) / 0.36)
+            for i in range(n):
+                cx = s(-xd + 0.15 + i * 0.36 + ((2 * xd - 0.3) - (n - 1) * 0.36) / 2)
+                dr.box(CONT, cx - 0.08, ytap + 0.22, cx + 0.08, ytap + 0.38)
+            continue
+        # NWells: split where the bulk changes (vdd | vddl | vdd)
+        groups, cur = [], []
+        for dev, x in lst:
+            bulk = "vddl" if dev["s"] == "vddl" else "vdd"
+            if cur and cur[0][0] != bulk:
+                groups.append(cur)
+                cur = []
+            cur.append((bulk, dev, x))
+        groups.append(cur)
+        for gi, grp in enumerate(groups):
+            xl = min(x - (d["l"] / 2 + 0.34) for _, d, x in grp) - 0.31
+            xr = max(x + (d["l"] / 2 + 0.34) for _, d, x in grp) + 0.31
+            if gi == 0:
+                xl = min(xl, -xd)
+            if gi == len(groups) - 1:
+                xr = max(xr, xd)
+            dr.box(NW, xl, y_p - 0.8, xr, y_nw_top)
+            a0, a1 = xl + 0.24, xr - 0.24
+            dr.box(ACT, a0, ytap + 0.09, a1, ytap + 0.51)
+            dr.box(M1, a0, ytap, a1, ytap + 0.6)
+            n = int((a1 - a0 - 0.3) / 0.36) + 1
+            for i in range(n):
+                cx = s(a0 + 0.15 + i * 0.36 + ((a1 - a0 - 0.3) - (n - 1) * 0.36) / 2)
+                dr.box(CONT, cx - 0.08, ytap + 0.22, cx + 0.08, ytap + 0.38)
+            if grp[0][0] == "vdd":     # the vdd strips meet on a Metal2 rail over the whole band
+                for i in range(int((a1 - a0 - 0.3) / 1.0) + 1):
+                    dr.via(V1, a0 + 0.3 + i * 1.0, ytap + 0.3)
+    dr.box(M2, -xc, y_ntap, xc, y_ntap + 0.6)
+    outputs["y_vdd"] = y0 + y_ntap + 0.3
+    outputs["y_vss"] = y0 + y_ptap + 0.3
+    return height, outputs
+
+
+def msbdrv_cell():
+    top = gdstk.Cell("msbdrv")
+    dr = Drawing(top)
+    xd = max(half_width(k) for k in (4, 2, 1))
+    # strap fields: mirror images of each other
+    strap_x, x = {}, xd + 0.8
+    widths = {}
+    for lname, rname in zip(LEFT, RIGHT):
+        lw = lname[1] if isinstance(lname, tuple) else SIG_W
+        rw = rname[1] if isinstance(rname, tuple) else SIG_W
+        w = max(lw, rw)
+        ln = lname[0] if isinstance(lname, tuple) else lname
+        rn = rname[0] if isinstance(rname, tuple) else rname
+        strap_x[ln], strap_x[rn] = s(-(x + w / 2)), s(x + w / 2)
+        widths[ln] = widths[rn] = w
+        x += w + STRAP_GAP
+    xc = s(x + 0.5)
+    # bands, bottom to top
+    order = [(1, "6n", -1), (1, "6p", 1), (2, "7n", -1), (2, "7p", 1), (4, "8n", -1), (4, "8p", 1)]
+    y = 0.0
+    bands = []
+    for k, tag, mx in order:
+        K, side = tag[0], tag[1]
+        h, out = band(dr, k, y, mx, xd, xc, strap_x, f"d{side}{K}", f"m{side}{K}")
+        bands.append((k, tag, mx, y, out))
+        y += h
+    height = s(y)
+    dr.mx, dr.y0 = 1, 0.0
+    # straps, and their vias to each band's tracks and rails
+    # a pair's own inputs (go, mv) run from its band to the nearer edge only; the shared lines and rails
+    # run the full height
+    span = {}
+    for i, (k, tag, mx, yb, out) in enumerate(bands):
+        K, side = tag[0], tag[1]
+        for net, nm in (("go", f"d{side}{K}"), ("mv", f"m{side}{K}")):
+            yc, w = out[("track", net)]
+            span[nm] = (0.0, yc + 0.5) if i < len(bands) // 2 else (yc - 0.5, height)
+    for name, x in strap_x.items():
+        w = widths[name]
+        y_lo, y_hi = span.get(name, (0.0, height))
+        dr.box(M4, x - w / 2, y_lo, x + w / 2, y_hi)
+        y_label = 0.3 if y_lo == 0.0 and y_hi < height else height - 0.3
+        top.add(gdstk.Label(name, (x, y_label), layer=TXT[M4][0], texttype=TXT[M4][1]))
+    for k, tag, mx, yb, out in bands:
+        K, side = tag[0], tag[1]
+        for key, val in out.items():
+            if not (isinstance(key, tuple) and key[0] == "track"):
+                continue
+            nets = key[1:]
+            yc, w = val
+            names = []
+            for net in nets:
+                if net in GLOBAL:
+                    names.append(net)
+                if net == "go":
+                    names.append(f"d{side}{K}")
+                if net == "mv":
+                    names.append(f"m{side}{K}")
+            for nm in names:
+                x = strap_x[nm]
+                nvy = 2 if w >= 1.0 else 1
+                for dx in ([-0.21, 0.21] if widths[nm] >= 1.0 else [0.0]):
+                    dr.via(V3, x + dx, yc, nvy)
+        # vdd: Metal2 rail to the vdd strap; vss: substrate strip to the vss strap
+        for nm, yy, stack in (("vdd", out["y_vdd"], (V2, M3, V3)), ("vss", out["y_vss"], (V2, M3, V3))):
+            x = strap_x[nm]
+            for lay in stack:
+                if lay in (M2, M3):
+                    dr.box(lay, x - 0.5, yy - 0.3, x + 0.5, yy + 0.3)
+                else:
+                    for dx in (-0.21, 0.21):
+                        dr.via(lay, x + dx, yy)
+        # outputs at the edges
+        names = {"p": ("b%sap" % K, "b%sbn" % K), "n": ("b%san" % K, "b%sbp" % K)}[side]
+        for net, label in zip(("bota", "botb"), names):
+            xx, yy = out[net]
+            xx = xx - 0.3 if xx > 0 else xx + 0.3
+            top.add(gdstk.Label(label, (xx, yy), layer=TXT[M3][0], texttype=TXT[M3][1]))
+    return top
+
+
+def main(out):
+    top = msbdrv_cell()
+    lib = gdstk.Library("msbdrv", unit=1e-6, precision=1e-9)
+    lib.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    lib.write_gds(out)
+    bb = top.bounding_box()
+    print(f"msbdrv: {bb[1][0] - bb[0][0]:.2f} x {bb[1][1] - bb[0][1]:.2f} um -> {out}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "layout", "msbdrv.gds"))

@@ -242,3 +242,52 @@ machine running other simulations beside it, so only the time points compare exa
     0.15 V above vddl by the long devices' gate-drain charge). So a slow ramp anywhere, not the
     capacitor, is what the default floor does not survive; kept: the capacitor delay and chgtol
     5e-16 (runs in a scratch copy of the tree, 2026-12-23, schematic).
+
+## The drawn core (layout/dac_core.py, layout/msbdrv.py)
+
+Runs in this section: `signoff run signoff/dac.toml --only drc,lvs,pex` and `signoff sim` of the
+benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 2026-12-24.
+
+29. **The drivers' size parameter has no layout.** msbdrv was one pair with a size parameter k (4, 2,
+    1 for C8, C7, C6); a drawn cell has one size, and its extracted netlist takes no parameter. Fix:
+    msbdrv is now the bank of the six pairs, one drawn cell beside the two arrays; the pair is
+    netlist/msbpair.sp. The bank draws every device in one finger (the extracted netlist keeps each
+    finger as a PSP device, and a run's time follows their number): 216 MOS, as in the schematic.
+30. **Device currents have no names in an extracted netlist.** bench msbstep reads each path's
+    current at its two devices (@n.xm8p.xpa1...[ids]); signoff renumbers the devices of an extracted
+    cell, so those probes would read nothing. Fix: msbstep holds the six pairs from their schematic
+    (msbpair, the same devices and decode as the drawn bank) on the extracted arrays; every other
+    bench that holds the drivers takes the extracted bank. Left: the bank's wiring on the timer's
+    lines (90 to 110 fF each on ga1, ga1b, ga2, ga2b, nf) is outside msbstep; it is inside the adc,
+    pd, pdstress, pdshare and dac_energy runs.
+31. **Layout rule slips of the first drawing.** cdac: two Via4 0.21 um apart (V4.b asks 0.22); the
+    ring's TopVia1 placed twice at its corners, overlapping (TV1.a); the top-plate strap taller than
+    the re-sized Cd, so its edge ran 0.3 um beside the MIM (MIM.e asks 0.6). msbdrv: contact corners
+    snapped one by one, 0.165 um wide (CntB.a1); Metal1 landing pads of the 0.3 um devices under
+    0.09 um^2 (M1.d); tracks that ended too near their via (V3.c1). Each fixed in the script; both
+    cells now pass the kit's KLayout deck with no violation.
+32. **The schematic's dummy overshot the extracted array.** With Cd = 8.03 x 8.03 um (84 fF, chosen
+    against the schematic's 25 fF wire estimate) the first extraction gave a gain error of +0.70 % at
+    tt (bench cpar): the extracted top plate carries 66 fF to vss of its own (the sheet's fringe to
+    the dummy ring's TopMetal1, the sheet over the gaps between plates, the strap) and the spare
+    unit's 14.6 fF, and the external Cpar is only 16.8 fF (sampler and comparator). Fix: Cd re-chosen
+    on the extracted array, 5.61 x 5.61 um; cpar then gives 0.0001 % at tt, -0.073 % at slow and
+    +0.087 % at fast. The spread is wider than the schematic's (-0.048 / +0.057 %) because the 66 fF
+    of wiring does not follow the MIM's capacitance corner while 9 Cu does.
+33. **A listed parent hid its drawn children.** The first converter runs after the drawing (adc at
+    tt and fast) gave codes 67 ... 957 for 64 ... 960, a gain error of -0.67 %, where bench cpar
+    predicted 0.000 %. Cause: nowsar_analog was a listed cell, so signoff took the whole converter
+    from its schematic, with the schematic cdac (no wire loads any more) and a Cd already re-chosen
+    for the extracted array: 52 fF short of 9 Cu - Cpar, which is -0.67 % of the 7.6 pF top plate.
+    Fix: nowsar_analog is no longer a listed cell; the adc, pd and pdstress decks include
+    netlist/nowsar_analog.sp themselves, and signoff supplies the extracted cdac and msbdrv inside
+    it (622 cap_cmim in the run's cells file, against 17). Then: codes 64 192 320 448 576 704 832
+    960 at tt, code error 1 LSB at fast for seeds 1 to 5.
+34. **Coupling between the groups' bottom plates.** The first drawing put each row's Metal3 tracks
+    at the minimum pitch (0.42 um) along the whole row: the extraction gave 2.05 pF between bottom
+    plates of different groups (360 fF between b7a and b8a alone), which every step of a group
+    charges, and bench dac_energy's energies rose from 21.7 / 42.1 pJ (schematic) to 39.7 / 69.2 pJ
+    (step-wise / direct; ratio 0.573 against 0.516). Fix: tracks at 0.7 um pitch (0.5 um apart),
+    the most that fits under a plate for six tracks: 1.21 pF. What is left is the plates' own sides
+    and the stubs' crossings; the converter's power at tt is 7.39 uW with the extracted core
+    (4.18 uW on the schematic with estimated wire loads), under the 12 uW of the power row.
