@@ -79,7 +79,9 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 + v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp)
 * tstop: the whole run; make speed sets a shorter one (its first 4 us) to time the deck
 .param tstop = {181*tclk}
-.tran 2n {tstop}
+* Time step at most 1 ns (ngspice's default ceiling here is 2 ns): with the extracted core two slow
+* converter runs stopped with "timestep too small"; with this ceiling both ran on (doc/design-notes.md, 35)
+.tran 2n {tstop} 0 1n
 .control
 set num_threads=1
 run

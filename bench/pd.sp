@@ -63,7 +63,9 @@ rinn inns inn 1k
 .meas tran i_pd_na param='i_vdd_na + i_vref_na'
 
 .save v(pd) v(trk) v(cal) v(valid) v(cmp) v(xdut.vddl) i(vdd) i(vrefs)
-.tran 2n {trel2+72*tclk}
+* Time step at most 1 ns (ngspice's default ceiling here is 2 ns): with the extracted core two slow
+* converter runs stopped with "timestep too small"; with this ceiling both ran on (doc/design-notes.md, 35)
+.tran 2n {trel2+72*tclk} 0 1n
 .control
 set num_threads=1
 run

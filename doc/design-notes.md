@@ -291,3 +291,15 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     the most that fits under a plate for six tracks: 1.21 pF. What is left is the plates' own sides
     and the stubs' crossings; the converter's power at tt is 7.39 uW with the extracted core
     (4.18 uW on the schematic with estimated wire loads), under the 12 uW of the power row.
+35. **Two slow converter runs stopped again on the extracted core.** In the first `.ci/run` after
+    the drawing (clean clone of ea6d50a, stopped by hand once this was seen), adc at slow stopped
+    with "timestep too small" for seed 2 at 5.242 us (26,166 points) and seed 1 at 16.467 us
+    (99,272 points); tt (six runs) completed: codes 63 to 64 ... 960, 162,198 to 163,218 points.
+    Both stops lie 6 to 11 ns after a rising clock edge, the place of the earlier stops (notes 26 and
+    27: a gate that starts to switch after a long step); the cause was not traced further. Each run
+    folder was copied and rerun to 17 us in four variants, eight runs side by side: chgtol 1e-16;
+    a time-step ceiling of 1 ns; of 0.5 ns; and 1 ns with chgtol 1e-16. With the 1 ns ceiling
+    both ran through 17 us (107,439 and 107,313 points, 1,836 and 1,774 s; seed 1 had stopped at
+    16.467 us with 99,272); with 0.5 ns too (120,518 and 120,233 points); the other two were stopped
+    unfinished when these ended. Fix: the converter decks (adc, pd, pdstress) cap the time step at
+    1 ns, the cheapest of the variants that passed.

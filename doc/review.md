@@ -4,14 +4,15 @@ One table for every finding of the design reviews: R1 to R8 from the review of t
 the review of the first cut on transistors (nowsar design review, sections R1 to R13), and the two
 cases found by reading the plan and the specification after the first review (case 1 and case 2
 below). Each row names what shows it, on which netlist, and its status. "Schematic" means the
-hand-written netlists of netlist/ with estimated wire loads; nothing here is extracted yet. "CI run 4"
+hand-written netlists of netlist/ with estimated wire loads; "extracted" means that the DAC arrays and
+the MSB driver bank are their extracted layout (layout/, capacitance only) and the other blocks schematic. "CI run 4"
 is the `.ci/run` on a clean clone named in the README (results), whose signoff report the README's
 figures come from.
 
 | | finding | shown by | status |
 |---|---|---|---|
 | R1 | the calibration zero was not zero (input short behind the source impedance) | adc bench: 0.3 V held at the inputs through 1 kohm during calibration, the sampler's topp-topn boosted short (bootsw S) from f11 to f12; rows residual_offset and function_typ. The planted fault tests/faults/cal_short_open.patch wires the short's second terminal to topp; the row cal_zero_skew (sampler bench, calibration at full scale) must fail with it ([[fault]] in signoff/nowsar.toml) | fixed, schematic; the fault is run by `signoff run` (CI run 4) |
-| R2 | the gain needs a negative dummy | trimdrv (C3 shorted to its top plate in track, to vref after the sampling instant), Cd = 9 Cu - Cpar in cdac; bench cpar measures Cu, Cpar and Cd and prints the gain error left (make cpar); adc bench codes 64 and 960 | schematic: Cd from Cpar = 41.8 fF at tt (README, "Top-plate parasitic"); the extracted array is not drawn yet (pending) |
+| R2 | the gain needs a negative dummy | trimdrv (C3 shorted to its top plate in track, to vref after the sampling instant), Cd = 9 Cu - Cpar in cdac; bench cpar measures Cu, Cpar and Cd and prints the gain error left (make cpar); adc bench codes 64 and 960 | fixed, extracted: Cd re-chosen on the drawn array (layout/dac_core.py, 5.61 x 5.61 um) from bench cpar on its extracted netlist: gain error left -0.0008 % at tt, -0.074 % at slow, +0.086 % at fast (README, "Top-plate parasitic"); adc codes 64 and 960 at every corner and seed on the extracted core (README, results) |
 | R3 | comparator noise sized at its quietest corner | comp_noise at tt, slow and fast (.noise estimate, labelled so) and at the five crossings (doc/crossings.md) | schematic, every corner in `signoff run` |
 | R4 | power-down could not reach the controller | rtl/nowsar_ctrl.sv: pd is an asynchronous reset with a two-flop release; tests/ctl_tb.sv asserts pd mid-conversion and checks a fresh calibration after release; pd bench: pd mid-conversion on transistors, then rewake_cal_convs and t_rewake_code_us | RTL self-check in `make check`; pd bench at fast in `signoff run`; the cocotb case (ctl_bench) is not built yet (pending) |
 | R5 | leakage from long channels and many gates | one shared stepgen; drivers' decode on vddl behind an sg13_hv header with an hv discharge, now the comparator too; vref and ground switch gates on the uncut vdd; pd bench prints each block's share | schematic, fast corner in `signoff run` (pd_current) |
