@@ -5,6 +5,7 @@
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
 #   make layout  the drawn core: build/layout/cdac.gds and msbdrv.gds (layout/dac_core.py)
 #   make dac     the drawn core's own sign-off run (DRC, LVS, extraction, its locked rows)
+#   make layout-png  doc/layout.png, the picture of the drawn core (generated; committed)
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
 #   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
@@ -21,7 +22,7 @@ CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl layout dac adc sim cpar speed crossings check test gmid clean
+.PHONY: all setup rtl layout layout-png dac adc sim cpar speed crossings check test gmid clean
 
 all: rtl
 
@@ -42,6 +43,9 @@ $(LAYOUT) &: layout/dac_core.py layout/msbdrv.py
 	$(PYTHON) layout/dac_core.py build/layout
 
 layout: $(LAYOUT)
+
+layout-png:
+	$(PYTHON) layout/dac_core.py build/layout --plot doc/layout.png
 
 dac: layout
 	signoff run signoff/dac.toml

@@ -5,8 +5,10 @@ optical-link transceiver. It wakes from power-down, calibrates its own offset wi
 its shorted inputs, gives a valid code within 16 us, and powers down again. Top-plate sampling onto a
 differential capacitive DAC; the three MSBs are charged step-wise through two reservoirs (vref/3 and
 2 vref/3); a StrongARM comparator; a SystemVerilog controller. This is the second cut on transistors:
-every analog block is a hand-written SPICE netlist on the kit's devices, simulated as a schematic with
-estimated wire loads; nothing is drawn yet.
+every analog block is a hand-written SPICE netlist on the kit's devices. The DAC unit arrays and the
+bank of MSB drivers are drawn (layout/, common centroid) and pass DRC and LVS; every bench that holds
+them simulates their extracted netlists (capacitance only). The other blocks are simulated as
+schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -26,7 +28,8 @@ estimated wire loads; nothing is drawn yet.
              +--------------------------------------------------------------------------------------+
 ```
 
-Blocks, one a file in netlist/: bootsw (and bootsw_s, bootdrv), sampler, cdac, msbdrv, stepgen, trimdrv,
+Blocks, one a file in netlist/: bootsw (and bootsw_s, bootdrv), sampler, cdac, msbdrv (the bank of the
+six msbpair drivers), stepgen, trimdrv,
 lsbdrv, reservoir, comparator, clkgen, pdctl, nowsar_analog, and the gates inv, nand2, nand3, nor2,
 nor3, aoi22, tgate. Departures from the plan's port lists (pdctl as a block, the sampler's clr, the cut
 rail vddl, msbdrv driving a pair of halves with the controller's move flag and the timer's phase
@@ -52,48 +55,55 @@ outputs beyond the plan's: mv_p[8:6] and mv_n[8:6], high from the falling edge a
 ## Results
 
 Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked file) and the
-project's own rows for the repairs of the design review of the first cut (signoff/nowsar.toml). All
-transistor figures are from the schematic netlists with estimated wire loads, not from an extracted
-layout. CI run 4 is `bash .ci/run` on a clean clone of commit d49fdff, 2026-12-23, with an empty HOME:
-exit status 0, 4,676 s, SIGNOFF OPEN with 18 of 22 rows met and the four open rows (the model's and the
-cocotb bench's) on the pending list; faults check passed (its signoff report:
-build/signoff/nowsar/report.json). Seeds are the mismatch samples 1 to 5 of the converter rows (the
-comparator is the converter's first instance).
+project's own rows for the repairs of the design review of the first cut (signoff/nowsar.toml).
+"Extracted core" means that the run holds the DAC arrays and the MSB driver bank as their extracted
+layout (capacitance only) and every other block as its schematic with estimated wire loads; "schematic"
+that it holds no drawn block. CI run 6 is `bash .ci/run` on a clean clone of commit 9c16312,
+2026-12-24, with an empty HOME: 87 minutes, exit status 2. signoff/dac.toml: SIGNOFF PASS.
+signoff/nowsar.toml: SIGNOFF FAIL on dc_codes, residual_offset and first_code only, whose slow runs
+for seeds 2 and 5 stopped ("timestep too small", no value); these three rows now stand in
+signoff/pending with their best figures (doc/design-notes.md, 35 and 36), beside the four rows of the
+model and the cocotb bench; faults check passed in both. The commit after it adds those pending rows
+and documents only; `.ci/run` was not repeated on it. Seeds are the mismatch samples 1 to 5 of the
+converter rows (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 1 LSB (codes 63 191 320 448 576 704 833 961 for 64 ... 960) | tt, no mismatch | schematic | CI run 4 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 1, 1, 1, 1, 2; slow: 1, 1, 1, 1, 1; fast: 1, 1, 2, 2, 2; all 15 runs complete | every corner, seeds 1-5 | schematic | CI run 4 |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, 0, 0, -1; slow: 0, -1, -1, 0, -1; fast: 0, 0, -1, -1, -1 | every corner, seeds 1-5 | schematic | CI run 4 |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 0.5, -0.5, 5.5 LSB; slow and fast: -2.5, 0.5, 0.5, -0.5, 5.5 and -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic | CI run 4 |
-| first_code | <= 16 us | 10.346 to 10.347 us in all 16 runs | every corner, seeds 1-5 | schematic | CI run 4 |
-| power | <= 12 uW | 4.18 uW | tt | schematic | CI run 4 |
-| pd_current | <= 300 nA | 127.7 nA; vddl at 0.005 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic | CI run 4 |
-| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 4 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 4 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.224 / +0.295 LSB | tt, 30 seeds | schematic (kit cap_cmim mismatch) | CI run 4 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic | CI run 4 |
-| switch_stress | <= 1.0 | 0.895 / 0.940 / 0.884 | tt / slow / fast | schematic | CI run 4 |
-| msb_energy (stretch) | <= 0.6 | 0.516 (21.7 pJ step-wise against 42.1 pJ direct, 8 conversions) | tt | schematic | CI run 4 |
+| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 6 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 0, 1, 1, 0, 1; slow: 0, stopped, 1, 0, stopped; fast: 1, 1, 1, 1, 1 (pending: two runs stopped) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, -1, 0, -1; slow: 0, stopped, 0, 0, stopped; fast: 0, 0, 0, -1, -1 (pending) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 1.5, -0.5, 5.5 LSB; slow 1, 3, 4: -2.5, 0.5, -0.5; fast: -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
+| first_code | <= 16 us | 10.346 to 10.347 us in the 14 runs that complete (pending: two stopped) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
+| power | <= 12 uW | 7.39 uW (4.18 uW on the schematic with wire estimates, CI run 4; design note 34) | tt | schematic + extracted core | CI run 6 |
+| pd_current | <= 300 nA | 126.3 nA; vddl at 0.004 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 6 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 6 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 6 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 6 |
+| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 6 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 6 |
+| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 6 |
+| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 6 |
+| DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 6 |
 | sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
-| model_agreement | <= 1 LSB | not built (pending) | every corner | model and schematic | none |
+| model_agreement | <= 1 LSB | not built (pending) | every corner | model and transistors | none |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
-| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 4 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 4 |
-| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 4 |
-| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 4 |
-| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 4 |
-| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.116 mV, fast: -0.320 to -0.322 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic | CI run 4 |
-| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884, worst device the sampler's XNS PMOS in each | tt / slow / fast | schematic | CI run 4 |
-| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | schematic | CI run 4 |
-| pd_entry_vref (project, R11) | <= 10 pC | 3.22 pC from vref (2.10 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic | CI run 4 |
-| cmp_pd_rail (project, R13) | <= 60 mV | 0.005 mV; the adc runs print 0.0001 to 0.005 mV before their release at every corner and seed | fast | schematic | CI run 4 |
-| pd_shares (project, reported, R5) | none | sum 126.9 nA: drivers and stepgen 77.5, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | schematic | CI run 4 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 6 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 6 |
+| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 6 |
+| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 6 |
+| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 6 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.112 mV, fast: -0.306 to -0.309 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 6 |
+| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884 | tt / slow / fast | schematic + extracted core | CI run 6 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 6 |
+| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic + extracted core | CI run 6 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV; the adc runs print 0.0001 to 0.005 mV before their release | fast | schematic + extracted core | CI run 6 |
+| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 6 |
 
-The cal-short fault (tests/faults/cal_short_open.patch, design review R1) is caught: with it the row
-cal_zero_skew fails (faults check of CI run 4). CI run 3, on commit 8a99512 before the step delays'
-NAND order of design note 27, gave the same figures, except that its adc run at slow with seed 2
-stopped at 23.09 us ("timestep too small"), so dc_codes, residual_offset and first_code had no value.
+Planted faults, both caught in CI run 6: the cal-short fault (tests/faults/cal_short_open.patch,
+design review R1) makes the row cal_zero_skew fail (signoff/nowsar.toml); the layout fault
+(tests/faults/spare_on_c0.patch: the array's spare site, C0's mirror, drawn on C0's net) makes LVS of
+cdac fail (signoff/dac.toml). CI run 4 (clean clone of d49fdff, 2026-12-23) gave the schematic's
+figures quoted beside some rows; in it every converter run completed.
 
 The controller's dynamic power is not in the power row, which holds the analog supply and the
 reference (the controller is co-simulated, not on transistors); an estimate from the converter's own
@@ -104,64 +114,101 @@ that list.
 
 ## Top-plate parasitic and the dummy (design review R2)
 
-Bench cpar (bench/cpar.sp) measures, on the schematic, the capacitance of one top plate in the hold
-state with a 1 MHz AC current: the whole top plate, the cdac alone without its wire load, and one unit.
+Bench cpar (bench/cpar.sp, `make cpar`) measures one top plate in the hold state with a 1 MHz AC
+current, on the extracted array: the whole top plate as in the converter, the array alone, and the
+array with all its bottom plates driven (which tells the units' capacitance from the top plate's own
+capacitance to vss). Cu is the array's mean unit with its wiring (the 3 x 3 um cap_cmim is 13.98 fF
+alone at tt); "Cd and wiring" is the top plate's capacitance to vss inside the array: the dummy Cd,
+the spare unit and 52 fF of wiring (the sheet's fringe to the dummy ring, the sheet over the gaps
+between plates, the strap); Cpar is what lies outside the array: the sampler's switches and the
+comparator's input in reset.
 
-| corner | Cu | Cpar | Cd built | Cd wanted (9 Cu - Cpar) | gain error left |
+| corner | Cu | Cpar | Cd and wiring | wanted (9 Cu - Cpar) | gain error left |
 |---|---|---|---|---|---|
-| tt | 13.98 fF | 41.8 fF | 84.0 fF | 84.1 fF | -0.0004 % |
-| slow (cap wcs) | 15.33 fF | 41.8 fF | 92.3 fF | 96.1 fF | -0.048 % (0.2 LSB at the ends of the range) |
-| fast (cap bcs) | 12.63 fF | 41.6 fF | 75.7 fF | 72.1 fF | +0.057 % |
+| tt | 14.578 fF | 16.76 fF | 114.38 fF | 114.44 fF | -0.0008 % |
+| slow (cap wcs) | 15.925 fF | 16.84 fF | 120.44 fF | 126.48 fF | -0.074 % (0.33 LSB at codes 64 and 960) |
+| fast (cap bcs) | 13.231 fF | 16.61 fF | 108.32 fF | 102.47 fF | +0.086 % (0.39 LSB) |
 
-(bench cpar, direct ngspice runs of the deck at each corner, schematic.)
+(`signoff sim signoff/nowsar.toml cpar`, 2026-12-24, commit ea6d50a: the arrays extracted from
+build/layout/cdac.gds, sampler and comparator schematic.)
 
-Cd is the one cap_cmim that makes the gain exact, Cd = 9 Cu - Cpar (architecture, section 1): 8.03 x
-8.03 um, 84.0 fF at tt, against Cpar = 41.8 fF: the top-plate wire estimate (25 fF in cdac), the
-sampler's switches and the comparator's input in reset. The comparator's input capacitance is 4.5 fF
-in reset and about 10 fF after a decision (netlist/comparator.sp); the reset value is used, as the
-comparator is in reset at the sampling instant. The extracted array will replace the wire estimate.
+Cd is the one cap_cmim that makes the gain exact, Cd = 9 Cu - Cpar (architecture, section 1), chosen
+on the extracted array: 5.61 x 5.61 um (CD_W, CD_L in layout/dac_core.py, xd in netlist/cdac.sp). The
+schematic's estimate had put 25 fF of top-plate wiring and 84 fF of Cd; the drawn array carries 52 fF
+of wiring to vss and the spare unit, and the sampler and the comparator only 16.8 fF, so the first
+extraction gave +0.70 % until Cd was re-chosen (doc/design-notes.md, 32). The error left at slow and
+fast is wider than the schematic's (-0.048 / +0.057 %): the wiring does not follow the MIM's
+capacitance corner while 9 Cu does. The comparator's input capacitance is 4.5 fF in reset and about
+10 fF after a decision (netlist/comparator.sp); the reset value is used, as the comparator is in reset
+at the sampling instant.
+
+## The drawn core
+
+`make layout` runs layout/dac_core.py (gdstk), which writes build/layout/cdac.gds and, through
+layout/msbdrv.py, build/layout/msbdrv.gds (never committed); `make dac` runs the core's own sign-off,
+signoff/dac.toml (kind analog: DRC in the kit's KLayout deck, LVS with Magic and netgen, capacitance
+extraction, and the locked rows of signoff/dac.limits.toml on the extracted netlists). The reasons
+for each choice stand at the head of each script. doc/layout.png (written by `make layout-png`, from
+the same script) shows the core with the groups coloured.
+
+- cdac, one side (P and N are the same cell, N its mirror image): 511 units, the spare unit and Cd,
+  each a cap_cmim; 32 x 16 sites at 4.8 um in common centroid by point symmetry (each group's sites
+  in mirrored pairs about the array's centre), the groups dispersed as regular sub-lattices, the A and
+  B halves of each MSB alternating row by row (C8, C6) or every second column (C7); a ring of 98 dummy
+  units on vss; one TopMetal1 sheet for the top plate; each unit's bottom plate down two Via4 to a
+  Metal4 stub of the same length for every unit, onto its group's Metal3 track under the row, to
+  Metal4 collector buses and the ports at the array's side. 190 x 94 um, 17,946 um2.
+- msbdrv, the bank of the six pair drivers (netlist/msbdrv.sp, netlist/msbpair.sp): the kit's PCells,
+  one finger a device (216 MOS, as the schematic); each pair a band, its A and B stages mirror images
+  about the centre line, so that each driver's wire to the left (P) array and to the right (N) array
+  has the same length; the P outputs on the left edge, the N outputs on the right. 53 x 160 um,
+  8,444 um2.
+- The core (two arrays and the bank side by side) is about 450 x 160 um.
+
+| figure | value | source |
+|---|---|---|
+| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 6) |
+| LVS | cdac: 513 devices and 14 ports match (the 98 ring dummies dropped as shorted); msbdrv: 216 devices and 36 ports match | same |
+| wiring (extracted) | cdac 1,907 fF (of which 0.6 fF a unit to the top plate, 52 fF top plate to vss, 1.21 pF between groups' bottom plates); msbdrv 1,286 fF | same |
+| bottom-plate wiring to the top plate, a unit | C8 0.595 fF, C7 0.585, C6 0.603, C5 0.623, C4 0.615, C3 0.655, C2 0.641, C1 0.815, C0 0.905 (C0 and C1 carry a whole row's track for one or two units) | the extracted cdac netlist |
+| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 6 |
+| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 6 |
+
+What is drawn and what is not: the arrays and the driver bank are drawn; the sampler, the comparator,
+the LSB and trim drivers, stepgen, the reservoirs, clkgen and pdctl are not, and keep their estimated
+wire loads. The wiring between the core's three cells (the bank's outputs to the arrays' buses) is
+not drawn: the arrays' buses and the bank's edges carry the ports, and their joining wires are
+outside both cells' extraction. bench msbstep holds the six pairs from their schematic (msbpair),
+because it reads each path's current at named devices, which an extracted netlist renumbers
+(doc/design-notes.md, 30); its arrays are extracted.
 
 ## Run time (design review R6)
 
 One whole-converter run is the adc deck: 181 clock cycles (27.8 us) of wake-up, four calibration
 conversions and nine conversions. Targets: 8 minutes of ngspice's "Total analysis time" at tt without
 mismatch on one core (the plan's aim: 3), the slow corner within 1.5 times the tt run, and the whole
-.ci/run within 45 minutes on 8 cores. From the log of CI run 4 (each run's run.log; 8 ngspice runs at
-once on the machine's 8 cores):
+.ci/run within 45 minutes on 8 cores. From the log of CI run 6 (each run's run.log; 8 ngspice runs at
+once on the machine's 8 cores; the extracted core in every run, and the time step capped at 1 ns):
 
 | run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch | 151,394 | 1,981 s |
-| adc at tt, seeds 1-5 | 151,483 to 152,367 | 2,006 to 2,056 s |
-| adc at slow, seeds 1-5 | 157,587 to 159,378 | 1,934 to 2,291 s |
-| adc at fast, seeds 1-5 | 149,868 to 150,481 | 1,586 to 1,713 s |
-| pd at fast | 77,832 | 835 s |
-| signoff run, spec rows | | 4,577 s |
-| whole .ci/run | | 4,676 s (78 min) |
+| adc at tt, no mismatch | 172,947 | 2,520 s |
+| adc at tt, seeds 1-5 | 173,382 to 174,051 | 2,512 to 2,571 s |
+| adc at slow, seeds 1, 3, 4 | 177,882 to 179,269 | 2,352 to 2,831 s |
+| adc at slow, seeds 2 and 5 | stopped at 27.24 us (175,083 points) and 3.086 us (14,024) | 2,734 and 185 s |
+| adc at fast, seeds 1-5 | 171,265 to 172,333 | 1,942 to 2,055 s |
+| whole .ci/run | | 5,227 s (87 min; exit status 2, see the results) |
 
-CI run 5, the same `.ci/run` on a clean clone of commit 1abe33a (which changed only README.md, doc/
-and one comment), gave the same time points and figures in less time on a quieter machine: adc at tt
-1,581 s, tt seeds 1,594 to 1,623 s, slow 1,739 to 1,828 s, fast 1,551 to 1,607 s, whole .ci/run
-4,036 s (67 min).
-
-The same tt run on an otherwise idle machine (`signoff sim signoff/nowsar.toml adc --corner tt
---samples 0`, 2026-12-24, after CI run 4; `make speed` ran beside it for its first 3 minutes): the
-same 151,394 points, 1,532 s (26 minutes), 10.1 ms a point.
-
-Met: the slow corner within 1.5 times the tt run (at most 1.16 times: 2,291 s against 1,981 s; the
-first cut's slow runs stopped, or took 2,414 to 2,482 s with their own options against 1,880 s at tt
-in CI run 2). Not met: 8 minutes a run (26 minutes alone, 33 in CI) and 45 minutes of CI (78).
-Why (doc/design-notes.md, 17 to 28): the second cut halved the cost of a time point (529 MOS on the
-kit's PSP model against 873, msbdrv 36 a pair against 88; the first 4 us at tt with the first cut's
-solver options: 8,147 points and 205 s on the first cut, 8,449 points and about 115 s on the second),
-but every converter run now takes about twice the time points (`make speed`, the first 4 us at tt:
-16,896 points and 174 s on 2026-12-24 after CI run 4, with one other ngspice run beside it;
-8,449 with the default floor) because the configuration's solver options set ngspice's charge
-floor to 5e-16 C (chgtol; default 1e-14). With the default floor the runs at slow and fast stop
-with "timestep too small" wherever a logic gate on a slow ramp starts to switch after a long time
-step (notes 26 to 28); a step delay of inverters in place of the capacitor ramp did not survive the crossings either
-(note 28). The 1042 cap_cmim instances (each a 55 mohm resistor and a capacitor) and the
-controller's 100 ps output edges set the rest. CI stays under its 120-minute limit.
+Against CI run 4 (the schematic with estimated wire loads, 2 ns ceiling: 151,394 points and 1,981 s
+at tt), the extracted core and the ceiling add 14 % of points and 27 % of time: the ceiling about 7 %
+of the points (162,198 at tt without it, 2026-12-24, `signoff sim`), the extracted netlists the rest
+(the same 529 MOS; 196 ring dummies more among the cap_cmim, and 1,696 wiring capacitors in place of
+the arrays' 26 wire loads). Met: the slow corner within 1.5 times the tt run (at most 1.12 times: 2,831 s against 2,520
+s). Not met: 8 minutes a run (42 minutes in CI) and 45 minutes of CI. Why (doc/design-notes.md, 17
+to 28 and 35): the second cut halved the cost of a time point (529 MOS on the kit's PSP model against
+873), but the charge floor chgtol 5e-16 that keeps most slow and fast runs from stopping doubles the
+points (8,449 with the default floor against 16,896 with it, the first 4 us at tt, `make speed`),
+and the drawn core adds its wiring. The stops themselves are not cured (notes 35 and 36).
 
 ## Set-up and tests
 
@@ -172,7 +219,8 @@ Verilog, signoff):
     make test    # the project's own short tests, then the whole sign-off run
 
 `signoff` is the project's sign-off tool and the project needs it: `make test` ends with
-`signoff run signoff/nowsar.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off;
+`signoff run signoff/nowsar.toml` (the converter) and, beside it, `signoff run signoff/dac.toml` (the
+drawn core), whose log it prints after. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that all that failed stands in signoff/pending. CI (.ci/run) installs what it uses
 and runs `make test`; it fails on a failed test, SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -181,7 +229,8 @@ alone: Python figure scripts on known answers, and the controller's Icarus bench
 `make speed` (a benchmark, not a test: the adc deck's first 4 us at tt, its time points and analysis
 time), `make crossings` (each block's shortest bench at the five crossings of the specification's
 ranges, outside CI; results in doc/crossings.md), `make cpar`, `make gmid` (gm/ID tables of the kit's
-devices and doc/gmid.png), `make rtl`.
+devices and doc/gmid.png), `make rtl`, `make layout` (the drawn core's GDS in build/layout), `make dac`
+(the drawn core's sign-off run alone), `make layout-png` (doc/layout.png).
 
 ## Where things are
 
@@ -191,9 +240,10 @@ devices and doc/gmid.png), `make rtl`.
 | rtl/ | nowsar_ctrl.sv, the controller; nowsar_ctrl_cosim.sv, its one-vector wrapper for d_cosim |
 | bench/ | plain ngspice decks; bench/ctrl_cosim.inc co-simulates the controller |
 | tools/ | figure scripts run after the decks, the controller's reset test and flow script, the generator of bench/dac_energy.sp |
+| layout/ | dac_core.py, the drawn core (the arrays; make layout) and msbdrv.py, the driver bank it draws beside them |
 | gmid/ | the gm/ID deck and script (make gmid) |
 | flow/ctl/ | the controller's configuration for the kit's OpenROAD flow |
-| signoff/ | the configuration, the locked limits (nowsar.limits.toml, dac.limits.toml for the drawn core to come), the pending list |
+| signoff/ | the configurations (nowsar.toml, the converter; dac.toml, the drawn core), their locked limits (nowsar.limits.toml, dac.limits.toml), the pending list |
 | crossings/ | the configuration of the crossings (the converter's, with five more corners), run by make crossings |
 | tests/ | short tests (pytest), the controller's Icarus benches, tests/cases/, tests/faults/ (planted faults, each a patch that the sign-off applies to a copy) |
-| doc/ | design-notes.md (each design failure: cause, fix), review.md (the review table, R1 to R13 and two later cases), crossings.md, gmid.png |
+| doc/ | design-notes.md (each design failure: cause, fix), review.md (the review table, R1 to R13 and two later cases), crossings.md, gmid.png, layout.png (generated by layout/dac_core.py) |

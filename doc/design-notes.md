@@ -294,7 +294,7 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
 35. **Two slow converter runs stopped again on the extracted core.** In the first `.ci/run` after
     the drawing (clean clone of ea6d50a, stopped by hand once this was seen), adc at slow stopped
     with "timestep too small" for seed 2 at 5.242 us (26,166 points) and seed 1 at 16.467 us
-    (99,272 points); tt (six runs) completed: codes 63 to 64 ... 960, 162,198 to 163,218 points.
+    (99,272 points); the six tt runs completed (codes within 1 LSB).
     Both stops lie 6 to 11 ns after a rising clock edge, the place of the earlier stops (notes 26 and
     27: a gate that starts to switch after a long step); the cause was not traced further. Each run
     folder was copied and rerun to 17 us in four variants, eight runs side by side: chgtol 1e-16;
@@ -303,3 +303,11 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     16.467 us with 99,272); with 0.5 ns too (120,518 and 120,233 points); the other two were stopped
     unfinished when these ended. Fix: the converter decks (adc, pd, pdstress) cap the time step at
     1 ns, the cheapest of the variants that passed.
+36. **The 1 ns ceiling did not cure the slow corner.** CI run 6 (clean clone of 9c16312, with the
+    ceiling): adc at slow stopped again for seed 2 at 27.242 us (175,083 points) and for seed 5 at
+    3.086 us (14,024 points); seeds 1, 3 and 4 completed (178,709, 179,269 and 177,882 points), as
+    did all tt and fast runs. Again 6 to 11 ns after a rising clock edge. So the ceiling moved the
+    stops, as the charge floor did before (note 26), and did not remove them. Left open: the stop
+    itself was not traced on the extracted netlists (which node, which device), and no cure is in
+    hand; dc_codes, residual_offset and first_code stand in signoff/pending with their best figures.
+    The ceiling stays: it let seed 1 through, and costs about 7 % of the points.
