@@ -1,6 +1,6 @@
 # nowsar: build, benches and tests. Every target runs from the project's root.
 #   make adc     the converter's main bench at typical: wake, calibration, the 8 DC codes
-#   make test    the project's own short tests, then the whole sign-off run
+#   make test    the project's own short tests, then both sign-off runs (nowsar.toml and dac.toml)
 #   make check   the project's own short tests alone (Python, and the controller's Icarus bench)
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
 #   make layout  the drawn core: build/layout/cdac.gds and msbdrv.gds (layout/dac_core.py)

@@ -14,7 +14,7 @@ schematics with estimated wire loads.
 
 ```
              +---------------------- nowsar_analog (transistors, netlist/) -------------------------+
- inp --1k--> | sampler: bootsw P --topp--+-- cdac P <-- trimdrv, lsbdrv x5; msbdrv x6, shared:         |
+ inp --1k--> | sampler: bootsw P --topp--+-- cdac P <-- trimdrv, lsbdrv x5; msbdrv, six pairs:         |
  inn --1k--> |          bootsw N --topn--+-- cdac N <-- trimdrv, lsbdrv x5  each drives P's A and N's B  |
              |          bootsw S (topp-topn short, cal)     half of one MSB, or N's A and P's B half   |
              |          comparator (first instance) on topp, topn                                    |
