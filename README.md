@@ -63,8 +63,8 @@ that it holds no drawn block. CI run 6 is `bash .ci/run` on a clean clone of com
 signoff/nowsar.toml: SIGNOFF FAIL on dc_codes, residual_offset and first_code only, whose slow runs
 for seeds 2 and 5 stopped ("timestep too small", no value); these three rows now stand in
 signoff/pending with their best figures (doc/design-notes.md, 35 and 36), beside the four rows of the
-model and the cocotb bench; faults check passed in both. The commit after it adds those pending rows
-and documents only; `.ci/run` was not repeated on it. Seeds are the mismatch samples 1 to 5 of the
+model and the cocotb bench; faults check passed in both. The commits after it add those pending rows,
+documents and a Makefile comment only; `.ci/run` was not repeated on them. Seeds are the mismatch samples 1 to 5 of the
 converter rows (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
