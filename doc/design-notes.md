@@ -307,7 +307,14 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     ceiling): adc at slow stopped again for seed 2 at 27.242 us (175,083 points) and for seed 5 at
     3.086 us (14,024 points); seeds 1, 3 and 4 completed (178,709, 179,269 and 177,882 points), as
     did all tt and fast runs. Again 6 to 11 ns after a rising clock edge. So the ceiling moved the
-    stops, as the charge floor did before (note 26), and did not remove them. Left open: the stop
-    itself was not traced on the extracted netlists (which node, which device), and no cure is in
-    hand; dc_codes, residual_offset and first_code stand in signoff/pending with their best figures.
+    stops, as the charge floor did before (note 26), and did not remove them. Traced afterwards for
+    seed 5 alone: its run folder rerun by hand with every node saved (`.save all`, to 3.1 us) stops
+    at the same 3.0856 us and point (14,024). Over its last 40 points the nodes that move most are
+    all in the comparator: the integration nodes dp and dn falling from 1.09 V to 0.23 and 0.24 V,
+    the latch nodes xn and xp parting from 1.16 V to 0.62 and 0.78 V, the tail; steps of 0.2 to
+    0.4 ns up to the stop. 3.086 us is 20.06 clock periods, just after a rising edge at which the
+    comparator fires, in the first calibration conversion, whose residues are all small: this stop
+    is the comparator's latch regenerating from a small input at slow, not a step delay. Seed 2's
+    stop was not traced. No cure is in hand (none tried at the comparator yet); dc_codes,
+    residual_offset and first_code stand in signoff/pending with their best figures.
     The ceiling stays: it let seed 1 through, and costs about 7 % of the points.
