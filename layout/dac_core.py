@@ -65,6 +65,7 @@ BUS = 1.0           # collector bus pitch (Metal4, 0.4 wide)
 # ---- the dummy Cd (netlist/cdac.sp: xd); 9 Cu - Cpar, from bench cpar on the extracted array
 CD_W = 5.61
 CD_L = 5.61
+CD_X = NX * PITCH + PITCH + 6.0     # its left edge, right of the ring, under the top-plate strap
 
 # The nets of the bottom plates, in the order of the ports and of the collector buses
 GROUPS = ["b8a", "b8b", "b7a", "b7b", "b6a", "b6b", "b5", "b4", "b3", "b2", "b1", "b0"]
@@ -195,7 +196,7 @@ def cdac_cell(sites=None):
     rect(c, TM1, right - 2.0, gy1, right + PITCH + 6.0, gy2)
     label(c, TM1, "top", right + PITCH + 3.0, (gy1 + gy2) / 2)
     # the dummy Cd (bottom plate on vss) under the widened end of the strap
-    cx = right + PITCH + 6.0
+    cx = CD_X
     cy = (gy1 + gy2) / 2 - CD_L / 2
     mim(c, cx, cy, CD_W, CD_L)
     rect(c, TM1, cx - 0.5, cy + 0.24, cx + CD_W + 0.5, cy + CD_L - 0.24)
@@ -272,18 +273,15 @@ def plot(path, cells):
         (bx1, by1), (bx2, by2) = bank.bounding_box()
         bw = bx2 - bx1
     def array(x0, mirror):
+        def square(x, y, w, h, fc):
+            px = x - ax1
+            ax.add_patch(Rectangle((x0 + (aw - px - w if mirror else px), y), w, h, lw=0, fc=fc))
         ax.add_patch(Rectangle((x0, ay1), aw, ay2 - ay1, fill=False, lw=0.6, ec="k"))
         for (x, y), net in sites.items():
-            px = x * PITCH + MIM_OFF - ax1
-            px = aw - px - CU if mirror else px
-            ax.add_patch(Rectangle((x0 + px, y * PITCH + MIM_OFF), CU, CU, lw=0, fc=colours[net]))
+            square(x * PITCH + MIM_OFF, y * PITCH + MIM_OFF, CU, CU, colours[net])
         for x, y in ring_sites():
-            px = x * PITCH + MIM_OFF - ax1
-            px = aw - px - CU if mirror else px
-            ax.add_patch(Rectangle((x0 + px, y * PITCH + MIM_OFF), CU, CU, lw=0, fc="0.7"))
-        px = NX * PITCH + PITCH + 6.0 - ax1
-        px = aw - px - CD_W if mirror else px
-        ax.add_patch(Rectangle((x0 + px, 8 * PITCH - CD_L / 2), CD_W, CD_L, lw=0, fc="0.3"))
+            square(x * PITCH + MIM_OFF, y * PITCH + MIM_OFF, CU, CU, "0.7")
+        square(CD_X, 8 * PITCH - CD_L / 2, CD_W, CD_L, "0.3")
     array(0.0, True)
     if bank is not None:
         x0 = aw + gap
@@ -326,6 +324,8 @@ def main():
         from msbdrv import msbdrv_cell
         cells.append(msbdrv_cell())
     if a.plot:
+        if a.only == "msbdrv":
+            sys.exit("dac_core.py: --plot draws the array, so it cannot go with --only msbdrv")
         plot(a.plot, {cell.name: cell for cell in cells})
     for cell in cells:
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
