@@ -63,9 +63,10 @@ rinn inns inn 1k
 .meas tran i_pd_na param='i_vdd_na + i_vref_na'
 
 .save v(pd) v(trk) v(cal) v(valid) v(cmp) v(xdut.vddl) i(vdd) i(vrefs)
-* Time step at most 1 ns (ngspice's default ceiling here is 2 ns): with the extracted core two slow
-* converter runs stopped with "timestep too small"; with this ceiling both ran on (doc/design-notes.md, 35)
-.tran 2n {trel2+72*tclk} 0 1n
+* Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
+* regenerates over 6 to 13 ns, and steps of 0.4 to 0.5 ns there let Newton's iteration diverge with
+* no way back ("timestep too small"); 1 ns was not enough (doc/design-notes.md, 35 to 37)
+.tran 2n {trel2+72*tclk} 0 0.5n
 .control
 set num_threads=1
 run
