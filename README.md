@@ -64,7 +64,9 @@ signoff/nowsar.toml: SIGNOFF FAIL on dc_codes, residual_offset and first_code on
 for seeds 2 and 5 stopped ("timestep too small", no value); these three rows now stand in
 signoff/pending with their best figures (doc/design-notes.md, 35 and 36), beside the four rows of the
 model and the cocotb bench; faults check passed in both. The commits after it add those pending rows,
-documents and a Makefile comment only; `.ci/run` was not repeated on them. Seeds are the mismatch samples 1 to 5 of the
+documents and a Makefile comment, and then the 0.5 ns step ceiling of the converter decks (adc, pd,
+pdstress; doc/design-notes.md, 37), which changes every converter run's time points: `.ci/run` was
+not repeated on any of them, so the figures below are CI run 6's, made with the 1 ns ceiling. Seeds are the mismatch samples 1 to 5 of the
 converter rows (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |

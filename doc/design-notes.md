@@ -336,3 +336,5 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     the time of 0.5 ns. Fix: the converter decks (adc, pd, pdstress) cap the step at 0.5 ns, about
     12 % more time than 1 ns; 0.25 ns would make a CI run longer than two hours. The rate is lowered,
     not zero: a run that stops is still a failed run.
+    Not yet run: the whole slow set (seeds 1 to 5 and the run without mismatch) and `.ci/run` with the
+    0.5 ns ceiling; dc_codes, residual_offset and first_code stay in signoff/pending until they have.
