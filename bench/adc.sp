@@ -80,8 +80,8 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 * tstop: the whole run; make speed sets a shorter one (its first 4 us) to time the deck
 .param tstop = {181*tclk}
 * Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
-* regenerates over 6 to 13 ns, and steps of 0.4 to 0.5 ns there let Newton's iteration diverge with
-* no way back ("timestep too small"); 1 ns was not enough (doc/design-notes.md, 35 to 37)
+* regenerates over 6 to 13 ns, and runs stopped there ("timestep too small") after steps of 0.4 to
+* 0.5 ns; 1 ns was not enough, 0.5 ns makes the stops rarer (doc/design-notes.md, 35 to 37)
 .tran 2n {tstop} 0 0.5n
 .control
 set num_threads=1

@@ -92,8 +92,8 @@ rmn6 lo mn6 50
 + v(xdut.xcmp.dp) v(xdut.xcmp.dn) v(xdut.xcmp.tail)
 + v(xdut.b3p) v(xdut.b3n) v(xdut.xt3p.trkb) v(xdut.xt3p.trkbb) v(xdut.xt3n.trkb) v(xdut.xt3n.trkbb)
 * Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
-* regenerates over 6 to 13 ns, and steps of 0.4 to 0.5 ns there let Newton's iteration diverge with
-* no way back ("timestep too small"); 1 ns was not enough (doc/design-notes.md, 35 to 37)
+* regenerates over 6 to 13 ns, and runs stopped there ("timestep too small") after steps of 0.4 to
+* 0.5 ns; 1 ns was not enough, 0.5 ns makes the stops rarer (doc/design-notes.md, 35 to 37)
 .tran 2n {9*tclk} 0 0.5n
 .control
 set num_threads=1

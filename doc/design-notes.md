@@ -318,23 +318,25 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     stop was not traced. No cure is in hand (none tried at the comparator yet); dc_codes,
     residual_offset and first_code stand in signoff/pending with their best figures.
     The ceiling stays: it let seed 1 through, and costs about 7 % of the points.
-37. **The stop is a Newton iteration that diverges inside the latch's decision, and a 0.5 ns ceiling
-    makes it rare.** Runs (2026-12-24, slow, seed 5, run folders of `signoff sim ... adc --corner
-    slow --samples 5` copied and rerun by hand, one thread each): the stop at 3.0856 us is the same
-    with itl4 50 and 200 (so not an iteration count), and a `resume` from the stopped state runs on:
-    the state is sound, the step sequence into it is not. With the controller replaced by sources
-    replaying its outputs (no co-simulation) the deck stops earlier, at 2.7775 us, in the same phase
-    of a decision (xn at 0.6 V, where the buffer inverter behind it starts to switch, 8 ns after the
-    strobe), with the sparse solver and with KLU alike, and a `resume` stops again there. The
-    comparator alone, driven by the same waveforms or by 300 random decisions (ideal or through 512
-    cap_cmim units), never stopped. The kit's PSP is compiled Verilog-A without voltage limiting, and
-    ngspice starts a compiled model's Newton iteration from the last iterate, not from a prediction:
-    after one diverging iteration at a long step across the decision, every shorter step starts from
-    that iterate and fails as well, down to 1e-21 s. Counted on the replay deck to 3.09 us, the
-    solver's relative tolerance perturbed by up to 6 % (runs p_*): with the 1 ns ceiling 2 of 4 runs
-    stopped (and 4 of 5 with other options); with 0.5 ns 1 of 12; with 0.25 ns 0 of 4, at 1.2 times
-    the time of 0.5 ns. Fix: the converter decks (adc, pd, pdstress) cap the step at 0.5 ns, about
-    12 % more time than 1 ns; 0.25 ns would make a CI run longer than two hours. The rate is lowered,
-    not zero: a run that stops is still a failed run.
+37. **The slow stops fall inside the latch's decision; a 0.5 ns ceiling makes them rarer.** Runs
+    (2026-12-24, slow, seed 5, schematic with the extracted core; run folders of `signoff sim ... adc
+    --corner slow --samples 5` copied and rerun by hand in a scratch folder, one thread each, not
+    kept): the stop at 3.0856 us is the same with itl4 50 and 200, so it is not an iteration count,
+    and there a `resume` from the stopped state runs on to 3.2 us. With the controller replaced by
+    sources replaying its outputs (no co-simulation) the deck stops earlier, at 2.7775 us, in the
+    same phase of a decision (xn at 0.6 V, where the buffer inverter behind it starts to switch, 8 ns
+    after the strobe), with the sparse solver and with KLU alike, and there a `resume` stops again.
+    The comparator alone, driven by the same waveforms or by 300 random decisions (ideal or through
+    512 cap_cmim units), never stopped. A likely reading, not proven: the kit's PSP is compiled
+    Verilog-A without voltage limiting, and ngspice's loader for compiled models (osdiload.c, read)
+    evaluates them at the last iterate, with no prediction, so one iteration that diverges at a long
+    step across the decision may leave every shorter step failing too, down to 1e-21 s. Counted on
+    the replay deck to 3.09 us, the relative tolerance perturbed by up to 6 %: with the 1 ns ceiling
+    2 of 4 runs stopped (and runs restarted with reltol 1e-3, abstol 1e-9, chgtol 1e-14 or trap
+    stopped at 1.94 to 2.62 us); with 0.5 ns 1 of 12; with 0.25 ns 0 of 4, taking 1.2 times as long
+    as with 0.5 ns. Fix: the converter decks (adc, pd, pdstress) cap the step at 0.5 ns, about 12 %
+    more time than 1 ns on the replay deck; at 0.25 ns a CI run would take more than two hours
+    (estimated from the time points). This lowers the rate of stops; it does not rule them out, and a
+    run that stops is still a failed run.
     Not yet run: the whole slow set (seeds 1 to 5 and the run without mismatch) and `.ci/run` with the
     0.5 ns ceiling; dc_codes, residual_offset and first_code stay in signoff/pending until they have.
