@@ -79,10 +79,11 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 + v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp)
 * tstop: the whole run; make speed sets a shorter one (its first 4 us) to time the deck
 .param tstop = {181*tclk}
-* Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
-* regenerates over 6 to 13 ns, and runs stopped there ("timestep too small") after steps of 0.4 to
-* 0.5 ns; 1 ns was not enough, 0.5 ns makes the stops rarer (doc/design-notes.md, 35 to 37)
-.tran 2n {tstop} 0 0.5n
+* Time step: the pacer bounds it to 0.30 ns in the comparator's decision window, where the slow
+* runs stopped ("timestep too small"), and ngspice's default ceiling here, 2 ns, holds elsewhere
+* (bench/pacer.inc; doc/design-notes.md, 35 to 38)
+.include $ROOT/bench/pacer.inc
+.tran 2n {tstop}
 .control
 set num_threads=1
 run

@@ -63,10 +63,11 @@ rinn inns inn 1k
 .meas tran i_pd_na param='i_vdd_na + i_vref_na'
 
 .save v(pd) v(trk) v(cal) v(valid) v(cmp) v(xdut.vddl) i(vdd) i(vrefs)
-* Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
-* regenerates over 6 to 13 ns, and runs stopped there ("timestep too small") after steps of 0.4 to
-* 0.5 ns; 1 ns was not enough, 0.5 ns makes the stops rarer (doc/design-notes.md, 35 to 37)
-.tran 2n {trel2+72*tclk} 0 0.5n
+* Time step: the pacer bounds it to 0.30 ns in the comparator's decision window, where the slow
+* runs stopped ("timestep too small"), and ngspice's default ceiling here, 2 ns, holds elsewhere
+* (bench/pacer.inc; doc/design-notes.md, 35 to 38)
+.include $ROOT/bench/pacer.inc
+.tran 2n {trel2+72*tclk}
 .control
 set num_threads=1
 run

@@ -91,10 +91,11 @@ rmn6 lo mn6 50
 + v(xdut.xsmp.xbs.xd.x) v(xdut.xsmp.xbs.xd.gl) v(xdut.xsmp.xbs.xd.cbm)
 + v(xdut.xcmp.dp) v(xdut.xcmp.dn) v(xdut.xcmp.tail)
 + v(xdut.b3p) v(xdut.b3n) v(xdut.xt3p.trkb) v(xdut.xt3p.trkbb) v(xdut.xt3n.trkb) v(xdut.xt3n.trkbb)
-* Time step at most 0.5 ns (ngspice's default ceiling here is 2 ns): at slow the comparator's latch
-* regenerates over 6 to 13 ns, and runs stopped there ("timestep too small") after steps of 0.4 to
-* 0.5 ns; 1 ns was not enough, 0.5 ns makes the stops rarer (doc/design-notes.md, 35 to 37)
-.tran 2n {9*tclk} 0 0.5n
+* Time step: the pacer bounds it to 0.30 ns in the comparator's decision window, where the slow
+* runs stopped ("timestep too small"), and ngspice's default ceiling here, 2 ns, holds elsewhere
+* (bench/pacer.inc; doc/design-notes.md, 35 to 38)
+.include $ROOT/bench/pacer.inc
+.tran 2n {9*tclk}
 .control
 set num_threads=1
 run
