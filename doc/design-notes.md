@@ -340,3 +340,29 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     run that stops is still a failed run.
     Not yet run: the whole slow set (seeds 1 to 5 and the run without mismatch) and `.ci/run` with the
     0.5 ns ceiling; dc_codes, residual_offset and first_code stay in signoff/pending until they have.
+38. **The 0.5 ns ceiling did not fit CI, and most of it was spent where nothing happens.** The
+    first CI of the 0.5 ns ceiling did not end within its two hours. Runs (2026-12-24, adc at tt
+    without mismatch, first 4 us, `signoff sim ... --at tstop=4u` and copies of its run folder rerun
+    by hand, one thread each, schematic with the extracted core; time points): 0.5 ns ceiling 23,103;
+    2 ns (ngspice's default here) 17,993. In the 0.5 ns run every clock period spends about 220
+    points at the ceiling on its quiet 110 ns; of the rest, the falling clock edge (the controller's
+    outputs, the comparator's reset, the drivers' and the clock gate's logic, edges of 20 to 40 ps on
+    nodes of a few fF) takes about 44 % and the rising edge about 25 %. The controller's bridge
+    edges are not the cause: 300 ps in place of 100 ps gave 23,217 points. Fix, in two parts:
+    - A pacer (bench/pacer.inc): two ideal sources, a sine and a cosine of period pp across their own
+      1 pF, switched on by a pulse 3.5 to 15.5 ns after each rising clock edge. ngspice's
+      truncation-error test holds their charges to reltol, so the step stays under about pp/18 there,
+      and is the circuit's own elsewhere; nothing of it touches the converter. Breakpoints were
+      tried first and dropped: ngspice restarts the step at a tenth of the gap after each one (a comb
+      at 0.25 ns took about 20 points a ns on a two-element deck). A window of 2.5 to 19.5 ns with
+      pp = 7 ns and reltol 1e-4 cost as much as the ceiling (23,090 points); 4.5 to 13.5 ns with
+      pp = 8 ns took 21,004.
+    - reltol 2e-4 in place of 1e-4, for every bench (signoff/nowsar.toml and signoff/dac.toml): with
+      the 4.5 to 13.5 ns window, 17,319 points (-25 % against the 0.5 ns ceiling). The step of a
+      smooth waveform grows as the cube root of reltol, so pp goes to 5.5 ns to keep the window's
+      step under 0.30 ns (median 0.20 ns), the ceiling under which no replay of note 37 stopped.
+    The slow seed-5 run that stopped at 3.0856 us (note 36) passed 3.3 us with reltol 2e-4 and the
+    narrower pacer (pp = 8 ns; 13,200 points, run folder copied from `signoff sim ... --corner slow
+    --samples 5`). The chosen set (pp = 5.5 ns, 3.5 to 15.5 ns, reltol 2e-4) was first run whole in
+    CI run 7 (README, "Run time"). Not rerun with it: the crossings (doc/crossings.md, made with
+    reltol 1e-4).
