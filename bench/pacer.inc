@@ -1,6 +1,6 @@
 * pacer: bounds ngspice's time step inside the comparator's decision window only.
 *
-* Included by the decks that hold the whole converter (adc, pd, pdstress), after tclk is set and with
+* Included by the long decks that hold the whole converter (adc, pd), after tclk is set and with
 * the clock's rising edge at 0 (vclks rises from -0.5 to 0.5 ns). No node of it touches the
 * converter: it is two ideal sources, each across its own 1 pF capacitor.
 *

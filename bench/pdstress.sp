@@ -91,11 +91,11 @@ rmn6 lo mn6 50
 + v(xdut.xsmp.xbs.xd.x) v(xdut.xsmp.xbs.xd.gl) v(xdut.xsmp.xbs.xd.cbm)
 + v(xdut.xcmp.dp) v(xdut.xcmp.dn) v(xdut.xcmp.tail)
 + v(xdut.b3p) v(xdut.b3n) v(xdut.xt3p.trkb) v(xdut.xt3p.trkbb) v(xdut.xt3n.trkb) v(xdut.xt3n.trkbb)
-* Time step: the pacer bounds it to 0.30 ns in the comparator's decision window, where the slow
-* runs stopped ("timestep too small"), and ngspice's default ceiling here, 2 ns, holds elsewhere
-* (bench/pacer.inc; doc/design-notes.md, 35 to 38)
-.include $ROOT/bench/pacer.inc
-.tran 2n {9*tclk}
+* Time step: at most 0.3 ns over the whole run. With the pacer alone (0.30 ns in the comparator's
+* decision window, up to 2 ns elsewhere) the slow run stopped ("timestep too small") 21.7 ns after
+* the falling edge at 5.5 T, outside the window, where the bench's step edge moves MSB 7; the run is
+* nine cycles, so a ceiling throughout costs about a minute (doc/design-notes.md, 39)
+.tran 2n {9*tclk} 0 0.3n
 .control
 set num_threads=1
 run

@@ -366,3 +366,12 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     --samples 5`). The chosen set (pp = 5.5 ns, 3.5 to 15.5 ns, reltol 2e-4) was first run whole in
     CI run 7 (README, "Run time"). Not rerun with it: the crossings (doc/crossings.md, made with
     reltol 1e-4).
+39. **pdstress at slow stopped outside the pacer's window.** CI run 7 (clean clone of 2c22344, the
+    pacer and reltol 2e-4 of note 38): all 16 adc runs complete, but pdstress at slow stopped at
+    867.87 ns ("timestep too small", node xdut.xcmp.dp), 21.7 ns after the falling edge at 5.5 T,
+    where the bench's step edge moves MSB 7: outside the window, with steps up to the 2 ns default.
+    Its run folder rerun by hand (2026-12-24, one thread each): as it stands, the same stop at the
+    same time; with a 0.5 ns or a 0.3 ns ceiling over the whole run, complete, stress_ratio 0.776
+    (as in CI run 6). Fix: pdstress drops the pacer and caps the step at 0.3 ns for its nine cycles,
+    about 90 s a run; by hand, stress_ratio 0.833 / 0.776 / 0.884 at tt / slow / fast, the figures
+    of CI runs 6 and 7. The adc and pd decks keep the pacer: their runs completed in CI run 7.
