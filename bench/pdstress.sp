@@ -94,7 +94,8 @@ rmn6 lo mn6 50
 * Time step: at most 0.3 ns over the whole run. With the pacer alone (0.30 ns in the comparator's
 * decision window, up to 2 ns elsewhere) the slow run stopped ("timestep too small") 21.7 ns after
 * the falling edge at 5.5 T, outside the window, where the bench's step edge moves MSB 7; the run is
-* nine cycles, so a ceiling throughout costs about a minute (doc/design-notes.md, 39)
+* nine cycles, so a ceiling throughout costs little: 85 to 99 s a run in CI run 8, against 66 s with
+* the pacer in CI run 7 (doc/design-notes.md, 39)
 .tran 2n {9*tclk} 0 0.3n
 .control
 set num_threads=1

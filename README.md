@@ -58,50 +58,51 @@ Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked
 project's own rows for the repairs of the design review of the first cut (signoff/nowsar.toml).
 "Extracted core" means that the run holds the DAC arrays and the MSB driver bank as their extracted
 layout (capacitance only) and every other block as its schematic with estimated wire loads; "schematic"
-that it holds no drawn block. CI run 6 is `bash .ci/run` on a clean clone of commit 9c16312,
-2026-12-24, with an empty HOME: 87 minutes, exit status 2. signoff/dac.toml: SIGNOFF PASS.
-signoff/nowsar.toml: SIGNOFF FAIL on dc_codes, residual_offset and first_code only, whose slow runs
-for seeds 2 and 5 stopped ("timestep too small", no value); these three rows now stand in
-signoff/pending with their best figures (doc/design-notes.md, 35 and 36), beside the four rows of the
-model and the cocotb bench; faults check passed in both. The commits after it add those pending rows,
-documents and a Makefile comment, and then the 0.5 ns step ceiling of the converter decks (adc, pd,
-pdstress; doc/design-notes.md, 37), which changes every converter run's time points: `.ci/run` was
-not repeated on any of them, so the figures below are CI run 6's, made with the 1 ns ceiling. Seeds are the mismatch samples 1 to 5 of the
-converter rows (the comparator is the converter's first instance).
+that it holds no drawn block. CI run 8 is `bash .ci/run` on a clean clone of commit 9767609,
+2026-12-24, with an empty HOME (the converter decks with the pacer and reltol 2e-4 of
+doc/design-notes.md, 38; pdstress with a 0.3 ns ceiling, note 39): 107 minutes, exit status 0.
+signoff/nowsar.toml: SIGNOFF OPEN, 18 of 22 rows met, the four that fail (the model's and the
+cocotb bench's, not built yet) on signoff/pending, faults passed; signoff/dac.toml: SIGNOFF PASS.
+The commits after 9767609 change only README.md, doc/ and comments in bench/pdstress.sp and
+signoff/nowsar.toml. CI run 7, on 2c22344
+(the same but pdstress with the pacer), 102 minutes, exit status 2: every adc and pd run complete and
+every converter row met, SIGNOFF FAIL on pd_entry_stress alone, whose slow run stopped (note 39);
+signoff/dac.toml: SIGNOFF PASS. Seeds are the mismatch samples 1 to 5 of the converter rows (the
+comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 6 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 0, 1, 1, 0, 1; slow: 0, stopped, 1, 0, stopped; fast: 1, 1, 1, 1, 1 (pending: two runs stopped) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, -1, 0, -1; slow: 0, stopped, 0, 0, stopped; fast: 0, 0, 0, -1, -1 (pending) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 1.5, -0.5, 5.5 LSB; slow 1, 3, 4: -2.5, 0.5, -0.5; fast: -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
-| first_code | <= 16 us | 10.346 to 10.347 us in the 14 runs that complete (pending: two stopped) | every corner, seeds 1-5 | schematic + extracted core | CI run 6 |
-| power | <= 12 uW | 7.39 uW (4.18 uW on the schematic with wire estimates, CI run 4; design note 34) | tt | schematic + extracted core | CI run 6 |
-| pd_current | <= 300 nA | 126.3 nA; vddl at 0.004 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 6 |
-| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 6 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 6 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 6 |
-| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 6 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 6 |
-| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 6 |
-| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 6 |
-| DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 6 |
+| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 8 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 0, 1, 1, 0, 1; slow: 0, 1, 1, 0, 1; fast: 1, 1, 1, 1, 1 | every corner, seeds 1-5 | schematic + extracted core | CI run 8 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, -1, 0, -1; slow: 0, -1, 0, 0, -1; fast: 0, 0, 0, -1, -1 | every corner, seeds 1-5 | schematic + extracted core | CI run 8 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 1.5, -0.5, 5.5 LSB; slow: -2.5, 0.5, 0.5, -0.5, 5.5; fast: -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 8 |
+| first_code | <= 16 us | 10.3464 to 10.3468 us in all 16 runs | every corner, seeds 1-5 | schematic + extracted core | CI run 8 |
+| power | <= 12 uW | 7.39 uW (4.18 uW on the schematic with wire estimates, CI run 4; design note 34) | tt | schematic + extracted core | CI run 8 |
+| pd_current | <= 300 nA | 126.3 nA; vddl at 0.004 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 8 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 8 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 8 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 8 |
+| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 8 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 8 |
+| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 8 |
+| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 8 |
+| DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 8 |
 | sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
 | model_agreement | <= 1 LSB | not built (pending) | every corner | model and transistors | none |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
-| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 6 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 6 |
-| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 6 |
-| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 6 |
-| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 6 |
-| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.112 mV, fast: -0.306 to -0.309 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 6 |
-| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884 | tt / slow / fast | schematic + extracted core | CI run 6 |
-| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 6 |
-| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic + extracted core | CI run 6 |
-| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV; the adc runs print 0.0001 to 0.005 mV before their release | fast | schematic + extracted core | CI run 6 |
-| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 6 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 8 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 8 |
+| ctl_setup_slack | >= 0 ns | +3.481 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 8 |
+| ctl_hold_slack | >= 0 ns | +0.128 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 8 |
+| ctl_leakage (reported) | none | 591 nW | ORFS corners | routed controller, Liberty | CI run 8 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.112 mV, fast: -0.306 to -0.309 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 8 |
+| pd_entry_stress (project, R9) | <= 1.0 | 0.833 / 0.776 / 0.884 | tt / slow / fast | schematic + extracted core | CI run 8 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 8 |
+| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic + extracted core | CI run 8 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV; the adc runs print 0.0001 to 0.005 mV before their release | fast | schematic + extracted core | CI run 8 |
+| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 8 |
 
-Planted faults, both caught in CI run 6: the cal-short fault (tests/faults/cal_short_open.patch,
+Planted faults, both caught in CI runs 7 and 8: the cal-short fault (tests/faults/cal_short_open.patch,
 design review R1) makes the row cal_zero_skew fail (signoff/nowsar.toml); the layout fault
 (tests/faults/spare_on_c0.patch: the array's spare site, C0's mirror, drawn on C0's net) makes LVS of
 cdac fail (signoff/dac.toml). CI run 4 (clean clone of d49fdff, 2026-12-23) gave the schematic's
@@ -169,12 +170,12 @@ the same script) shows the core with the groups coloured.
 
 | figure | value | source |
 |---|---|---|
-| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 6) |
+| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 8) |
 | LVS | cdac: 513 devices and 14 ports match (the 98 ring dummies dropped as shorted); msbdrv: 216 devices and 36 ports match | same |
 | wiring (extracted) | cdac 1,907 fF (of which 0.6 fF a unit to the top plate, 52 fF top plate to vss, 1.21 pF between groups' bottom plates); msbdrv 1,286 fF | same |
 | bottom-plate wiring to the top plate, a unit | C8 0.595 fF, C7 0.585, C6 0.603, C5 0.623, C4 0.615, C3 0.655, C2 0.641, C1 0.815, C0 0.905 (C0 and C1 carry a whole row's track for one or two units) | the extracted cdac netlist |
-| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 6 |
-| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 6 |
+| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 8 |
+| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 8 |
 
 What is drawn and what is not: the arrays and the driver bank are drawn; the sampler, the comparator,
 the LSB and trim drivers, stepgen, the reservoirs, clkgen and pdctl are not, and keep their estimated
@@ -189,28 +190,37 @@ because it reads each path's current at named devices, which an extracted netlis
 One whole-converter run is the adc deck: 181 clock cycles (27.8 us) of wake-up, four calibration
 conversions and nine conversions. Targets: 8 minutes of ngspice's "Total analysis time" at tt without
 mismatch on one core (the plan's aim: 3), the slow corner within 1.5 times the tt run, and the whole
-.ci/run within 45 minutes on 8 cores. From the log of CI run 6 (each run's run.log; 8 ngspice runs at
-once on the machine's 8 cores; the extracted core in every run, and the time step capped at 1 ns):
+.ci/run within 45 minutes on 8 cores. From the log of CI run 8 (each run's run.log, and the rows of
+the adc.txt it writes, one a time point; 8 ngspice runs at once on the machine's 8 cores; the
+extracted core in every run; the pacer and reltol 2e-4 of doc/design-notes.md, 38):
 
 | run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch | 172,947 | 2,520 s |
-| adc at tt, seeds 1-5 | 173,382 to 174,051 | 2,512 to 2,571 s |
-| adc at slow, seeds 1, 3, 4 | 177,882 to 179,269 | 2,352 to 2,831 s |
-| adc at slow, seeds 2 and 5 | stopped at 27.24 us (175,083 points) and 3.086 us (14,024) | 2,734 and 185 s |
-| adc at fast, seeds 1-5 | 171,265 to 172,333 | 1,942 to 2,055 s |
-| whole .ci/run | | 5,227 s (87 min; exit status 2, see the results) |
+| adc at tt, no mismatch | 157,731 | 2,578 s |
+| adc at tt, seeds 1-5 | 158,175 to 158,679 | 2,537 to 2,600 s |
+| adc at slow, seeds 1-5 | 160,602 to 161,914 | 2,709 to 2,803 s |
+| adc at fast, seeds 1-5 | 157,256 to 158,274 | 2,387 to 2,482 s |
+| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 86,771 | 1,301 s |
+| whole .ci/run | | 6,429 s (107 minutes; exit status 0) |
 
-Against CI run 4 (the schematic with estimated wire loads, 2 ns ceiling: 151,394 points and 1,981 s
-at tt), the extracted core and the ceiling add 14 % of points and 27 % of time: the ceiling about 7 %
-of the points (162,198 at tt without it, 2026-12-24, `signoff sim`), the extracted netlists the rest
-(the same 529 MOS; 196 ring dummies more among the cap_cmim, and 1,696 wiring capacitors in place of
-the arrays' 26 wire loads). Met: the slow corner within 1.5 times the tt run (at most 1.12 times: 2,831 s against 2,520
-s). Not met: 8 minutes a run (42 minutes in CI) and 45 minutes of CI. Why (doc/design-notes.md, 17
-to 28 and 35): the second cut halved the cost of a time point (529 MOS on the kit's PSP model against
-873), but the charge floor chgtol 5e-16 that keeps most slow and fast runs from stopping doubles the
-points (8,449 with the default floor against 16,896 with it, the first 4 us at tt, `make speed`),
-and the drawn core adds its wiring. The stops themselves are not cured (notes 35 and 36).
+signoff starts the 16 adc runs first, eight at a time, and pd when the first of the second eight
+ends, so the whole run is about two adc runs and the pd run end to end. CI run 7 (clean clone of
+2c22344, the same converter decks) made the same time points in each run, with analysis times 8 to
+9 % shorter (tt 2,360 s; its whole .ci/run 102 minutes): the machine's own spread.
+
+Against CI run 6 (1 ns ceiling, reltol 1e-4: 172,947 points and 2,520 s at tt, 87 minutes for the
+whole run, in which the slow seed-5 run stopped after 185 s and freed its core early), the pacer and
+reltol 2e-4 take 9 % fewer points at tt and let every slow run complete; a point costs a little more
+(16.3 ms at tt against 14.6 ms). Against CI run 4 (the schematic with estimated wire loads, 2 ns ceiling: 151,394
+points and 1,981 s at tt) the extracted core and the pacer add 4 % of points (the same 529 MOS; 196
+ring dummies more among the cap_cmim, and 1,696 wiring capacitors in place of the arrays' 26 wire
+loads). Met: the slow corner within 1.5 times the tt run (at most 1.09 times: 2,803 s against 2,578
+s). Not met: 8 minutes a run (43 minutes in CI run 8) and 45 minutes of CI. Why (doc/design-notes.md,
+17 to 28 and 35 to 39): the second cut halved the cost of a time point (529 MOS on the kit's PSP model
+against 873), but the charge floor chgtol 5e-16 that keeps the slow and fast runs from stopping
+doubles the points (8,449 with the default floor against 16,896 with it, the first 4 us at tt, `make
+speed`), the slow runs on the extracted core need a step of 0.3 ns or less in the comparator's
+decision window (the pacer), and the drawn core adds its wiring.
 
 ## Set-up and tests
 

@@ -6,7 +6,7 @@ cases found by reading the plan and the specification after the first review (ca
 below). Each row names what shows it, on which netlist, and its status. "Schematic" means the
 hand-written netlists of netlist/ with estimated wire loads; "extracted" means that the DAC arrays and
 the MSB driver bank are their extracted layout (layout/, capacitance only) and the other blocks schematic. "CI run 4"
-and "CI run 6" are the `.ci/run`s on clean clones named in the README (results), whose signoff
+and "CI run 8" are the `.ci/run`s on clean clones named in the README (results), whose signoff
 reports the README's figures come from.
 
 | | finding | shown by | status |
@@ -16,11 +16,11 @@ reports the README's figures come from.
 | R3 | comparator noise sized at its quietest corner | comp_noise at tt, slow and fast (.noise estimate, labelled so) and at the five crossings (doc/crossings.md) | schematic, every corner in `signoff run` |
 | R4 | power-down could not reach the controller | rtl/nowsar_ctrl.sv: pd is an asynchronous reset with a two-flop release; tests/ctl_tb.sv asserts pd mid-conversion and checks a fresh calibration after release; pd bench: pd mid-conversion on transistors, then rewake_cal_convs and t_rewake_code_us | RTL self-check in `make check`; pd bench at fast in `signoff run`; the cocotb case (ctl_bench) is not built yet (pending) |
 | R5 | leakage from long channels and many gates | one shared stepgen; drivers' decode on vddl behind an sg13_hv header with an hv discharge, now the comparator too; vref and ground switch gates on the uncut vdd; pd bench prints each block's share | schematic, fast corner in `signoff run` (pd_current) |
-| R6 | CI did not fit its 30 minutes | msbdrv with 36 devices a pair (88 in the first cut), lsbdrv of 4 (8), trimdrv of 26 (38), pdctl of 24 MOS (38); 529 MOS in all (873); capacitance-only extraction of the drawn core, one finger a device in the bank; save lists; README, "Run time" | not met: 2,520 s (42 min) for the tt run and 87 minutes for the whole CI in CI run 6 (extracted core, 1 ns step ceiling), against 8 minutes and 45 minutes (the plan's aim: 3 minutes); met: the slow runs within 1.12 times the tt run; the README's run-time table gives each corner's time and points from the CI log, and why |
+| R6 | CI did not fit its 30 minutes | msbdrv with 36 devices a pair (88 in the first cut), lsbdrv of 4 (8), trimdrv of 26 (38), pdctl of 24 MOS (38); 529 MOS in all (873); capacitance-only extraction of the drawn core, one finger a device in the bank; save lists; README, "Run time" | not met: 2,578 s (43 min) for the tt run and 107 minutes for the whole CI in CI run 8 (extracted core, the pacer and reltol 2e-4 of design note 38), against 8 minutes and 45 minutes (the plan's aim: 3 minutes); met: the slow runs within 1.09 times the tt run; the README's run-time table gives each corner's time and points from the CI log, and why |
 | R7 | calibration rounding on a tie | integer (S + 2) >>> 2 saturated to +-31 in RTL; tie and saturation cases in tests/cases/ctl_offset.txt run by tests/ctl_tb.sv | RTL self-check in `make check`; the cocotb bench against the model is not built yet (pending) |
 | R8 | top-plate excursions at power-down entry and wake | sampler bench (conversions, power-down entry and wake; switch_stress); pdstress bench (pd_entry_stress, below) | schematic, every corner in `signoff run` |
-| R9 | the comparator's input pair over its rating at power-down entry | pdctl reads the cut rail: the comparator runs on vddl, and the bottoms fall only once vddl has fallen (the comparator's dp and dn with it), the clamps with them; bench pdstress: the whole converter entering power-down mid-conversion with full scale held, stress over the sampler, the comparator's input pair and the trim shorts; row pd_entry_stress (max 1.0, every corner) | fixed, schematic: pdstress at fast 0.884, worst device the sampler's XNS PMOS (1.459 V), the comparator's pair under it (run build/pds2, a direct signoff sim); every corner in CI run 4 |
-| R10 | msbdrv made before it broke | msbdrv without state: the controller's move flag mv per pair, the timer's interlocked phase lines ga1, ga2 and nf, a tri-state output stage and series reservoir switches; go reaches the data gates two slow inverters after mv (note 19 of doc/design-notes.md); bench msbstep at slow prints the charge through each path per step and shoot_fc; row msb_shoot (max 5 fC, slow) | fixed: shoot_fc 0.0000031 fC at slow in CI run 6 (the pairs from their schematic, msbpair, on the extracted arrays: device currents have no names in an extracted netlist, design note 30; 0.0000029 fC on the schematic in CI run 4), met at the five crossings too (doc/crossings.md, second set); msb_energy 0.555 on the extracted arrays and bank in CI run 6 (0.516 on the schematic); the step delays' NANDs take the late input on top (doc/design-notes.md 27) |
+| R9 | the comparator's input pair over its rating at power-down entry | pdctl reads the cut rail: the comparator runs on vddl, and the bottoms fall only once vddl has fallen (the comparator's dp and dn with it), the clamps with them; bench pdstress: the whole converter entering power-down mid-conversion with full scale held, stress over the sampler, the comparator's input pair and the trim shorts; row pd_entry_stress (max 1.0, every corner) | fixed: pdstress at fast 0.884, worst device the sampler's XNS PMOS (1.459 V), the comparator's pair under it (schematic, run build/pds2, a direct signoff sim; every corner in CI run 4); on the extracted core 0.833 / 0.776 / 0.884 at tt / slow / fast in CI run 8, with a 0.3 ns step ceiling (design note 39) |
+| R10 | msbdrv made before it broke | msbdrv without state: the controller's move flag mv per pair, the timer's interlocked phase lines ga1, ga2 and nf, a tri-state output stage and series reservoir switches; go reaches the data gates two slow inverters after mv (note 19 of doc/design-notes.md); bench msbstep at slow prints the charge through each path per step and shoot_fc; row msb_shoot (max 5 fC, slow) | fixed: shoot_fc 0.0000031 fC at slow in CI run 8 (the pairs from their schematic, msbpair, on the extracted arrays: device currents have no names in an extracted netlist, design note 30; 0.0000029 fC on the schematic in CI run 4), met at the five crossings too (doc/crossings.md, second set); msb_energy 0.555 on the extracted arrays and bank in CI run 8 (0.516 on the schematic); the step delays' NANDs take the late input on top (doc/design-notes.md 27) |
 | R11 | vref shorted to ground through the drivers at power-down entry | msbdrv: one data gate drives both devices of each output stage, and h holds it on in power-down; lsbdrv: a NOR from vref with pd in series with the vref path; trimdrv: pd in series with its vref path and beside its ground path; pd bench prints q_vref_entry_pc and q_vdd_entry_pc over two cycles after pd rises | fixed, schematic: figures in the README (pd bench at fast) |
 | R12 | trk and cal skew at the end of a calibration conversion | sampler: ens is a latch set by cal and cleared only by trk's fall, enp = trk and not ens; sampler bench with cal falling tskew before trk; row cal_zero_skew at slow and fast, tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | fixed, schematic: -0.117 to -0.118 mV at slow and -0.320 to -0.325 mV at fast over 0 to 4 ns (first cut: 45.5 mV at fast with 1 ns, 4.0 mV at slow with 2 ns); helper runs build/h_sampler |
 | R13 | the comparator's output latch had no state in power-down | the comparator runs on vddl (0 V in power-down) and its latch's outp NAND takes the drivers' power-down (rstb): outp = 1 while the rail comes up; adc_figures prints cmp_pd_mv (cmp's distance from the nearer rail before the release), row cmp_pd_rail (max 60 mV, every corner, seeds 1 to 5); pd bench prints it too | fixed, schematic: 0.0009 mV at tt (build/v_tt), every corner in CI run 4 |
