@@ -373,6 +373,6 @@ benches named, on the extracted netlists of cdac and msbdrv (capacitance only), 
     Its run folder rerun by hand (2026-12-24, one thread each): as it stands, the same stop at the
     same time; with a 0.5 ns or a 0.3 ns ceiling over the whole run, complete, stress_ratio 0.776
     (as in CI run 6). Fix: pdstress drops the pacer and caps the step at 0.3 ns for its nine cycles
-    (85 to 99 s a run in CI run 8, 66 s with the pacer in CI run 7); by hand, stress_ratio 0.833 / 0.776 / 0.884 at tt / slow / fast, the figures
-    of CI runs 6 and 7. The adc and pd decks keep the pacer: their runs completed in CI run 7.
+    (85 to 99 s a run in CI run 8, 66 s with the pacer in CI run 7); by hand, stress_ratio 0.833 /
+    0.776 / 0.884 at tt / slow / fast, the figures of CI runs 6 and 7. The adc and pd decks keep the pacer: their runs completed in CI run 7.
     CI run 8 (clean clone of 9767609): every run complete, pd_entry_stress 0.833 / 0.776 / 0.884.
