@@ -9,6 +9,8 @@
 #   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
 #   make sim BENCH=name CORNER=tt    one bench at one corner
 #   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
+#   make model   the Python model's SNDR near Nyquist at slow, its parameters from block decks
+#   make agree CORNER=tt   the adc deck on transistors against the model's codes at one corner
 #   make speed   a benchmark, not a test: the adc deck's first 6 us at tt, new and former step control
 #   make crossings  each block's shortest bench once at the crossings of the specification's ranges
 #                (outside CI; results go to doc/crossings.md by hand, failures too)
@@ -22,7 +24,7 @@ CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl layout layout-png dac adc sim cpar speed crossings check test gmid clean
+.PHONY: all setup rtl layout layout-png dac adc sim cpar model agree speed crossings check test gmid clean
 
 all: rtl
 
@@ -58,6 +60,12 @@ sim: rtl layout
 
 cpar: layout
 	signoff sim signoff/nowsar.toml cpar
+
+model: layout
+	signoff sim signoff/nowsar.toml model --corner slow
+
+agree: rtl layout
+	signoff sim signoff/nowsar.toml agree --corner $(CORNER)
 
 # The benchmark: the adc deck's first 6 us at tt with the step control of bench/pacer.inc and, beside
 # it, with the control that it replaced (tools/speed.py); time points, seconds and their ratio.

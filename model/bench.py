@@ -46,6 +46,13 @@ def run_model(env):
     nominal = model.sndr_db(codes, CYCLES)
     stepwise, direct, history = model.msb_energy(p, raw_of(p, f_in))
     droop = 1e3 * np.max(np.abs(history - [p.reservoirs.v1, p.reservoirs.v2]))
+    # msbstep's two conversions: decisions (1, 0, 1) then (0, 1, 0) on b9, b8, b7
+    _, _, stepped = model.msb_energy(p, [0b101 << 7, 0b010 << 7])
+    print(f"  reservoirs: r1 {p.reservoirs.v1 * 1e3:.1f} mV and r2 {p.reservoirs.v2 * 1e3:.1f} mV at "
+          f"wake, {p.reservoirs.c1 * 1e12:.3f} and {p.reservoirs.c2 * 1e12:.3f} pF; after msbstep's "
+          f"two conversions {p.reservoirs.measured_end[0] * 1e3:.1f} and "
+          f"{p.reservoirs.measured_end[1] * 1e3:.1f} mV, the model {stepped[-1][0] * 1e3:.1f} and "
+          f"{stepped[-1][1] * 1e3:.1f} mV")
 
     worst = None
     for seed in MISMATCH_SEEDS:
@@ -68,7 +75,7 @@ def run_model(env):
     print(f"sndr_nominal_db = {nominal:.4f}")
     print(f"dnl_max_lsb = {worst[1]:.4f}")
     print(f"inl_max_lsb = {worst[2]:.4f}")
-    print(f"msb_energy_ratio = {stepwise / direct:.4f}")
+    print(f"msb_vref_energy_ratio = {stepwise / direct:.4f}")
     print(f"reservoir_droop_mv = {droop:.4f}")
 
 

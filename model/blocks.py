@@ -16,7 +16,9 @@ from adc_figures import FigureError, read_wrdata  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILED = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|"
-                    r".*doAnalyses|.*measure .* failed)", re.IGNORECASE)
+                    r".*doAnalyses|.*measure .* failed|.*unable to open|.*mismatched xspice)",
+                    re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 UNIT_DRAWS = 256
 
 
@@ -50,6 +52,24 @@ def spiceinit(work):
     (Path(work) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def inline(text, depth=0):
+    """The project's own includes written out, $ROOT replaced: ngspice lower-cases a deck, so a
+    $ROOT left in a string (the controller's d_cosim file name) would not be found."""
+    if depth > 8:
+        raise BlockError("includes nested too deep")
+    out = []
+    for line in text.splitlines():
+        m = INCLUDE.match(line)
+        if m:
+            path = ROOT / m.group(1)
+            if not path.is_file():
+                raise BlockError(f"include {path}: no such file")
+            out.append(inline(path.read_text(), depth + 1))
+        else:
+            out.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(out)
+
+
 def run_deck(env, deck, name, header=None, text=None):
     """Run a deck of bench/ (or the text given) after the corner's header and cells.
 
@@ -60,7 +80,7 @@ def run_deck(env, deck, name, header=None, text=None):
     if text is None:
         text = (ROOT / deck).read_text()
     title, _, body = text.partition("\n")
-    body = body.replace("$ROOT", str(ROOT))
+    body = inline(body)
     header = header or env["SIGNOFF_HEADER"]
     (work / "run.sp").write_text(
         f"{title}\n.include {header}\n.include {env['SIGNOFF_NETLIST']}\n{body}")
@@ -212,4 +232,7 @@ def reservoirs(env, c1, c2):
     at = rises[0]
     if t[at] < 100e-9:
         raise BlockError("msbstep: the first step comes before the reservoirs have woken")
-    return model.Reservoirs(v1=float(cols["r1"][at]), v2=float(cols["r2"][at]), c1=c1, c2=c2)
+    res = model.Reservoirs(v1=float(cols["r1"][at]), v2=float(cols["r2"][at]), c1=c1, c2=c2)
+    # the levels that the run's two conversions leave, for the model's own prediction beside them
+    res.measured_end = (float(cols["r1"][-1]), float(cols["r2"][-1]))
+    return res

@@ -200,3 +200,20 @@ def test_figure_lines():
     assert blocks.FIGURE.match("vos_mv = -1.25e-1").groups() == ("vos_mv", "-1.25e-1")
     assert blocks.FIGURE.match("cpar_ff             =  2.31e+01").group(2) == "2.31e+01"
     assert blocks.FIGURE.match("vos_mv = nan") is None
+
+
+def test_inline_writes_out_includes():
+    text = blocks.inline(".include $ROOT/bench/ctrl_cosim.inc\nx1 a b $ROOT")
+    assert "$ROOT" not in text and "d_cosim" in text
+    assert str(blocks.ROOT / "build" / "rtl" / "nowsar_ctrl_cosim.vvp") in text
+    with pytest.raises(blocks.BlockError):
+        blocks.inline(".include $ROOT/bench/no_such.inc")
+
+
+def test_failed_lines():
+    for line in ("Error: incomplete or empty netlist",
+                 "/x/build/rtl/nowsar_ctrl_cosim.vvp: Unable to open input file.",
+                 "Instance: a.xctl.actl   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.",
+                 "doAnalyses: TRAN:  Timestep too small"):
+        assert blocks.FAILED.match(line), line
+    assert not blocks.FAILED.match("Warning: redefinition of .subckt inv, ignored")

@@ -119,6 +119,45 @@ attempts. It stands in signoff/pending with its best figure.
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons; CI prints
 that list.
 
+## The model (model/)
+
+model/nowsar_model.py follows the charge on the two top plates. At the sampling instant each plate
+holds its input, tracked through the source's 1 kohm and the switch's Ron (read at eleven levels) onto
+the plate's capacitance, plus a kT/C draw. C3, shorted to the plate during track, then goes to vref,
+and every decision moves the halves and groups that the controller's dac_p and dac_n name: each bottom
+plate's move since the sampling state moves its plate by C_group / C_top. The comparator decides on
+the difference of the plates less its offset, with a fresh noise draw each time. The controller's
+arithmetic turns four calibration conversions (plates shorted) into the offset and every later raw
+code into a calibrated one. The reservoirs share charge with each half that steps through them, so the
+model also gives the reference's share of the MSB energy.
+
+Every parameter comes from a deck that the bench runs at its own corner through signoff's header and
+cells (model/blocks.py); nothing is typed in or kept between runs, and a missing or garbled figure
+fails the bench.
+
+| parameter | deck | slow (model bench, CI run 11) |
+|---|---|---|
+| C8a..C0, each group to its top plate | bench/model_caps.sp, extracted cdac | 2036.0, 2039.8, 1017.8, 1018.9, 509.7, 509.7, 510.4, 255.1, 127.9, 63.9, 32.3, 16.2 fF |
+| the array's own top-plate capacitance (dummy and wiring) | same | 120.4 fF |
+| top-plate parasitic (sampler, comparator in reset) | bench/cpar.sp | 16.8 fF |
+| comparator offset, noise | bench/comp_offset.sp, bench/comp_noise.sp (a .noise estimate) | 0.002 mV, 0.165 mV rms |
+| input switch Ron at 0.1 to 1.1 V | bench/model_ron.sp | 142 to 235 ohm |
+| reservoirs at wake, their capacitance | bench/msbstep.sp, bench/model_caps.sp | 330.1 and 663.9 mV, 5.76 pF |
+| unit capacitor sigma | 256 drawn units in one run of the kit's mismatch model | 0.330 % |
+
+The model bench (slow) converts a coherent sine of 4,096 samples at 248.9 kHz and -0.5 dBFS, with the
+noise seed 1 and ten capacitor mismatch draws (seeds 1 to 10) from the measured unit sigma, and
+prints the worst SNDR as model.sndr_db. The agree bench runs the adc deck on transistors at its corner
+(no mismatch, the same deck, so no longer than an adc run) and the model with that corner's
+parameters on the same inputs, and prints the largest code difference over the 8 DC inputs.
+
+What the model leaves out: the comparator's dependence on the common mode and its decision time,
+the settling of each DAC step, charge injection at the sampling instant, the reference's own noise,
+and the drivers' energy. Its reservoirs do not follow msbstep closely: over that run's two
+conversions the model ends at 377.0 and 622.5 mV, the transistors at 382.0 and 720.9 mV, so its MSB
+energy (0.389 of direct switching, the reference's charge alone) is not a substitute for the
+dac_energy row (0.555, extracted arrays and bank).
+
 ## Top-plate parasitic and the dummy (design review R2)
 
 Bench cpar (bench/cpar.sp, `make cpar`) measures one top plate in the hold state with a 1 MHz AC

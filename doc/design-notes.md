@@ -457,3 +457,30 @@ tstop=6u` copied and rerun by hand with one variant each (one thread a run, up t
     it, so nothing failed. Its comparator stand-in also changed cmp during the low phase, which the
     gated controller forbids (code_errors 6). Fix: the nodes added, and the stand-in latches at each
     rising edge (code_errors 0 with the old and the new controller).
+
+## The model and its agreement with the transistors (model/)
+
+We model the converter as the charge on its two top plates (model/nowsar_model.py): each bottom
+plate's move since the sampling state moves its top plate by C_group / C_top, the comparator decides on
+the difference less its offset with a fresh noise draw, and the controller's arithmetic makes the
+codes. Its parameters come from decks that the bench runs at its own corner (model/blocks.py).
+
+44. **The first Ron deck never finished.** bench/model_ron.sp first computed each switch's Ron in a
+    B source, the drop over the load current; before the enable rises no current flows, the division
+    is by zero, and ngspice ran 13 minutes at slow without a step. Fix: the deck reads both voltages
+    with meas at the end of the track and divides after the run (3 s).
+45. **The first DNL read missed the end codes.** It took the calibrated transfer; a positive offset
+    of one LSB clamps the top code to 1022, so code 1023 never appeared and four of the ten mismatch
+    draws failed with missing codes. Fix: DNL and INL are read on the raw transfer, which calibration
+    only shifts.
+46. **The agree bench's first transistor run had no controller.** ngspice lower-cases a deck, so
+    the d_cosim file name in bench/ctrl_cosim.inc kept a literal $root, vvp could not open it, and
+    ngspice went on with a controller of no ports (a warning, no error): 342 s and no code. Fix: the
+    command writes the project's own includes out with the root in place, as signoff does, and counts
+    "unable to open" and "mismatched XSPICE" lines as failures.
+47. **A higher switch Ron does not distort the differential sample.** The first fault meant for the
+    sndr row was a switch width slip (6 um typed 0.6 um). With the slow corner's Ron scaled by ten in
+    the model, the SNDR moved by 0.01 dB: Ron rises about linearly with the input (142 to 235 ohm over
+    0.1 to 1.1 V), and a linear rise gives only even-order error, which the two sides cancel. The fault
+    planted instead is the boost capacitor drawn 6 x 6 um: bench/model_ron.sp then gives 225 ohm at
+    0.1 V rising to 17 kohm at 1.1 V, and the model bench 39.9 dB against 60.0 dB.
