@@ -1,7 +1,7 @@
 # nowsar: build, benches and tests. Every target runs from the project's root.
 #   make adc     the converter's main bench at typical: wake, calibration, the 8 DC codes
 #   make test    the project's own short tests, then both sign-off runs (nowsar.toml and dac.toml)
-#   make check   the project's own short tests alone (Python, and the controller's Icarus bench)
+#   make check   the project's own short tests alone (Python, and the controller's Icarus benches)
 #   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
 #   make layout  the drawn core: build/layout/cdac.gds and msbdrv.gds (layout/dac_core.py)
 #   make dac     the drawn core's own sign-off run (DRC, LVS, extraction, its locked rows)
@@ -81,6 +81,7 @@ crossings: rtl layout
 check:
 	$(PYTHON) -m pytest -q tests
 	bash tools/ctl_tb.sh
+	bash tools/ctl_bench.sh
 
 # The drawn core's run (a few short jobs) goes beside the converter's, whose longest runs set the time;
 # its log is printed after, and either run's failure fails the target.

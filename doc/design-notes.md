@@ -457,3 +457,15 @@ tstop=6u` copied and rerun by hand with one variant each (one thread a run, up t
     it, so nothing failed. Its comparator stand-in also changed cmp during the low phase, which the
     gated controller forbids (code_errors 6). Fix: the nodes added, and the stand-in latches at each
     rising edge (code_errors 0 with the old and the new controller).
+
+## The controller's cocotb bench (tests/ctl_bench)
+
+44. **No tie from differing calibration codes.** The bench's rounding cases (design review R7)
+    searched comparator offsets for four calibration codes that differ and give S = 2, and found
+    none with 0.4 LSB of comparator noise. With 0.7 and 1 LSB the search stopped at S = -2. Cause:
+    each conversion's noise draw is fixed, so moving the offset moves the four codes nearly together
+    and hardly changes their spread. Codes of two adjacent values c and c + 1 sum to 4c + j (j codes at c + 1,
+    1 to 3), which is never 2 mod 4, so a tie from differing codes needs a draw that spreads them
+    over three values. Fix: the search runs over noise draws as well as offsets, at 0.7 LSB of
+    noise at the input. The bench now has 11 such ties (S = +-2, +-6, +-10, +-122, +-126 and -130)
+    beside the 18 ties of four equal codes.
