@@ -149,9 +149,9 @@ class Converter:
     # the top plates after the sampling instant, before C3 leaves the top plate
     def sample(self, vinp, vinn, cal=False):
         p, n = self.params.p, self.params.n
-        vinp, vinn = np.atleast_1d(np.asarray(vinp, float)), np.atleast_1d(np.asarray(vinn, float))
         if callable(vinp) or callable(vinn):
             raise ModelError("sample takes levels; use sample_waveform for a moving input")
+        vinp, vinn = np.atleast_1d(np.asarray(vinp, float)), np.atleast_1d(np.asarray(vinn, float))
         if cal:
             shared = (p.tracking * vinp + n.tracking * vinn) / (p.tracking + n.tracking)
             vp, vn = shared, shared

@@ -484,3 +484,15 @@ codes. Its parameters come from decks that the bench runs at its own corner (mod
     0.1 to 1.1 V), and a linear rise gives only even-order error, which the two sides cancel. The fault
     planted instead is the boost capacitor drawn 6 x 6 um: bench/model_ron.sp then gives 225 ohm at
     0.1 V rising to 17 kohm at 1.1 V, and the model bench 39.9 dB against 60.0 dB.
+
+## The controller's cocotb bench (tests/ctl_bench)
+
+48. **No tie from differing calibration codes.** The bench's rounding cases (design review R7)
+    searched comparator offsets for four calibration codes that differ and give S = 2, and found
+    none with 0.4 LSB of comparator noise. With 0.7 and 1 LSB the search stopped at S = -2. Cause:
+    each conversion's noise draw is fixed, so moving the offset moves the four codes nearly together
+    and hardly changes their spread. Codes of two adjacent values c and c + 1 sum to 4c + j (j codes at c + 1,
+    1 to 3), never a multiple of 4, so S = sum - 2046 is never a tie; a tie from differing codes
+    needs a draw that spreads them over three values. Fix: the search runs over noise draws as well as offsets, at 0.7 LSB of
+    noise at the input. The bench now has 11 such ties (S = +-2, +-6, +-10, +-122, +-126 and -130)
+    beside the 18 ties of four equal codes.
