@@ -101,12 +101,15 @@ def run_agree(env):
     p = model.replace(blocks.params(env, with_reservoirs=False), rs=SOURCE_OHM)
     describe(p)
     vin = (np.array([512] + DC_CODES) - 511.5) * model.LSB
-    predicted, offset = model.dc_codes(p, vin, NOISE_SEED, VCM)
+    converter = model.Converter(p, NOISE_SEED)
+    calibration = converter.calibration_codes(VCM)
+    offset = model.offset_from(calibration)
+    predicted = model.calibrated(converter.convert(vin, VCM), offset)
 
     print("agree: the adc deck on transistors (extracted DAC, no mismatch) against the Python model "
           f"with this corner's block parameters ({env['SIGNOFF_CORNER']})")
-    print(f"  transistor calibration raw codes {' '.join(map(str, transistor['_cal_raw']))}; "
-          f"model offset {offset}")
+    print(f"  calibration raw codes: transistors {' '.join(map(str, transistor['_cal_raw']))}, "
+          f"model {' '.join(map(str, calibration))} (offset {offset})")
     print("  input   transistor  model")
     for k, t, m in zip([512] + DC_CODES, measured, predicted):
         print(f"  {k:5d}   {t:10d}  {m:5d}")
