@@ -6,6 +6,7 @@
 #   tools/ctl_bench.sh [RTL file, default rtl/nowsar_ctrl.sv] [seed, default 1]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/tools/figures.sh"
 rtl=${1:-$root/rtl/nowsar_ctrl.sv}
 seed=${2:-1}
 work=${SIGNOFF_DIR:-$root/build/ctl_bench}
@@ -22,12 +23,4 @@ python3 "$root/tests/ctl_bench/run.py" --rtl "$rtl" --work "$work" --seed "$seed
     >"$work/ctl_bench.out" || status=$?
 grep -v -E '^(checks|failures) = ' "$work/ctl_bench.out" || true
 [ "$status" -eq 0 ] || { echo "ctl_bench: the bench did not run to its end" >&2; exit "$status"; }
-for fig in checks failures; do
-    line=$(grep -E "^$fig = [0-9]+$" "$work/ctl_bench.out" | tail -1) || true
-    [ -n "$line" ] || { echo "ctl_bench: no figure $fig" >&2; exit 1; }
-    echo "$line"
-done
-checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$work/ctl_bench.out" | tail -1)
-failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$work/ctl_bench.out" | tail -1)
-[ "$checks" -gt 0 ] || { echo "ctl_bench: no check was made" >&2; exit 1; }
-[ "$failures" -eq 0 ] || exit 1
+bench_figures ctl_bench "$work/ctl_bench.out" checks failures

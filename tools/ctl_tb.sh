@@ -6,6 +6,7 @@
 #   tools/ctl_tb.sh [RTL file, default rtl/nowsar_ctrl.sv] [case file] [seed, default 1]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/tools/figures.sh"
 rtl=${1:-$root/rtl/nowsar_ctrl.sv}
 cases=${2:-$root/tests/cases/ctl_offset.txt}
 seed=${3:-1}
@@ -20,12 +21,4 @@ iverilog -g2012 -Wall -o "$work/ctl_tb.vvp" "$rtl" "$root/tests/ctl_tb.sv" || {
 vvp -n "$work/ctl_tb.vvp" +cases="$cases" +seed="$seed" >"$work/ctl_tb.log" 2>&1 || {
     cat "$work/ctl_tb.log" >&2; echo "ctl_tb: simulation failed" >&2; exit 1; }
 grep -E '^FAIL' "$work/ctl_tb.log" | head -20 || true
-for fig in cases checks failures; do
-    line=$(grep -E "^$fig = [0-9]+$" "$work/ctl_tb.log" | tail -1) || true
-    [ -n "$line" ] || { cat "$work/ctl_tb.log" >&2; echo "ctl_tb: no figure $fig" >&2; exit 1; }
-    echo "$line"
-done
-failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$work/ctl_tb.log" | tail -1)
-checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$work/ctl_tb.log" | tail -1)
-[ "$checks" -gt 0 ] || { echo "ctl_tb: no check was made" >&2; exit 1; }
-[ "$failures" -eq 0 ] || exit 1
+bench_figures ctl_tb "$work/ctl_tb.log" cases checks failures

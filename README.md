@@ -84,9 +84,9 @@ the mismatch samples 1 to 5 of the converter rows (the comparator is the convert
 | switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 10 |
 | msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 10 |
 | DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 10 |
-| sndr | >= 55 dB | not built: the model is not written yet (pending) | slow | model | none |
-| model_agreement | <= 1 LSB | not built (pending) | every corner | model and transistors | none |
-| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | not built: the cocotb bench is not written yet (pending) | none | RTL | none |
+| sndr | >= 55 dB | 60.04 dB (ENOB 9.68), the worst of ten capacitor mismatch draws; 60.54 dB without mismatch; 248.9 kHz, -0.5 dBFS, 4,096 samples; DNL 0.39 LSB and INL 0.44 LSB at worst over the draws (the raw transfer) | slow | model, parameters from block decks (extracted cdac) | CI run 11 |
+| model_agreement | <= 1 LSB | 0 / 0 / 0 LSB over the 8 DC inputs (and 0 at the centre of code 512) | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 11 |
+| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures; 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures), beside 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 11 |
 | ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 10 |
 | ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 10 |
 | ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 10 |
@@ -101,8 +101,12 @@ the mismatch samples 1 to 5 of the converter rows (the comparator is the convert
 | ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending): internal 4.05, switching 1.89, leakage 0.09; clock network 1.01 | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 10 |
 | mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 10 |
 
-Planted faults, both caught in CI run 10: the cal-short fault (tests/faults/cal_short_open.patch,
-design review R1) makes the row cal_zero_skew fail (signoff/nowsar.toml); the layout fault
+Planted faults, each caught in CI run 11: the cal-short fault (tests/faults/cal_short_open.patch,
+design review R1) makes the row cal_zero_skew fail; the boost-capacitor fault
+(tests/faults/boost_cap_quarter.patch: the input switches' CB drawn 6 x 6 um) raises the switch's Ron
+toward the top of the range, and the model's SNDR falls to 39.9 dB, so the row sndr fails; the logic
+fault (tests/faults/offset_round_down.patch: the offset's rounding constant 2045 for 2044, so ties go
+down) makes ctl_bench fail; all three in signoff/nowsar.toml. The layout fault
 (tests/faults/spare_on_c0.patch: the array's spare site, C0's mirror, drawn on C0's net) makes LVS of
 cdac fail (signoff/dac.toml). CI run 4 (clean clone of d49fdff, 2026-12-23) gave the schematic's
 figures quoted beside some rows; in it every converter run completed.
@@ -247,6 +251,9 @@ the machine's 8 cores; the extracted core in every run):
 | adc at slow, seeds 1-5 | 77,101 to 80,528 | 1,231 to 1,365 s |
 | adc at fast, seeds 1-5 | 66,792 to 67,258 | 989 to 1,022 s |
 | pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 569 s |
+| agree at tt / slow / fast: the adc deck, no mismatch, then the model's block decks | AGREE_PTS | AGREE_S |
+| model at slow: block decks (msbstep the longest), then 11 sine records and DNL ramps | | MODEL_S |
+| ctl_bench (Icarus, cocotb): 43 releases, 1.40 ms simulated | | CTLB_S |
 | whole .ci/run | | 3,105 s (52 minutes; exit status 0) |
 
 signoff starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end to
@@ -281,7 +288,9 @@ SIGNOFF OPEN means that all that failed stands in signoff/pending. CI (.ci/run) 
 and runs `make test`; it fails on a failed test, SIGNOFF FAIL or SIGNOFF ERROR.
 
 Other targets: `make sim BENCH=name CORNER=tt` (one bench at one corner), `make check` (the short tests
-alone: Python figure scripts on known answers, and the controller's Icarus bench tests/ctl_tb.sv),
+alone: Python figure scripts and the model on known answers, the controller's Icarus bench
+tests/ctl_tb.sv and its cocotb bench tests/ctl_bench), `make model` (the model's SNDR at slow),
+`make agree CORNER=tt` (the adc deck against the model at one corner),
 `make speed` (a benchmark, not a test: the adc deck's first 6 us at tt with the step control and
 with the one it replaced, side by side), `make crossings` (each block's shortest bench at the five crossings of the specification's
 ranges, outside CI; results in doc/crossings.md), `make cpar`, `make gmid` (gm/ID tables of the kit's
@@ -294,12 +303,13 @@ devices and doc/gmid.png), `make rtl`, `make layout` (the drawn core's GDS in bu
 |---|---|
 | netlist/ | one block a file, SPICE subcircuits with the reasons for their sizes beside the devices |
 | rtl/ | nowsar_ctrl.sv, the controller; nowsar_ctrl_cosim.sv, its one-vector wrapper for d_cosim |
-| bench/ | plain ngspice decks; bench/ctrl_cosim.inc co-simulates the controller; bench/pacer.inc is the step control of the adc and pd decks, from the pacers of bench/pace.inc |
+| bench/ | plain ngspice decks (model_caps and model_ron give the model's array and switch); bench/ctrl_cosim.inc co-simulates the controller; bench/pacer.inc is the step control of the adc and pd decks, from the pacers of bench/pace.inc |
 | tools/ | figure scripts run after the decks, the controller's reset test and flow script (routing, slack, power from a gate-level run, mv skew), speed.py (make speed), the generator of bench/dac_energy.sp |
 | layout/ | dac_core.py, the drawn core (the arrays; make layout) and msbdrv.py, the driver bank it draws beside them |
 | gmid/ | the gm/ID deck and script (make gmid) |
 | flow/ctl/ | the controller's configuration for the kit's OpenROAD flow |
 | signoff/ | the configurations (nowsar.toml, the converter; dac.toml, the drawn core), their locked limits (nowsar.limits.toml, dac.limits.toml), the pending list |
 | crossings/ | the configuration of the crossings (the converter's, with five more corners), run by make crossings |
-| tests/ | short tests (pytest), the controller's Icarus benches (ctl_tb.sv, ctl_reset_tb.sv, and ctl_power_tb.sv, the activity of the power figure), tests/cases/, tests/faults/ (planted faults, each a patch that the sign-off applies to a copy) |
+| model/ | nowsar_model.py, the converter's model; blocks.py, its parameters from block decks at the bench's corner; bench.py, the model and agree benches |
+| tests/ | short tests (pytest), the controller's Icarus benches (ctl_tb.sv, ctl_reset_tb.sv, and ctl_power_tb.sv, the activity of the power figure), its cocotb bench (ctl_bench/, run by tools/ctl_bench.sh), tests/cases/, tests/faults/ (planted faults, each a patch that the sign-off applies to a copy) |
 | doc/ | design-notes.md (each design failure: cause, fix), review.md (the review table, R1 to R13 and two later cases), crossings.md, gmid.png, layout.png (generated by layout/dac_core.py) |
