@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's MOS devices, the sizing data of every nowsar block.
-
-For each device (sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos), each locked corner and a
-few channel lengths, ngspice sweeps |Vgs| of a 1 um wide device at |Vds| = vdd/2 and Vsb = 0
-(gmid/gmid.sp is the deck), and this script writes one CSV a device with
-
-    gm/ID, ID/W, ft = gm / (2 pi Cgg), gm/gds, Vgs, Vth
-
-where Cgg is the PSP model's intrinsic gate capacitance plus both overlap capacitances.
-
-    python3 gmid/gmid.py --out build/gmid                      the tables
-    python3 gmid/gmid.py --plot doc/gmid.png                   gm/ID against ID/W, lv devices
-    python3 gmid/gmid.py --at lv_nmos tt 0.13 15               one operating point, interpolated
-"""
+"""gm/ID tables of the kit's MOS devices from ngspice DC sweeps, the sizing data of every block."""
 
 import argparse
 import csv
@@ -27,17 +14,18 @@ from pathlib import Path
 
 TEMPLATE = Path(__file__).resolve().parent / "gmid.sp"
 
-# The locked corners (signoff/nowsar.limits.toml): name -> (kit MOS section, temperature C, vdd V).
+# LOCKED CORNERS
+# name -> (kit MOS section, temperature in C, vdd in V), as in signoff/nowsar.limits.toml
 CORNERS = {
     "tt": ("mos_tt", 27.0, 1.2),
     "slow": ("mos_ss", -40.0, 1.08),
     "fast": ("mos_ff", 85.0, 1.32),
 }
 
-# Device -> (kit subcircuit, corner library, polarity, lengths in um, |Vgs| sweep end as a multiple
-# of vdd). The hv devices start at their minimum drawn lengths (SG13G2 layout rules Gat.a3 and
-# Gat.a4: 0.45 um NFET, 0.40 um PFET; 0.45 um taken for both) and are swept to 2 vdd, the level
-# that a bootstrapped gate reaches.
+# DEVICES
+# key -> (kit subcircuit, corner library, polarity, lengths in um, |Vgs| sweep end in vdd)
+# hv lengths start at the NFET minimum, 0.45 um, for both (PFET 0.40 um; SG13G2 layout
+# rules Gat.a3 and Gat.a4), and hv is swept to 2 vdd, where a bootstrapped gate goes
 DEVICES = {
     "lv_nmos": ("sg13_lv_nmos", "cornerMOSlv.lib", "n", (0.13, 0.2, 0.5, 1.0), 1.0),
     "lv_pmos": ("sg13_lv_pmos", "cornerMOSlv.lib", "p", (0.13, 0.2, 0.5, 1.0), 1.0),
@@ -45,6 +33,7 @@ DEVICES = {
     "hv_pmos": ("sg13_hv_pmos", "cornerMOShv.lib", "p", (0.45, 0.5, 1.0), 2.0),
 }
 
+# SWEEP AND TABLE
 WIDTH_UM = 1.0
 DIFF_UM = 0.30          # the project's diffusion length beside the gate
 VGS_STEP = 0.01         # V
@@ -58,8 +47,9 @@ class GmidError(RuntimeError):
     """A sweep that did not run, or whose output can't be read."""
 
 
+# DECK AND OUTPUT
 def deck_text(device_key, corner, l_um, outfile, template=None):
-    """The ngspice deck of one sweep: template fields filled for this device, corner and length."""
+    """gmid.sp with its fields filled for one device, corner and length."""
     if device_key not in DEVICES:
         raise ValueError(f"unknown device {device_key!r}; known: {', '.join(DEVICES)}")
     if corner not in CORNERS:
@@ -86,10 +76,10 @@ def deck_text(device_key, corner, l_um, outfile, template=None):
 
 
 def parse_wrdata(text):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as {name: [floats]}.
+    """{name: [floats]} of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Raises GmidError if the file is empty, lacks a column of RAW_COLUMNS, or has a row that is
-    short, long or not numeric.
+    Raises GmidError on an empty file, a missing column of RAW_COLUMNS, or a short, long or
+    non-numeric row.
     """
     lines = [ln for ln in text.splitlines() if ln.strip()]
     if not lines:
@@ -117,11 +107,10 @@ def parse_wrdata(text):
 
 
 def compute_table(cols, w_um):
-    """Derived quantities from the raw columns, one dict a sweep point.
+    """One dict a sweep point, with Cgg = cgg + cgsol + cgdol and ft = gm / (2 pi Cgg).
 
-    gm/ID = gm/ids; ID/W = ids/W (A/um); gm/gds; Cgg = cgg + cgsol + cgdol; ft = gm/(2 pi Cgg).
-    Points with no drain current or no transconductance (ids <= 0 or gm <= 0: off, below the
-    model's floor) carry no gm/ID and are left out; a sweep left with no point raises.
+    Points with ids <= 0 or gm <= 0 (below the model's floor) are left out, and a sweep with
+    no point left raises GmidError.
     """
     if not w_um > 0:
         raise ValueError(f"width must be positive, got {w_um}")
@@ -153,10 +142,10 @@ def compute_table(cols, w_um):
 
 
 def lookup(rows, gm_id):
-    """Interpolate a table (rows of one device, corner and length) at a gm/ID value.
+    """Rows of one device, corner and length interpolated at a gm/ID value.
 
-    gm/ID falls as Vgs rises; the first crossing on the strong-inversion side of the peak is used
-    (linear in gm/ID, ID/W taken log-linear). Raises ValueError outside the table's range.
+    The first crossing on the strong-inversion side of the peak is used, linear in gm/ID and
+    log-linear in ID/W. Raises ValueError outside the table's range.
     """
     if not rows:
         raise ValueError("empty table")
@@ -180,8 +169,8 @@ def lookup(rows, gm_id):
     raise ValueError(f"gm/ID {gm_id} is outside the table's range {lo:.3g} to {hi:.3g} 1/V")
 
 
+# RUNS AND TABLES
 def run_sweep(device_key, corner, l_um, rundir, ngspice="ngspice"):
-    """Run one sweep in rundir and return its computed rows."""
     rundir = Path(rundir)
     tag = f"{DEVICES[device_key][0]}_{corner}_l{l_um:g}"
     deck = rundir / f"{tag}.sp"
@@ -224,7 +213,7 @@ def prepare_rundir(rundir):
 
 
 def write_tables(outdir, devices, corners, ngspice="ngspice"):
-    """Every sweep; one CSV a device in outdir. Returns the paths written."""
+    """One CSV a device in outdir; returns the paths written."""
     outdir = Path(outdir)
     rundir = prepare_rundir(outdir / "run")
     paths = []
@@ -243,7 +232,6 @@ def write_tables(outdir, devices, corners, ngspice="ngspice"):
 
 
 def _write_device(tmp, dev, subckt, lengths, corners, rundir, ngspice):
-    """One device's CSV, every corner and length, into tmp."""
     with open(tmp, "w", newline="") as fh:
         wr = csv.DictWriter(fh, fieldnames=TABLE_COLUMNS)
         wr.writeheader()
@@ -273,8 +261,9 @@ def read_table(path, corner, l_um):
     return rows
 
 
+# PLOT AND COMMAND LINE
 def plot(outdir, png):
-    """gm/ID against ID/W of the lv devices at the three corners (L = 0.13 and 0.5 um)."""
+    """gm/ID against ID/W of the lv devices at the three corners, L = 0.13 and 0.5 um."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -1,16 +1,17 @@
-* gmid: one device, one corner, one length: a DC sweep of |Vgs| at |Vds| = vdd/2, Vsb = 0.
-* A template: gmid/gmid.py fills its dollar fields and runs one copy of it per table.
-* Width 1 um, junctions by the project's convention (diffusion 0.30 um beside the gate).
-* The PMOS is swept with its source and bulk at vdd, so every printed quantity is a magnitude.
+* gm/ID sweep of one device, a template filled by gmid/gmid.py
 .lib ${lib} ${section}
 .temp ${temp}
 
+* DEVICE AND BIASES
+* PMOS source and bulk at vdd, so every quantity prints as a magnitude
 XM1 d g s b ${device} w=${w}u l=${l}u as=${as} ad=${ad} ps=${ps} pd=${pd}
 VS s 0 ${vsrc}
 VB b 0 ${vsrc}
 VD d 0 ${vdrain}
 VG g 0 ${vsrc}
 
+* SWEEP
+* |Vgs| at |Vds| = vdd/2 and Vsb = 0
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,73 +1,34 @@
 #!/usr/bin/env python3
-"""The drawn core of nowsar: one side's DAC unit array (cell cdac) and the bank of MSB pair drivers
-(cell msbdrv, layout/msbdrv.py), in gdstk.
-
-    python3 layout/dac_core.py build/layout            writes cdac.gds and msbdrv.gds there
-    python3 layout/dac_core.py build/layout --only cdac
-    python3 layout/dac_core.py build/layout --plot doc/layout.png
-
-The array (netlist/cdac.sp): C8..C6 in halves A and B (128, 64, 32 units each), C5..C0 (32..1 units),
-one spare unit and the dummy Cd to vss; every unit a cap_cmim of 3 x 3 um.
-
-Why it is drawn so:
-- Common centroid by point symmetry. The 512 sites form a 32 x 16 grid; every site of the lower half
-  (rows 0..7) has its mirror through the array's centre in the upper half, and both sites of a
-  mirrored pair belong to one group. A linear gradient of the unit capacitance (oxide thickness,
-  Metal5 or TopMetal1 thickness across the array) then shifts no group's sum against another's: each
-  group's centroid is the array's centre. C0 is a single unit and cannot be; its mirror site holds
-  the spare unit (the site left over, 512 - 511), tied to vss.
-- Dispersed, interleaved groups. The 256 mirrored pairs are numbered m = 0..255, and m's bits are
-  dealt to the site's coordinates finest first (bit 0 to x bit 0, bit 1 to y bit 0, bit 2 to x bit 1,
-  and so on). A group is the set of m with the same number of trailing ones (C8: m even, 128 pairs;
-  C7: m ending in 01, 64 pairs; ...; C1: m = 127; C0 and the spare: m = 255), so each group is a
-  regular sub-lattice spread over the whole array, not a block: second-order gradients and local
-  defects fall on every group in proportion. The halves A and B of one MSB are split by the next bit
-  of m, so they alternate row by row (C8, C6) or every second column (C7) and share one centroid:
-  their mismatch gradients cancel, and a decision that moves one half of each side sees equal halves.
-- A ring of dummy units around the array (both plates on vss; LVS drops them as shorted devices), so
-  every active unit has the same neighbours in Metal5, MIM and TopMetal1 (etch and CMP loading).
-- Top plate: one TopMetal1 sheet over the whole active array joins every unit's Vmim; its edge lies
-  0.2 um inside the outer units' MIM (0.46 um beyond their Vmim, 0.42 asked), and more than 1.64 um
-  (TopMetal1 space) from the ring's own TopMetal1, which ties the dummies' top plates to vss through
-  TopVia1. The sheet leaves the ring on the right through two ring sites left without MIM, as the
-  port 'top', and carries the dummy Cd there.
-- Bottom plates: each unit's Metal5 plate drops through two Via4 at its left margin to a Metal4 stub of
-  the same length for every unit, which crosses the row's bundle of Metal3 tracks (one track per
-  group present in that row, 0.42 um pitch, under the plates) and lands by Via3 on its group's track.
-  The tracks run the full row to Metal4 collector buses left of the ring, one a net, which end in the
-  ports at the bottom. Every unit thus carries the same stub, and the stubs and tracks lie under the
-  Metal5 plates, which shield them from the top plate: the routing capacitance to the top plate is
-  alike per unit (the extraction shows what is left; it adds to the weights).
-- Ports labelled on metal in the top cell; P and N use the same cell (the N side is its mirror image).
-"""
+"""Draw nowsar's DAC core: the unit array (cdac) and the MSB driver bank (msbdrv)."""
 import argparse
 import os
 import sys
 
 import gdstk
 
-# ---- IHP SG13G2 layers (layer, datatype); labels on the metal's text purpose 25
+# SG13G2 LAYERS
 ACTIV, PSD, CONT, M1, V1, M2, V2, M3, V3, M4, V4, M5 = (
     (1, 0), (14, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0))
 MIM, VMIM, TV1, TM1 = (36, 0), (129, 0), (125, 0), (126, 0)
-TEXT = {M1: (8, 25), M4: (50, 25), M5: (67, 25), TM1: (126, 25)}
+TEXT = {M1: (8, 25), M4: (50, 25), M5: (67, 25), TM1: (126, 25)}      # label purpose 25
 
-# ---- the unit and the grid (um)
-CU = 3.0            # unit cap_cmim, 3 x 3 um (netlist/cdac.sp)
-PITCH = 4.8         # site pitch: MIM 3.0 + 2 x 0.6 Metal5 enclosure + 0.6 between plates
+# UNIT AND GRID (um)
+CU = 3.0            # unit cap_cmim side
+PITCH = 4.8         # MIM 3.0, 2 x 0.6 Metal5 enclosure, 0.6 between plates
 MIM_OFF = 0.9       # MIM's corner in its site
 PLATE = 0.6         # Metal5 enclosure of MIM (SG13G2 layout rules, MIM.c)
 NX, NY = 32, 16     # active sites
-TRACK = 0.7         # Metal3 track pitch: 0.2 width + 0.5 space (coupling between the groups)
+TRACK = 0.7         # Metal3 0.2 wide, 0.5 apart against group coupling (design note 34)
 TRACK0 = 0.45       # first track's lower edge above its site's lower edge
-BUS = 1.0           # collector bus pitch (Metal4, 0.4 wide)
+BUS = 1.0           # collector bus pitch, Metal4 0.4 wide
 
-# ---- the dummy Cd (netlist/cdac.sp: xd); 9 Cu - Cpar, from bench cpar on the extracted array
+# DUMMY CD
+# 9 Cu - Cpar from bench cpar on the extracted array (design note 32), as xd in netlist/cdac.sp
 CD_W = 5.61
 CD_L = 5.61
 CD_X = NX * PITCH + PITCH + 6.0     # its left edge, right of the ring, under the top-plate strap
 
-# The nets of the bottom plates, in the order of the ports and of the collector buses
+# bottom-plate nets in port and bus order
 GROUPS = ["b8a", "b8b", "b7a", "b7b", "b6a", "b6b", "b5", "b4", "b3", "b2", "b1", "b0"]
 NETS = ["vss"] + GROUPS
 PORTS = ["top", "b8a", "b8b", "b7a", "b7b", "b6a", "b6b", "b5", "b4", "b3", "b2", "b1", "b0", "vss"]
@@ -91,7 +52,11 @@ def trailing_ones(m):
 
 
 def assignment():
-    """{(x, y): net} for the 32 x 16 active sites (see the head of this file)."""
+    """{(x, y): net} of the 32 x 16 active sites, in common centroid by point symmetry.
+
+    Mirrored pair m deals its bits to x and y finest first, and its group is its number of
+    trailing ones, so every group is a sub-lattice spread over the whole array.
+    """
     sites = {}
     for m in range(256):
         b = [(m >> k) & 1 for k in range(8)]
@@ -154,7 +119,8 @@ def cdac_cell(sites=None):
     c = gdstk.Cell("cdac")
     right = NX * PITCH
 
-    # ---- active units, their stubs and the row bundles
+    # ACTIVE UNITS, STUBS AND ROW TRACKS
+    # Every unit has the same Metal4 stub under its plate, so its wiring to the top plate is alike.
     rows = {}
     for (x, y), net in sites.items():
         rows.setdefault(y, set()).add(net)
@@ -173,7 +139,7 @@ def cdac_cell(sites=None):
         for x in range(NX):
             x0 = x * PITCH
             mim(c, x0 + MIM_OFF, y0 + MIM_OFF, CU, CU)
-            # stub: Metal4, 0.2 um wide at the plate's left margin, over every track slot
+            # Metal4 stub, 0.2 um wide at the plate's left margin, over every track slot
             sx = x0 + 0.45
             rect(c, M4, sx, y0 + 0.39, sx + 0.2, y0 + 4.35)
             for vy in (3.62, 4.07):
@@ -182,20 +148,21 @@ def cdac_cell(sites=None):
             ty = y0 + TRACK0 + t * TRACK
             rect(c, V3, sx + 0.005, ty + 0.005, sx + 0.195, ty + 0.195)
 
-    # ---- collector buses (Metal4) and their ports at the bottom
+    # COLLECTOR BUSES AND PORTS
     ybot = -9.0
     ytop = (NY - 1) * PITCH + TRACK0 + 6 * TRACK + 0.3
     for net, xb in xbus.items():
         rect(c, M4, xb - 0.2, ybot, xb + 0.2, ytop)
         label(c, M4, net, xb, ybot + 0.3)
 
-    # ---- top plate sheet and its way out on the right (rows 7 and 8 of the ring carry no MIM)
+    # TOP-PLATE SHEET AND STRAP
+    # sheet edge 0.2 um inside the outer MIMs, over 1.64 um from the ring's TopMetal1
     e = MIM_OFF + 0.2
     rect(c, TM1, e, e, right - PITCH + MIM_OFF + CU - 0.2, (NY - 1) * PITCH + MIM_OFF + CU - 0.2)
     gy1, gy2 = 8 * PITCH - 1.5, 8 * PITCH + 1.5
     rect(c, TM1, right - 2.0, gy1, right + PITCH + 6.0, gy2)
     label(c, TM1, "top", right + PITCH + 3.0, (gy1 + gy2) / 2)
-    # the dummy Cd (bottom plate on vss) under the widened end of the strap
+    # Cd under the widened end of the strap
     cx = CD_X
     cy = (gy1 + gy2) / 2 - CD_L / 2
     mim(c, cx, cy, CD_W, CD_L)
@@ -203,7 +170,8 @@ def cdac_cell(sites=None):
     rect(c, TM1, right + PITCH + 2.0, gy1, cx, gy2)
     rect(c, M5, right + PITCH - 1.0, cy - PLATE, cx, cy + CD_L + PLATE)
 
-    # ---- dummy ring: Metal5 band on vss, MIMs, TopMetal1 band tied down through TopVia1
+    # DUMMY RING
+    # Both plates on vss, so every active unit has the same neighbours; LVS drops them as shorted.
     ring = ring_sites()
     lo, hi = -PITCH - 2.2, right + PITCH + 2.2
     blo, bhi = -PITCH - 2.2, NY * PITCH + PITCH + 2.2
@@ -238,7 +206,7 @@ def cdac_cell(sites=None):
         rect(c, V4, xv - 0.095, k * 1.0, xv + 0.095, k * 1.0 + 0.19)
     label(c, M5, "vss", lo + 0.5, blo + 1.5)
 
-    # ---- substrate tie under the vss bus's foot: p+ Activ, contacts, and vias up to Metal4
+    # SUBSTRATE TIE
     sx, sy = xv - 0.5, ybot - 1.6
     rect(c, PSD, sx - 0.1, sy - 0.1, sx + 1.1, sy + 1.1)
     rect(c, ACTIV, sx, sy, sx + 1.0, sy + 1.0)
@@ -254,8 +222,7 @@ def cdac_cell(sites=None):
 
 
 def plot(path, cells):
-    """A small picture of the core: the P array (its groups coloured), the driver bank beside it and
-    the N array, its mirror image, as they sit side by side; with each cell's area."""
+    """PNG of the P array (mirrored), the driver bank and the N array side by side, with areas."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""msbdrv: layout of the bank of six MSB pair drivers (netlist/msbdrv.sp, netlist/msbpair.sp).
-
-Usage: python3 layout/msbdrv.py build/layout/msbdrv.gds      (msbdrv_cell() returns the top cell)
-
-Layout choices, and why:
-- Devices are the kit's PCells 'nmos' and 'pmos' (SG13_dev), made by $PYTHON_EXE one at a time and
-  written to build/layout/pcells/ afresh each run. One finger each (ng = 1): the extracted netlist keeps every finger as
-  a PSP device and the converter's run time follows the device count, so the bank extracts to exactly
-  the schematic's 216 MOS. Sizes are the schematic's, device for device.
-- Each pair is one horizontal band: a PMOS row on top, an NMOS row below it, and between them a channel
-  of horizontal Metal3 tracks, one per net. PMOS terminals drop to their track on vertical Metal2 stubs;
-  NMOS terminals rise on vertical Metal4 stubs (a via stack at the device), so the two rows' stubs can
-  never collide whatever their x and the track order. Series nodes of a stack (xa, ya, ra1, ra2, the
-  NAND's n1) are short Metal1 bridges between neighbouring devices; sources on vdd or vss run straight
-  out in Metal1 to the row's tap strip. Gates are contacted beside the device (poly jog), on the
-  channel side, so that gate, source and drain stubs rise on three columns 0.51 um apart.
-- Mirror symmetry: in every band the A output stage and its reservoir switches sit at the left end
-  and the B stage at the right end, device for device mirrored about the cell's centre line, and the
-  A and B outputs share one 1 um Metal3 track that leaves at the left and right edges: the output wire
-  to the left array and the one to the right array are mirror images (equal length; the extracted
-  loads of a pair's two outputs agree within 1.5%). The band of pair xKn is the band of xKp mirrored,
-  so every left-edge output comes from a band's left half (bKap, bKbp) and every right-edge output
-  from a right half (bKan, bKbn).
-- Wells: one NWell per row half on vdd, and the three go-path inverters' PMOS (on vddl, whose bulk is
-  vddl) in their own NWell in the middle, 1.8 um clear of the vdd wells (NW.b1). NWell ties are a strip
-  along the top of each PMOS row, substrate ties a strip along the bottom of each NMOS row: every P+ and
-  N+ diffusion is within 13 um of a tie (LU.a, LU.b ask for 20 um).
-- Metal: Metal1 inside a device row, Metal2 PMOS stubs and the vdd and vss rails of a band (over the
-  tie strips), Metal3 channel tracks and the outputs, Metal4 NMOS stubs and the straps that carry the
-  rails and the inputs across the bands (ports at the top and bottom edges; a pair's own go and mv
-  strap runs only from its band to the nearer edge, the shared lines the full height). Tracks run from
-  their strap to their farthest stub only; the two on each side of the output track are made
-  symmetric about the centre line so that both outputs see the same neighbours. The straps sit in two
-  fields of equal width outside the devices, one each side, mirror images of each other, so the
-  outputs cross the same strap geometry on either side. Rails and reservoir lines are 1 um wide
-  (about 0.5 mA peak for a C8 half). Metal5 and TopMetal1 are not used.
-"""
+"""Usage: python3 layout/msbdrv.py [OUT.gds], build/layout/msbdrv.gds by default."""
 import os
 import subprocess
 import sys
@@ -56,7 +20,8 @@ def s(v):
     return round(round(v / G) * G, 4)
 
 
-# ---------------------------------------------------------------- PCells
+# PCELLS
+# One finger a device, since every finger extracts as its own PSP device (design note 29).
 _MAKE = r"""
 import sys, os
 K = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
@@ -73,14 +38,13 @@ _cells = {}
 
 
 def pcell(kind, w, l):
-    """The kit's one-finger device as a gdstk cell, made afresh by the kit's PCell once a run (one
-    PCell at a time; build/layout/pcells holds this run's devices, never read by a later run)."""
+    """The kit's one-finger device as a gdstk cell, made afresh each run by the kit's PCell."""
     key = f"{kind}_w{w:g}_l{l:g}".replace(".", "p")
     if key in _cells:
         return _cells[key]
     os.makedirs(PCELLS, exist_ok=True)
     path = os.path.join(PCELLS, key + ".gds")
-    key = "msbdrv_" + key            # our cells' names, apart from any other block's in a shared library
+    key = "msbdrv_" + key            # apart from other blocks' cells in a shared library
     if os.path.exists(path):
         os.remove(path)
     exe = os.environ.get("PYTHON_EXE")
@@ -90,16 +54,18 @@ def pcell(kind, w, l):
     lib = gdstk.read_gds(path)
     src = next(c for c in lib.cells if c.name == kind)
     cell = gdstk.Cell(key)
-    for p in src.polygons:          # shapes only: the PCell's own text is no port of ours
+    for p in src.polygons:          # shapes only, the PCell's text is no port
         cell.add(p.copy())
     _cells[key[len("msbdrv_"):]] = cell
     return cell
 
 
-# ---------------------------------------------------------------- the pair's devices
+# PAIR DEVICES
 def devices(k):
-    """(name, kind, w, l, d, g, s, fx) of one msbpair, per row, left to right, as placed.
-    fx = +1: source left, drain right, gate contact right of the drain; fx = -1 mirrored."""
+    """One msbpair's devices by row (A stage, decode, B stage), left to right as placed.
+
+    fx = +1 puts the source left, the drain right and the gate contact right of the drain.
+    """
     wl = 0.3 * k + 0.3                                   # xga, xgb, xh, xhb NMOS
     wph = 0.6 * k + 0.3                                  # xhb PMOS
     P_A = [("XPA1", 3 * k, "xa", "ga", "vref", +1), ("XPA2", 3 * k, "bota", "hb", "xa", +1),
@@ -140,8 +106,8 @@ def devices(k):
 LOCAL = {"xa", "xb", "ya", "yb", "ra1", "ra2", "rb1", "rb2", "n1a", "n1b", "n1h"}   # Metal1 bridges
 TIED = {"P": "vdd", "N": "vss"}                                                      # to the tap strip
 
-# geometry of a device in its own frame: gate centre at x = 0, diffusion from y = 0 away from the
-# channel (y > 0), channel side at y < 0.
+# DEVICE FRAME
+# gate centre at x = 0, diffusion at y > 0, channel side at y < 0
 GY = -0.40          # gate contact centre (Cnt.e: 0.32 um from the diffusion)
 VY = 0.15           # source/drain via, near the channel end of the diffusion
 PAD = 0.145         # half of a 0.29 um Metal1/2/3 landing pad (via 0.19 + 0.05 all round)
@@ -159,9 +125,11 @@ def extent(dev):
 
 
 def row_geometry(groups):
-    """Positions of one row about its own origins: the A group from 0 rightwards (and its width), the
-    decode centred on 0 (and its half width). Devices are 0.22 um apart pad to pad; where the bulk
-    changes (the "well" marks), diffusions are 0.31 + 1.8 + 0.31 um apart plus margin (NW.b1)."""
+    """The A group's x from 0 and its width, the decode's x about 0 and its half width.
+
+    Devices sit 0.22 um apart pad to pad. Where the bulk changes (a "well" mark) the
+    diffusions are 0.31 + 1.8 + 0.31 um apart plus margin (NW.b1).
+    """
     a, dec, _ = groups
     gap = 0.22
     xa, x = [], 0.0
@@ -210,19 +178,19 @@ def half_width(k):
     return s(need + 0.0025)
 
 
-# ---------------------------------------------------------------- straps and tracks
+# STRAPS AND TRACKS
 SIG_W, PWR_W, STRAP_GAP = 0.3, 1.0, 0.3
 LEFT = ["dp8", "mp8", "dp7", "mp7", "dp6", "mp6", "nf", "ga1", "ga1b", ("vss", PWR_W), ("vref", PWR_W), ("r1", PWR_W)]
 RIGHT = ["dn8", "mn8", "dn7", "mn7", "dn6", "mn6", "pdb", "ga2", "ga2b", ("vdd", PWR_W), ("vddl", PWR_W), ("r2", PWR_W)]
 GLOBAL = ["nf", "ga1", "ga1b", "vref", "r1", "pdb", "ga2", "ga2b", "vddl", "r2"]     # channel tracks to straps
 
-# the channel's tracks, top (PMOS side) to bottom (NMOS side); a pair a|b shares one y, a left, b right
+# channel tracks from the PMOS side down; a|b shares one y, a left and b right
 TRACKS = [("vddl", 0.2), ("vref", 1.0), ("r2", 1.0), ("ga2b", 0.2), ("ga1b", 0.2), ("go", 0.2), ("gob", 0.2),
           ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("pdb", 0.2), ("mv", 0.2), ("nf", 0.2), ("h", 0.2),
           ("hb", 0.2), ("bota|botb", 1.0), ("ga1", 0.2), ("ga2", 0.2), ("r1", 1.0)]
 TRACK_GAP = 0.25
 _io = [t[0] for t in TRACKS].index("bota|botb")
-NEAR_OUT = {t[0] for t in TRACKS[_io - 2:_io + 3]} - {"bota|botb"}     # the output track's neighbours
+NEAR_OUT = {t[0] for t in TRACKS[_io - 2:_io + 3]} - {"bota|botb"}     # output track's neighbours
 
 
 class Drawing:
@@ -256,7 +224,11 @@ class Drawing:
 
 
 def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
-    """Draw one pair at height y0 (mx = -1: mirrored about the centre line). Returns (height, outputs)."""
+    """Draw one pair at height y0, mirrored about the centre line for mx = -1.
+
+    The A stage is at the left end and the B stage mirrors it at the right, so the two
+    outputs leave on one shared track with mirror-image wires. Returns (height, outputs).
+    """
     dr.mx, dr.y0 = mx, y0
     g = devices(k)
     placed = {}
@@ -267,7 +239,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
         placed[row] = sorted(lst, key=lambda t: t[1])
     wmax = {r: max(d["w"] for d, _ in placed[r]) for r in "PN"}
 
-    # ---- vertical plan (band-local y)
+    # VERTICAL PLAN (band-local y)
     y_ptap = 0.0                               # substrate tie strip, Metal1 0.6 um
     y_n = 0.6 + 0.75 + wmax["N"]               # NMOS diffusion edge on the channel side
     y = y_n + 0.755 + 0.25                      # above the NMOS gate and via-stack pads
@@ -287,7 +259,8 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
         raise KeyError(net)
 
     stubs = {}                                 # net -> list of x of the stubs landing on its track
-    # ---- devices, their contacts, stubs, bridges and tap runs
+    # DEVICES, CONTACTS, STUBS AND BRIDGES
+    # PMOS stubs are Metal2 and NMOS stubs Metal4, so the two rows never collide.
     for row in "PN":
         fy = 1 if row == "P" else -1
         yb = y_p if row == "P" else y_n
@@ -351,7 +324,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
                     dr.via(V3, xx, yt, nv)
                 stubs.setdefault(net, []).append(xx)
 
-    # ---- tracks
+    # TRACKS
     outputs = {}
     for name, (yc, w) in ty.items():
         nets = name.split("|")
@@ -374,8 +347,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
                 continue
             x0, x1 = min(xs), max(xs)
             if name in NEAR_OUT:
-                # symmetric about the centre line, so that the A and B output tracks have the same
-                # neighbours over the same length on both sides
+                # symmetric, so both outputs see the same neighbours
                 x1 = max(-x0, x1)
                 x0 = -x1
             lo, hi = (x0 - 0.15 if x0 > -xc else -xc), (x1 + 0.15 if x1 < xc else xc)
@@ -385,7 +357,8 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
             assert segs[0][1] + 0.25 <= segs[1][0], (name, segs)
         outputs[("track",) + tuple(nets)] = (y0 + yc, w)
 
-    # ---- wells and taps
+    # WELLS AND TAPS
+    # every diffusion within 13 um of a tie (LU.a, LU.b ask for 20 um)
     for row, (lst, ytap) in (("P", (placed["P"], y_ntap)), ("N", (placed["N"], y_ptap))):
         if row == "N":
             dr.box(M1, -xc, ytap, xc, ytap + 0.6)
@@ -436,7 +409,8 @@ def msbdrv_cell():
     top = gdstk.Cell("msbdrv")
     dr = Drawing(top)
     xd = max(half_width(k) for k in (4, 2, 1))
-    # strap fields: mirror images of each other
+    # STRAP FIELDS
+    # mirror images, so both outputs cross the same straps
     strap_x, x = {}, xd + 0.8
     widths = {}
     for lname, rname in zip(LEFT, RIGHT):
@@ -449,7 +423,7 @@ def msbdrv_cell():
         widths[ln] = widths[rn] = w
         x += w + STRAP_GAP
     xc = s(x + 0.5)
-    # bands, bottom to top
+    # BANDS, BOTTOM TO TOP
     order = [(1, "6n", -1), (1, "6p", 1), (2, "7n", -1), (2, "7p", 1), (4, "8n", -1), (4, "8p", 1)]
     y = 0.0
     bands = []
@@ -460,9 +434,8 @@ def msbdrv_cell():
         y += h
     height = s(y)
     dr.mx, dr.y0 = 1, 0.0
-    # straps, and their vias to each band's tracks and rails
-    # a pair's own inputs (go, mv) run from its band to the nearer edge only; the shared lines and rails
-    # run the full height
+    # STRAPS AND THEIR VIAS
+    # a pair's own go and mv run to the nearer edge only, shared lines the full height
     span = {}
     for i, (k, tag, mx, yb, out) in enumerate(bands):
         K, side = tag[0], tag[1]
@@ -504,7 +477,7 @@ def msbdrv_cell():
                 else:
                     for dx in (-0.21, 0.21):
                         dr.via(lay, x + dx, yy)
-        # outputs at the edges
+        # output labels at the edges
         names = {"p": ("b%sap" % K, "b%sbn" % K), "n": ("b%san" % K, "b%sbp" % K)}[side]
         for net, label in zip(("bota", "botb"), names):
             xx, yy = out[net]
