@@ -1,30 +1,15 @@
-* comp_offset: comparator offset by a bisection on the differential input, one seed a run
-*
-* The comparator is the first instance of this deck, as it is of the converter, so seed N draws the
-* same comparator mismatch here as in the adc bench.
-* Each trial holds a differential input vid (inp - inn, about a 0.58 V common mode), strobes twice
-* with the 6.5 MHz clock, and reads the second decision at the end of its evaluation phase. outp = 1
-* means the comparator saw inp > inn, so the flip point lies below vid. 15 halvings of +-80 mV leave
-* 5 uV. The offset vos is the flip point: the comparator decides as an ideal one fed vid - vos.
-* Then, at vos +- 1 mV (half an LSB), ten strobes alternate in sign and the deck prints:
-*   dec_errors  wrong decisions of the ten (0 expected)
-*   t_dec_ns    the slowest of the last nine, clock edge (vdd/2) to outp or outn crossing vdd/2 (the
-*               first may find its output already high, from the operating point)
-*   e_dec_fj    supply energy of the comparator a decision (vdd source, over the ten)
-*   e_clk_fj    clock charge a decision times vdd: what a CMOS clock driver spends on this input
-* vos_mv is printed only if those ten decisions are right and the flip point is inside the search.
-* Sources: clock 0 to vdd with 1 ns edges through 50 ohm; each input through 1 kohm onto 2.4 pF of
-* cap_cmim standing in for the DAC's top plate; outputs loaded with 10 fF.
-
+* comp_offset bench: comparator offset by bisection, one seed a run
 .param vcm=0.58 vid=0 vos=0 alt=0 vstep=1m
 
+* COMPARATOR
+* first instance, as in the converter, so seed N draws the comparator of the adc bench's seed N
 XDUT inp inn clk outp outn vdd vdd 0 comparator
 
+* SOURCES AND LOADS
 VDD vdd 0 {vdd}
 VCLK clks 0 PULSE(0 {vdd} 20n 1n 1n 75.9n 153.8n)
 RCLK clks clk 50
-* alt = 0: a constant vid (bisection). alt = 1: vos +- vstep, changing sign in the middle of each
-* reset phase (at 115 ns + k*153.8 ns), starting positive.
+* alt = 0 holds vid (bisection), alt = 1 gives vos +- vstep, changing sign in mid-reset
 VINP inps 0 PWL(0 {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
 + 115n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2} 116n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2}
 + 268.8n {vcm + (1-alt)*vid/2 + alt*(vos-vstep)/2} 269.8n {vcm + (1-alt)*vid/2 + alt*(vos+vstep)/2}
@@ -49,6 +34,7 @@ VINN inns 0 PWL(0 {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2}
 + 1499.2n {vcm - (1-alt)*vid/2 - alt*(vos-vstep)/2} 1500.2n {vcm - (1-alt)*vid/2 - alt*(vos+vstep)/2})
 RINP inps inp 1k
 RINN inns inn 1k
+* DAC top plates, 2.4 pF a side
 XCDP inp 0 cap_cmim w=40u l=40u
 XCDN inn 0 cap_cmim w=40u l=40u
 CLP outp 0 10f
@@ -56,7 +42,11 @@ CLN outn 0 10f
 
 .control
 set num_threads=1
-* ---- bisection: 15 trials of two strobes; the second evaluation runs from 174 to 251 ns
+
+* BISECTION
+* 15 trials of two strobes leave 5 uV of the +-80 mV search
+* The second decision is read at 249 ns, the end of its evaluation, and outp = 1 puts the flip
+* point below vid.
 set lo = -0.08
 set hi = 0.08
 repeat 15
@@ -76,10 +66,12 @@ repeat 15
   destroy all
 end
 let vos = ($lo + $hi)/2
+* vos_mv: the comparator decides as an ideal one fed vid - vos
 let vos_mv = vos*1000
 set vos_v = $&vos
 
-* ---- ten alternating decisions at vos +- 1 mV, on a uniform 20 ps grid
+* TEN DECISIONS NEAR THE FLIP POINT
+* vos +- 1 mV, alternating, on a uniform 20 ps grid
 alterparam alt = 1
 alterparam vos = $vos_v
 reset
@@ -94,7 +86,7 @@ let errors = 0
 let tworst = 0
 let k = 0
 repeat 10
-* window: 2 ns before this strobe's clock edge to 73 ns after it (the clock is high until 76.9 ns)
+* from 2 ns before this strobe's edge to 73 ns after it
   let i0 = floor(ioff + k*iper - 100)
   let i1 = i0 + 3750
   let ir = i1 - 50
@@ -110,8 +102,8 @@ repeat 10
   if wwin[nw] < vh or wlose[nw] > vh
     let errors = errors + 1
   end
-* delay: samples with the winning output below vdd/2 less those with the clock below it; the first
-* strobe is left out of the delay, as its winning output may start high (state from the op)
+* t_dec_ns: clock at vdd/2 to the winning output at vdd/2
+* The first strobe is left out, because its output may start high from the operating point.
   let td = (mean(wwin lt vh) - mean(wclk lt vh))*length(wwin)*dt
   if k > 0 and td > tworst
     let tworst = td
@@ -120,9 +112,10 @@ repeat 10
 end
 let i0 = floor(ioff - 100)
 let i1 = floor(ioff + 10*iper - 100)
+* e_dec_fj: comparator supply energy a decision
 let qdd = mean(i(VDD)[i0,i1])*(i1 - i0)*dt
 let e_dec_fj = -qdd*v(vdd)[0]/10*1e15
-* the clock: charge it draws on its rising edges, times vdd, is what a CMOS clock driver spends
+* e_clk_fj: clock charge on rising edges times vdd, what a CMOS clock driver spends
 let iclk = -i(VCLK)
 let iclkp = iclk*(iclk gt 0)
 let e_clk_fj = mean(iclkp[i0,i1])*(i1 - i0)*dt*v(vdd)[0]/10*1e15
@@ -131,8 +124,8 @@ echo "dec_errors = $&errors"
 echo "t_dec_ns = $&t_dec_ns"
 echo "e_dec_fj = $&e_dec_fj"
 echo "e_clk_fj = $&e_clk_fj"
-* An offset at the edge of the search, or one that the comparator does not hold to +-1 mV in ten
-* alternating decisions, is no measurement: vos_mv is left out, and the run fails.
+* Leave vos_mv out, so that the run fails, if the flip point is at the search's edge or a decision
+* at +-1 mV is wrong.
 if abs(vos) >= 0.079
   echo "error: the flip point lies outside the +-80 mV search"
 else

@@ -1,14 +1,10 @@
-nowsar model_caps: each group of the drawn array, the array's own top-plate capacitance, and the reservoirs
-* Group g: its bottom plate on 1 V AC, every other bottom and the top plate on AC ground through a
-* 0 V source; the current into the top plate gives the group's capacitance to it. The top plate on
-* 1 V AC with all bottoms grounded gives the array's whole top-plate capacitance; what the groups do
-* not account for is the dummy with the array's wiring. Each reservoir node on 1 V AC about its
-* wake level, awake (wke = wkl = vdd). C = |Im(I)| / (2 pi f) at 1 MHz.
+nowsar model_caps bench: the drawn array's groups and top plate, and the reservoirs
 
 vdd vdd 0 {vdd}
 vvr vref 0 {vref}
 
-* ---- each group, one copy of the array
+* EACH GROUP, ONE ARRAY COPY
+* group on 1 V AC, the other plates on AC ground
 vt8a t8a 0 0
 vt8b t8b 0 0
 vt7a t7a 0 0
@@ -46,11 +42,12 @@ x2 t2 0 0 0 0 0 0 0 0 0 b2 0 0 0 cdac
 x1 t1 0 0 0 0 0 0 0 0 0 0 b1 0 0 cdac
 x0 t0 0 0 0 0 0 0 0 0 0 0 0 b0 0 cdac
 
-* ---- the whole top plate
+* WHOLE TOP PLATE
 vtop top 0 dc 0 ac 1
 xtop top 0 0 0 0 0 0 0 0 0 0 0 0 0 cdac
 
-* ---- reservoirs, awake
+* RESERVOIRS, AWAKE
+* each node on 1 V AC about its wake level
 vr1 r1a 0 dc {vref/3} ac 1
 vr2x r2a 0 dc {2*vref/3}
 xra r1a r2a vdd vdd vref vdd 0 reservoir
@@ -62,6 +59,7 @@ xrb r1b r2b vdd vdd vref vdd 0 reservoir
 .control
 set num_threads=1
 run
+* C = |Im(I)| / (2 pi f)
 let w = 2*pi*1e6
 let c_8a_ff = 1e15*abs(imag(i(vt8a)))/w
 let c_8b_ff = 1e15*abs(imag(i(vt8b)))/w
@@ -75,6 +73,7 @@ let c_3_ff = 1e15*abs(imag(i(vt3)))/w
 let c_2_ff = 1e15*abs(imag(i(vt2)))/w
 let c_1_ff = 1e15*abs(imag(i(vt1)))/w
 let c_0_ff = 1e15*abs(imag(i(vt0)))/w
+* c_top_ff less the groups: the dummy and the array's wiring
 let c_top_ff = 1e15*abs(imag(i(vtop)))/w
 let c_r1_ff = 1e15*abs(imag(i(vr1)))/w
 let c_r2_ff = 1e15*abs(imag(i(vr2)))/w

@@ -1,13 +1,13 @@
-nowsar model_ron: on-resistance of one input switch across the tracked range, for the model
-* Each bootsw at its own input level, out loaded by 10 kohm to 0.1 V below it (about 10 uA), en on
-* for 461 ns (one track) from 200 ns and read at its end, where the boosted gate has drooped most.
+nowsar model_ron bench: input switch Ron across the tracked range
 
-* ---- enable, through 50 ohm with 1 ns edges
+* ENABLE
+* one 461 ns track from 200 ns, through 50 ohm
 ven ens 0 pwl(0 0 200n 0 201n {vdd} 661n {vdd} 662n 0)
 ren ens en 50
 vdd vdd 0 {vdd}
 
-* ---- one switch a level, 0.1 to 1.1 V
+* ONE SWITCH A LEVEL, 0.1 TO 1.1 V
+* loaded by 10 kohm to 0.1 V below its input, about 10 uA
 .subckt ronat in out en vdd vss params: v=0.6
 vin in vss {v}
 vld ld vss {v - 0.1}
@@ -32,6 +32,8 @@ x11 i11 o11 en vdd 0 ronat v=1.1
 .control
 set num_threads=1
 run
+* Read at the end of the track, where the boosted gate has drooped most, and divide after the run,
+* because a B source would divide by zero before en rises (design note 44).
 meas tran vi01 find v(i01) at=660n
 meas tran vo01 find v(o01) at=660n
 let ron_01 = (vi01 - vo01)/((vo01 - vi01 + 0.1)/10e3)

@@ -1,24 +1,8 @@
-nowsar msbstep bench: break-before-make of the MSB pair drivers (design review R10)
-* The converter's MSB stepping on its own, over two conversions: the six MSB pair drivers, the shared
-* stepgen, the reservoir and pdctl, on both cdac sides with the sampler (the halves' real load), the
-* LSB groups held at their sampling state by a bench source. The bench stands in for the controller:
-* wake, trk, step, the dac bits and the move flags with the controller's timing (architecture,
-* section 3), through 50 ohm with 1 ns edges. Decisions (b9, b8, b7): (1, 0, 1), then (0, 1, 0), so
-* every pair moves once forward (f0, f1, f2) and once back (f9), in both directions.
-* The current of each path (vref, 0, r1, r2) of each half is read at both of its devices, at the rail
-* and at the half (from @...[ids] and [sdint]), and written to msbstep.txt; from it
-* tools/msb_figures.py prints the charge through each path of each half per step window, and
-*   shoot_fc: the charge that passed straight through a half from one rail to another (a path
-*   carries what flows the same way at both its ends; at every instant the smaller of what the paths
-*   carried in and what they carried out, integrated over the run), the largest over the twelve
-*   halves; a driver that makes before it breaks (the first cut: r1 to r2 at each
-*   step's second phase, vref to r2 at its third) passes tens of fC here; a break-before-make one
-*   passes only leakage.
-* The arrays extracted from their layout; the six pairs from their schematic (msbpair), because the
-* path currents are read from named devices, which an extracted netlist renumbers (the drawn bank,
-* msbdrv, is these six pairs with the same decode). Run at slow, where the gates are slowest.
+nowsar msbstep bench: break-before-make of the MSB pair drivers
 .param tclk = {1/6.5e6}
 
+* CONTROLLER STAND-IN
+* decisions (b9, b8, b7) of (1, 0, 1), then (0, 1, 0), so every pair moves forward and back
 vdd vdd 0 {vdd}
 vwk wks 0 pwl(0 0 {0.5*tclk-0.5n} 0 {0.5*tclk+0.5n} {vdd})
 rwk wks wake 50
@@ -50,23 +34,32 @@ vdn6 dn6s 0 pwl(0 0 {17.5*tclk-0.5n} 0 {17.5*tclk+0.5n} {vdd} {24.5*tclk-0.5n} {
 rdn6 dn6s dn6 50
 vmn6 mn6s 0 pwl(0 0 {17.5*tclk-0.5n} 0 {17.5*tclk+0.5n} {vdd} {18*tclk-0.5n} {vdd} {18*tclk+0.5n} 0 {24.5*tclk-0.5n} 0 {24.5*tclk+0.5n} {vdd} {25*tclk-0.5n} {vdd} {25*tclk+0.5n} 0)
 rmn6 mn6s mn6 50
+
+* INPUTS
 vinps inps 0 0.75
 vinns inns 0 0.45
 rinp inps inp 1k
 rinn inns inn 1k
-* reference through 50 ohm onto 10 pF of decoupling; the LSB groups on a source of their own
+
+* REFERENCE
+* 10 pF of decoupling, and the LSB groups on a source of their own
 vrs vrs 0 {vref}
 rrs vrs vref 50
 xdv1 vref 0 cap_cmim w=58u l=58u
 xdv2 vref 0 cap_cmim w=58u l=58u
 vrl vrefl 0 {vref}
 
+* SAMPLER, TIMER, RESERVOIRS, ARRAYS
 xsmp inp inn topp topn trk 0 clr vdd 0 sampler
 xpdc wake wke wkl clr dpd dpdb vddl vdd 0 pdctl
 xres r1 r2 wke wkl vref vdd 0 reservoir
 xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
+
+* PAIR DRIVERS
+* Use the schematic msbpair, because an extracted netlist renumbers the devices read below
+* (design note 30).
 xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
 xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
 xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
@@ -74,10 +67,9 @@ xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k
 xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
 xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
 
-* the two devices of each path, at its rail (source = the rail) and at its half (drain = the bottom
-* plate): PSP's ids is the channel current's magnitude and sdint the sign of its drain-source voltage,
-* so the current into the drain terminal is ctype * sdint * ids (ctype +1 for NMOS, -1 for PMOS); at
-* either end, the current flowing from the rail toward the half is its negative
+* PATH CURRENTS
+* both devices of each path, at the rail and at the half
+* PSP's ids is a magnitude, and sdint gives the sign of vds.
 .save v(step) v(trk) v(r1) v(r2)
 + @n.xm8p.xpa1.nsg13_lv_pmos[ids] @n.xm8p.xpa1.nsg13_lv_pmos[sdint] @n.xm8p.xpa2.nsg13_lv_pmos[ids] @n.xm8p.xpa2.nsg13_lv_pmos[sdint] @n.xm8p.xna1.nsg13_lv_nmos[ids] @n.xm8p.xna1.nsg13_lv_nmos[sdint] @n.xm8p.xna2.nsg13_lv_nmos[ids] @n.xm8p.xna2.nsg13_lv_nmos[sdint] @n.xm8p.xna4.nsg13_lv_nmos[ids] @n.xm8p.xna4.nsg13_lv_nmos[sdint] @n.xm8p.xna3.nsg13_lv_nmos[ids] @n.xm8p.xna3.nsg13_lv_nmos[sdint] @n.xm8p.xpa4.nsg13_lv_pmos[ids] @n.xm8p.xpa4.nsg13_lv_pmos[sdint] @n.xm8p.xpa3.nsg13_lv_pmos[ids] @n.xm8p.xpa3.nsg13_lv_pmos[sdint]
 + @n.xm8p.xpb1.nsg13_lv_pmos[ids] @n.xm8p.xpb1.nsg13_lv_pmos[sdint] @n.xm8p.xpb2.nsg13_lv_pmos[ids] @n.xm8p.xpb2.nsg13_lv_pmos[sdint] @n.xm8p.xnb1.nsg13_lv_nmos[ids] @n.xm8p.xnb1.nsg13_lv_nmos[sdint] @n.xm8p.xnb2.nsg13_lv_nmos[ids] @n.xm8p.xnb2.nsg13_lv_nmos[sdint] @n.xm8p.xnb4.nsg13_lv_nmos[ids] @n.xm8p.xnb4.nsg13_lv_nmos[sdint] @n.xm8p.xnb3.nsg13_lv_nmos[ids] @n.xm8p.xnb3.nsg13_lv_nmos[sdint] @n.xm8p.xpb4.nsg13_lv_pmos[ids] @n.xm8p.xpb4.nsg13_lv_pmos[sdint] @n.xm8p.xpb3.nsg13_lv_pmos[ids] @n.xm8p.xpb3.nsg13_lv_pmos[sdint]
@@ -91,9 +83,9 @@ xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k
 + @n.xm6p.xpb1.nsg13_lv_pmos[ids] @n.xm6p.xpb1.nsg13_lv_pmos[sdint] @n.xm6p.xpb2.nsg13_lv_pmos[ids] @n.xm6p.xpb2.nsg13_lv_pmos[sdint] @n.xm6p.xnb1.nsg13_lv_nmos[ids] @n.xm6p.xnb1.nsg13_lv_nmos[sdint] @n.xm6p.xnb2.nsg13_lv_nmos[ids] @n.xm6p.xnb2.nsg13_lv_nmos[sdint] @n.xm6p.xnb4.nsg13_lv_nmos[ids] @n.xm6p.xnb4.nsg13_lv_nmos[sdint] @n.xm6p.xnb3.nsg13_lv_nmos[ids] @n.xm6p.xnb3.nsg13_lv_nmos[sdint] @n.xm6p.xpb4.nsg13_lv_pmos[ids] @n.xm6p.xpb4.nsg13_lv_pmos[sdint] @n.xm6p.xpb3.nsg13_lv_pmos[ids] @n.xm6p.xpb3.nsg13_lv_pmos[sdint]
 + @n.xm6n.xpa1.nsg13_lv_pmos[ids] @n.xm6n.xpa1.nsg13_lv_pmos[sdint] @n.xm6n.xpa2.nsg13_lv_pmos[ids] @n.xm6n.xpa2.nsg13_lv_pmos[sdint] @n.xm6n.xna1.nsg13_lv_nmos[ids] @n.xm6n.xna1.nsg13_lv_nmos[sdint] @n.xm6n.xna2.nsg13_lv_nmos[ids] @n.xm6n.xna2.nsg13_lv_nmos[sdint] @n.xm6n.xna4.nsg13_lv_nmos[ids] @n.xm6n.xna4.nsg13_lv_nmos[sdint] @n.xm6n.xna3.nsg13_lv_nmos[ids] @n.xm6n.xna3.nsg13_lv_nmos[sdint] @n.xm6n.xpa4.nsg13_lv_pmos[ids] @n.xm6n.xpa4.nsg13_lv_pmos[sdint] @n.xm6n.xpa3.nsg13_lv_pmos[ids] @n.xm6n.xpa3.nsg13_lv_pmos[sdint]
 + @n.xm6n.xpb1.nsg13_lv_pmos[ids] @n.xm6n.xpb1.nsg13_lv_pmos[sdint] @n.xm6n.xpb2.nsg13_lv_pmos[ids] @n.xm6n.xpb2.nsg13_lv_pmos[sdint] @n.xm6n.xnb1.nsg13_lv_nmos[ids] @n.xm6n.xnb1.nsg13_lv_nmos[sdint] @n.xm6n.xnb2.nsg13_lv_nmos[ids] @n.xm6n.xnb2.nsg13_lv_nmos[sdint] @n.xm6n.xnb4.nsg13_lv_nmos[ids] @n.xm6n.xnb4.nsg13_lv_nmos[sdint] @n.xm6n.xnb3.nsg13_lv_nmos[ids] @n.xm6n.xnb3.nsg13_lv_nmos[sdint] @n.xm6n.xpb4.nsg13_lv_pmos[ids] @n.xm6n.xpb4.nsg13_lv_pmos[sdint] @n.xm6n.xpb3.nsg13_lv_pmos[ids] @n.xm6n.xpb3.nsg13_lv_pmos[sdint]
-* the step timer's delays: step bounded to 0.1 ns while either delay's node crosses the middle of
-* the rail (bench/pace.inc, as in the converter decks); at ss_lv_hot the run stopped 28 ns after a
-* step edge without it
+
+* STEP TIMER PACER
+* as in the converter decks (design note 40)
 .include $ROOT/bench/pace.inc
 bpacet pacet 0 v = pace_band(v(xstp.xd1.n)/{vdd}) + pace_band(v(xstp.xd2.n)/{vdd})
 xpacet pacet pace pp=2n
@@ -101,8 +93,8 @@ xpacet pacet pace pp=2n
 .control
 set num_threads=1
 run
-* current flowing from each rail toward each half along its path (vref, 0, r1, r2), at the rail's
-* end (r) and at the half's end (h); tools/msb_figures.py reads them from msbstep.txt
+* current from each rail toward each half along each path (vref, 0, r1, r2), at the rail's end (r)
+* and at the half's end (h)
 let i_8pa_vr = @n.xm8p.xpa1.nsg13_lv_pmos[sdint]*@n.xm8p.xpa1.nsg13_lv_pmos[ids]
 let i_8pa_vh = @n.xm8p.xpa2.nsg13_lv_pmos[sdint]*@n.xm8p.xpa2.nsg13_lv_pmos[ids]
 let i_8pa_0r = -@n.xm8p.xna1.nsg13_lv_nmos[sdint]*@n.xm8p.xna1.nsg13_lv_nmos[ids]

@@ -1,21 +1,16 @@
-nowsar pdshare bench: each analog block's share of the power-down current (design review R5)
-* The blocks of the converter alone, in their power-down states, each on a supply of its own (vs_NAME):
-* pd = 1, wake = 0, every controller output 0, the clock running into clkgen, the inputs at plus and
-* minus full scale less a little (the sampler's leakage paths at their widest), the top plates on 7 pF.
-* The comparator runs on the cut rail: alone it sits on the rail of the pdctl copy, so its share is
-* inside pdctl's (the header's leakage). Twenty cycles; the shares are the mean currents over the last
-* ten, from a transient (a failed operating point would leave latches undecided). share_sum_na is
-* their total, to hold against the pd bench's i_pd_na (the whole converter, clock running).
-* Sources as in the adc bench (architecture, section 5). The DAC arrays and the MSB
-* driver bank extracted from their layout (capacitance), the other blocks schematic.
+nowsar pdshare bench: each analog block's share of the power-down current
 .param tclk = {1/6.5e6}
 .param tw0 = {10*tclk}
 .param tw1 = {20*tclk}
+
+* CLOCK AND INPUTS
 vclks clks 0 pulse(0 {vdd} {-0.5n} 1n 1n {tclk/2-1n} {tclk})
 rclk clks clk 50
 vinps inps 0 1.05
 vinns inns 0 0.15
 
+* BLOCKS IN POWER-DOWN, EACH ON A SUPPLY OF ITS OWN
+* The comparator sits on the cut rail of the pdctl copy, so its share is inside pdctl's.
 xs_cmp s_tp s_tn s_0 s_co1 s_co2 s_0 s_vddl 0 comparator
 vsb_smp s_smp 0 {vdd}
 xs_smp s_inp s_inn s_tp s_tn s_0 s_0 s_hi s_smp 0 sampler
@@ -48,7 +43,9 @@ xs_dv2 s_vrefc 0 cap_cmim w=58u l=58u
 xs_dv3 s_vrefc 0 cap_cmim w=58u l=58u
 xs_dv4 s_vrefc 0 cap_cmim w=58u l=58u
 vsr_dec s_vrefc 0 {vref}
-* the power-down levels, from the bench through 50 ohm like the converter's own inputs
+
+* POWER-DOWN LEVELS
+* through 50 ohm, like the converter's own inputs
 vs_hi s_his 0 {vdd}
 rs_hi s_his s_hi 50
 vs_0 s_0s 0 0
@@ -58,7 +55,9 @@ rs_inn inns s_inn 1k
 cs_tp s_tp 0 7p
 cs_tn s_tn 0 7p
 
-
+* SHARES
+* mean currents over the last ten of twenty cycles
+* share_sum_na: their total, to hold against the pd bench's i_pd_na
 .meas tran a_smp avg i(vsb_smp) from={tw0} to={tw1}
 .meas tran a_clk avg i(vsb_clk) from={tw0} to={tw1}
 .meas tran a_pdc avg i(vsb_pdc) from={tw0} to={tw1}
@@ -79,7 +78,7 @@ cs_tn s_tn 0 7p
 .control
 set num_threads=1
 run
-echo "pdshare: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads; each block alone in its power-down state"
+echo "pdshare: MSB driver bank extracted (capacitance), other blocks schematic with estimated wire loads, each block alone"
 quit
 .endc
 .end

@@ -1,40 +1,27 @@
-nowsar pdstress bench: device voltages on the top plates through a power-down entry (design review R9, R16)
-* The whole converter on transistors, with the bench in the controller's place (its outputs as the
-* controller sets them, through 50 ohm with 1 ns edges; clock as in the adc bench). Full scale at the
-* sampling instant: inp = 1.1 V, inn = 0.1 V through 1 kohm.
-*   pd released at 0.25 T; wake and trk rise at the falling edge 0.5 T; three cycles of track;
-*   trk falls at 3.5 T (the sampling instant, cmp_en rises); strobes at 4 T and 5 T.
-* move = 0, input held: at f0 (4.5 T) and f1 (5.5 T) the decisions "P above N" move the C8 and C7
-*   pairs (dac bits, move flags and step as the controller makes them); pd rises at 6.25 T, in the
-*   middle of the conversion.
-* move = 1, input moved (R16): at 3.75 T the input steps to the other full scale (inp = 0.1 V,
-*   inn = 1.1 V) and pd rises at 4.25 T, before any MSB has moved. topn still holds about 0.1 V, and
-*   the bottoms' fall pushes it below ground while inn sits at 1.1 V: the open input switch's widest
-*   Vds.
-* At pd's rise every controller output returns to 0 (its asynchronous reset), as in silicon. The run
-* goes on to 9 T, through pdctl's whole entry: the cut rail falls, the comparator's nodes with it,
-* then the bottom plates and the clamps.
-* stress_ratio (tools/stress.py): the largest |Vgs|, |Vgd| or |Vds| over its rating of every device of
-* the sampler, of the comparator's input pair and of the two trim drivers' shorts, all the devices
-* with a terminal on topp or topn (sg13_lv 1.65 V, sg13_hv 3.3 V).
-* The DAC arrays and the MSB driver bank extracted from their layout (capacitance); the other blocks
-* schematic with estimated wire loads.
+nowsar pdstress bench: top-plate device voltages through a power-down entry
 .param tclk = {1/6.5e6}
 .param trel = {0.25*tclk}
+* move = 0: input held, C8 and C7 moved, pd at 6.25 T mid-conversion
+* move = 1: input stepped to the other full scale at 3.75 T, pd at 4.25 T before any MSB move
+* Move 1 gives the open input switch its widest Vds: the bottoms' fall pushes topn below ground
+* while inn is at 1.1 V.
 .param move = 0
 .param tmove = {3.75*tclk}
-* thold: pd's rise in the held case; the MSB moves, which only that case makes, end there
+* pd's rise in the held case, where its MSB moves end
 .param thold = {6.25*tclk}
 .param tpd = {move > 0.5 ? 4.25*tclk : thold}
 .param amsb = {move > 0.5 ? 0 : vdd}
 
+* CONVERTER
 xdut vdd 0 vref inp inn clk pd trk cal cmp_en wake step
 + dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + mp8 mp7 mp6 mn8 mn7 mn6 clk_d cmp nowsar_analog
-* nowsar_analog is the deck's own include, not a listed cell: a listed parent would hide its drawn
-* children, whose extracted netlists (cdac, msbdrv) signoff supplies by name.
+* Include nowsar_analog here, not as a listed cell, so that signoff supplies its drawn children
+* (see design note 33).
 .include $ROOT/netlist/nowsar_analog.sp
 
+* SUPPLIES AND SOURCES
+* full scale at the sampling instant, inp = 1.1 V and inn = 0.1 V
 vdd vdd 0 {vdd}
 vrefs vrefs 0 {vref}
 rref vrefs vref 50
@@ -47,7 +34,9 @@ vinns inns 0 pwl(0 0.1 {tmove} 0.1 {tmove+1n} {move > 0.5 ? 1.1 : 0.1})
 rinp inps inp 1k
 rinn inns inn 1k
 
-* the controller's outputs (each 0 from pd's rise on; the MSB moves at amsb, 0 in the moved case)
+* CONTROLLER STAND-IN
+* Every output returns to 0 at pd's rise, as the controller's asynchronous reset does.
+* wake at 0.5 T, track to 3.5 T, strobes at 4 T and 5 T, MSB moves at 4.5 T and 5.5 T
 vwk wks 0 pwl(0 0 {0.5*tclk-0.5n} 0 {0.5*tclk+0.5n} {vdd} {tpd-0.5n} {vdd} {tpd+0.5n} 0)
 rwk wks wake 50
 vtk tks 0 pwl(0 0 {0.5*tclk-0.5n} 0 {0.5*tclk+0.5n} {vdd} {3.5*tclk-0.5n} {vdd} {3.5*tclk+0.5n} 0)
@@ -65,7 +54,7 @@ vdp7 dp7s 0 pwl(0 0 {5.5*tclk-0.5n} 0 {5.5*tclk+0.5n} {amsb} {thold-0.5n} {amsb}
 rdp7 dp7s dp7 50
 vmp7 mp7s 0 pwl(0 0 {5.5*tclk-0.5n} 0 {5.5*tclk+0.5n} {amsb} {6*tclk-0.5n} {amsb} {6*tclk+0.5n} 0)
 rmp7 mp7s mp7 50
-* outputs that stay 0 in this run
+* outputs held at 0
 vlo lo 0 0
 rcal lo cal 50
 rdp6 lo dp6 50
@@ -89,7 +78,7 @@ rmn8 lo mn8 50
 rmn7 lo mn7 50
 rmn6 lo mn6 50
 
-* every net of the judged devices, for tools/stress.py (it stops on any that is missing)
+* every net of the judged devices, since tools/stress.py stops on a missing one
 .save v(inp) v(inn) v(vdd) v(xdut.topp) v(xdut.topn) v(trk) v(cal) v(xdut.clr) v(pd) v(xdut.vddl)
 + v(xdut.xsmp.trkb) v(xdut.xsmp.calx) v(xdut.xsmp.clrb) v(xdut.xsmp.clrd) v(xdut.xsmp.enp)
 + v(xdut.xsmp.ens) v(xdut.xsmp.xnp.n1) v(xdut.xsmp.xns.n1) v(xdut.xsmp.xnx.n1)
@@ -101,18 +90,15 @@ rmn6 lo mn6 50
 + v(xdut.xsmp.xbs.xd.x) v(xdut.xsmp.xbs.xd.gl) v(xdut.xsmp.xbs.xd.cbm)
 + v(xdut.xcmp.dp) v(xdut.xcmp.dn) v(xdut.xcmp.tail)
 + v(xdut.b3p) v(xdut.b3n) v(xdut.xt3p.trkb) v(xdut.xt3p.trkbb) v(xdut.xt3n.trkb) v(xdut.xt3n.trkbb)
-* Time step: at most 0.3 ns over the whole run. With the pacer alone (0.30 ns in the comparator's
-* decision window, up to 2 ns elsewhere) the slow run stopped ("timestep too small") 21.7 ns after
-* the falling edge at 5.5 T, outside the window, where the bench's step edge moves MSB 7; the run is
-* nine cycles, so a ceiling throughout costs little: 85 to 99 s a run in CI run 8, against 66 s with
-* the pacer in CI run 7 (doc/design-notes.md, 39)
+* Cap the step at 0.3 ns over the whole nine cycles, in place of the pacer, because the slow run
+* stopped outside the pacer's window (design note 39).
 .tran 2n {9*tclk} 0 0.3n
 .control
 set num_threads=1
 run
 write stress.raw
 listing e > stress_devices.txt
-echo "pdstress: the DAC arrays and the MSB driver bank extracted from their layout (capacitance), the other blocks schematic with estimated wire loads"
+echo "pdstress: DAC arrays and MSB driver bank extracted (capacitance), other blocks schematic with estimated wire loads"
 quit
 .endc
 .end

@@ -1,57 +1,19 @@
-sampler: the sampler with its DAC over conversions, calibration, power-down and wake; device stress
-*
-* The run (T = 153.8 ns, 6.5 MHz; falling edge n at t0 + n*T; a conversion is 13 cycles, track from
-* f9 to f12 as in the architecture, section 3):
-*   power-down at the start (clr = 1, every bottom plate at 0); release at n = 0; wake at n = 2
-*   (A halves and C5..C0 to vref); then seven conversions, sampled at n = 6, 19, 32, 45, 63, 76
-*   (the seventh is cut in its track):
-*     1  +FS (inp 1.1 V, inn 0.1 V)   decisions all "P above": code 1023
-*     2  -FS                          all "P below": code 0
-*     3  calibration at +FS inputs     cal = 1 at n = 31, trk and cal fall together at n = 32 (cal
-*                                      tskew earlier, design review R12); the short gives zero,
-*                                      decisions as for code 512
-*     4  -FS, power-down entered after four decisions (clr = 1 at n = 50.25), bottoms to 0 one cycle
-*        later (n = 51.25), release at n = 57, wake (bottoms to the sampling state) at n = 59
-*     5  +FS      6  -FS
-*     7  +FS, power-down entered in the middle of its track (n = 87.5; trk falls with clr = 1),
-*        bottoms to 0 one cycle later: the top plate, at 0 with its bottoms in the sampling state
-*        (287 of 512 units at vref), is pushed about 0.5 V below vss while its input sits at 1.1 V,
-*        the largest voltage across an input switch in the run; the run ends at n = 91
-*   Full scale sets the largest input-to-top-plate voltages; the calibration at full scale is the
-*   worst case for the short (topp and topn 1 V apart when it closes).
-* Next stage: one cdac per side. The bottom plates are driven through 100 ohm from PWL sources that
-* stand in for the drivers (MSB halves switched directly, not step-wise: the faster edge is the
-* harder case for the top plates). C3 is driven as the other LSBs (no trim tracking here).
-* Sources: inputs through 1 kohm; trk, cal and clr through 50 ohm with 1 ns edges.
-*
-* Figures:
-*   stress_ratio     largest |Vgs|, |Vgd|, |Vds| of any device of the sampler over its rating
-*                    (tools/stress.py, from the waveforms this deck writes)
-*   ron_lo/mid/hi_ohm  Ron of one bootsw at vin = 0.1, 0.6, 1.1 V, 461 ns after en rises (the end
-*                    of a track, where the boosted gate has drooped most); ron_s_ohm: the short at 0.6 V
-*   settle_mv        worst |(topp - topn) - (inp - inn) at the source| at the end of track, over the
-*                    five input conversions
-*   sample_err_mv    the same 5 ns after the sampling instant (charge injection included)
-*   cal_zero_mv      topp - topn 5 ns after the calibration conversion's sampling instant (trk's
-*                    fall), with cal falling tskew before it
-*   i_pd_na          sampler supply current in power-down (clr = 1, trk = cal = 0), last cycle of it
-*   i_pd_in_na       current drawn from the two input sources in power-down
-*   p_uw             sampler supply power over conversions 5 and 6
-*   cpar_topp_ff, cpar_topn_ff   the sampler's own capacitance at each top plate while holding
-*                    (switches off, clr = 0, top plates at 0.6 V): junctions and overlaps, by .ac
-*   i_hold_na        the larger leakage current out of a held top plate (0.6 V, input at 0.1 V)
+sampler bench: sampler and DAC through conversions, calibration, power-down and wake
 
 .param tc = {1/6.5e6}
 .param t0 = 100n
 .param te = 1n
-* tskew: how much earlier cal falls than trk at the end of the calibration conversion (design review
-* R12: trk and cal come from two flops of the routed controller); signoff sweeps it with at = {tskew}.
+* falling edge n at t0 + n*tc
+* cal falls tskew before trk at the end of the calibration, swept by signoff
 .param tskew = 0
 
+* SUPPLIES
+* VDDF feeds the fixtures, outside the sampler's power
 VDD vdd 0 {vdd}
 VDDF vddf 0 {vdd}
 
-* Inputs through 1 kohm: inp steps between 1.1 and 0.1 V while the switches are open; inn = 1.2 - inp.
+* INPUTS
+* full scale, swapped while the switches are open: +FS, -FS, +FS (calibration), -FS, +FS, -FS, +FS
 VINP srcp 0 PWL(
 + 0 1.1  {t0+10*tc} 1.1  {t0+10*tc+te} 0.1  {t0+23*tc} 0.1  {t0+23*tc+te} 1.1
 + {t0+36*tc} 1.1  {t0+36*tc+te} 0.1  {t0+55*tc} 0.1  {t0+55*tc+te} 1.1  {t0+68*tc} 1.1
@@ -63,7 +25,11 @@ VINN srcn 0 PWL(
 RINP srcp inp 1k
 RINN srcn inn 1k
 
-* Controls through 50 ohm, 1 ns edges.
+* CONTROLS
+* Seven conversions sample at n = 6, 19, 32 (calibration), 45, 63 and 76, and the seventh is cut in
+* its track. Power-down is entered at n = 50.25 after four decisions and released at 57.
+* The entry at n = 87.5, mid-track, gives the input switches their largest voltage: the bottoms' fall
+* pushes the top plate about 0.5 V below vss while its input is at 1.1 V.
 VTRK dtrk 0 PWL(
 + 0 0  {t0+3*tc} 0  {t0+3*tc+te} {vdd}  {t0+6*tc} {vdd}  {t0+6*tc+te} 0
 + {t0+16*tc} 0  {t0+16*tc+te} {vdd}  {t0+19*tc} {vdd}  {t0+19*tc+te} 0
@@ -81,14 +47,16 @@ RTRK dtrk trk 50
 RCAL dcal cal 50
 RCLR dclr clr 50
 
+* SAMPLER
 XS inp inn topp topn trk cal clr vdd 0 sampler
 
-* The next stage, one cdac per side.
+* DAC, ONE CDAC A SIDE
 XDP topp b8ap b8bp b7ap b7bp b6ap b6bp b5p b4p b3p b2p b1p b0p 0 cdac
 XDN topn b8an b8bn b7an b7bn b6an b6bn b5n b4n b3n b2n b1n b0n 0 cdac
 
-* Bottom plates: sampling state A halves and C5..C0 at vref, B halves at 0; each decision of a
-* conversion moves them as in the architecture, section 1; all at 0 in power-down.
+* BOTTOM PLATES
+* MSB halves switched directly, not step-wise, because the faster edge is harder on the top plates
+* C3 is driven as the other LSBs, with no trim tracking.
 VB8AP db8ap 0 PWL(
 + 0 0  {t0+2*tc} 0  {t0+2*tc+te} {vref}  {t0+7*tc} {vref}
 + {t0+7*tc+te} 0  {t0+16*tc} 0  {t0+16*tc+te} {vref}  {t0+33*tc} {vref}
@@ -285,9 +253,10 @@ VB0N db0n 0 PWL(
 + )
 RB0N db0n b0n 100
 
-* ---- fixtures (not part of the stress figure: their devices are outside XS)
-* Ron: one bootsw at each input level, out loaded by 10 kohm to vin - 0.1 V (about 10 uA), en on
-* for 461 ns from 200 ns, read at 660 ns.
+* FIXTURES
+* outside XS, so not in the stress figure
+* Ron of one bootsw at 0.1, 0.6 and 1.1 V, and of the short at 0.6 V
+* loaded by 10 kohm to 0.1 V below the input, about 10 uA
 VREN dren 0 PWL(0 0 200n 0 201n {vdd} 661n {vdd} 662n 0)
 RREN dren ren 50
 VRI1 ri1 0 0.1
@@ -304,10 +273,7 @@ RL1 ro1 rf1 10k
 RL2 ro2 rf2 10k
 RL3 ro3 rf3 10k
 RL4 ro4 rf2 10k
-* A holding sampler (trk = cal = clr = 0): top plates on 0.6 V sources (AC on topp or topn), inputs
-* at the two ends of the range. Its capacitance at each top plate is read by .ac; its DC currents are
-* the leakage that drains a held sample, largest at the side whose input sits at 0.1 V (the off
-* switch then has Vgs = -0.1 V).
+* holding sampler, top plates on 0.6 V, inputs at the ends of the range
 VHP hp 0 0.1
 VHN hn 0 1.1
 RCP hp cinp 1k
@@ -316,7 +282,7 @@ VCTP ctp 0 dc 0.6 ac 1
 VCTN ctn 0 dc 0.6 ac 0
 XSC cinp cinn ctp ctn 0 0 0 vddf 0 sampler
 
-* Every net of XS, for tools/stress.py (it stops if a terminal of any device of XS is missing here).
+* every net of XS, since tools/stress.py stops on a missing one
 .save v(inp) v(inn) v(topp) v(topn) v(trk) v(cal) v(clr) v(vdd) v(srcp) v(srcn) v(ro1) v(ro2) v(ro3)
 + v(ro4) i(vdd) i(vinp) i(vinn) i(vctp) i(vctn) v(dtrk)
 + v(xs.trkb) v(xs.calx) v(xs.clrb) v(xs.clrd) v(xs.enp) v(xs.ens)
@@ -333,19 +299,25 @@ let tc = 1/6.5e6
 let t0 = 100e-9
 let tstop = t0 + 91*tc
 tran 1n $&tstop
+* stress_ratio: tools/stress.py, from these waveforms
 write stress.raw
 listing e > stress_devices.txt
-* power-down current: the last cycle before release (clr since n = 50.25, bottoms at 0 since 51.25)
+
+* POWER-DOWN CURRENT
+* i_pd_na, i_pd_in_na: sampler supply and input sources over the last cycle before release
 let ta = t0 + 56*tc
 let tb = t0 + 57*tc
 meas tran ipd avg i(vdd) from=$&ta to=$&tb > /dev/null
 meas tran iinp avg i(vinp) from=$&ta to=$&tb > /dev/null
 meas tran iinn avg i(vinn) from=$&ta to=$&tb > /dev/null
+* p_uw: sampler supply power over conversions 5 and 6
 let ta = t0 + 60*tc
 let tb = t0 + 86*tc
 meas tran iop avg i(vdd) from=$&ta to=$&tb > /dev/null
-* track settling at the sampling instants of the five input conversions (n = 6, 19, 45, 63, 76),
-* and the sampled difference 5 ns after each
+
+* SETTLING AND SAMPLING ERROR
+* settle_mv: worst error of topp - topn at the five input conversions' sampling instants
+* sample_err_mv: the same 5 ns later, with charge injection
 let dif = v(topp) - v(topn) - v(srcp) + v(srcn)
 let dtop = v(topp) - v(topn)
 compose es values 0 0 0 0 0
@@ -360,9 +332,12 @@ foreach n 6 19 45 63 76
   let eh[k] = abs(eh5)
   let k = k + 1
 end
+* cal_zero_mv: topp - topn 5 ns after the calibration's sampling instant
 let ta = t0 + 32*tc + 5e-9
 meas tran zcal find dtop at=$&ta > /dev/null
-* Ron: current through the 10 kohm load, voltage across the switch
+
+* RON
+* at the end of a track, where the boosted gate has drooped most
 meas tran vo1 find v(ro1) at=660e-9 > /dev/null
 meas tran vo2 find v(ro2) at=660e-9 > /dev/null
 meas tran vo3 find v(ro3) at=660e-9 > /dev/null
@@ -371,6 +346,8 @@ let ron_lo_ohm = (0.1 - vo1)/((vo1 - 0.0)/10e3)
 let ron_mid_ohm = (0.6 - vo2)/((vo2 - 0.5)/10e3)
 let ron_hi_ohm = (1.1 - vo3)/((vo3 - 1.0)/10e3)
 let ron_s_ohm = (0.6 - vo4)/((vo4 - 0.5)/10e3)
+
+* FIGURES
 let settle_mv = 1e3*vecmax(es)
 let sample_err_mv = 1e3*vecmax(eh)
 let cal_zero_mv = 1e3*zcal
@@ -387,10 +364,13 @@ echo "cal_zero_mv = $&cal_zero_mv"
 echo "i_pd_na = $&i_pd_na"
 echo "i_pd_in_na = $&i_pd_in_na"
 echo "p_uw = $&p_uw"
-* the holding sampler: leakage from each top plate, then its capacitance
+
+* HOLDING SAMPLER
+* i_hold_na: the larger leakage out of a held top plate
 op
 let i_hold_na = 1e9*max(abs(i(vctp)), abs(i(vctn)))
 echo "i_hold_na = $&i_hold_na"
+* cpar_topp_ff, cpar_topn_ff: the sampler's own capacitance at each top plate
 ac lin 1 1meg 1meg
 let cpar_topp_ff = 1e15*abs(imag(i(vctp)))/(2*pi*1e6)
 echo "cpar_topp_ff = $&cpar_topp_ff"
