@@ -1,19 +1,3 @@
-# nowsar: build, benches and tests. Every target runs from the project's root.
-#   make adc     the converter's main bench at typical: wake, calibration, the 8 DC codes
-#   make test    the project's own short tests, then both sign-off runs (nowsar.toml and dac.toml)
-#   make check   the project's own short tests alone (Python, and the controller's Icarus benches)
-#   make rtl     the controller compiled for ngspice's d_cosim (build/rtl)
-#   make layout  the drawn core: build/layout/cdac.gds and msbdrv.gds (layout/dac_core.py)
-#   make dac     the drawn core's own sign-off run (DRC, LVS, extraction, its locked rows)
-#   make layout-png  doc/layout.png, the picture of the drawn core (generated; committed)
-#   make gmid    the gm/ID tables of the kit's devices (build/gmid) and doc/gmid.png
-#   make sim BENCH=name CORNER=tt    one bench at one corner
-#   make cpar    the top-plate parasitic and the dummy it asks for, at every corner
-#   make model   the Python model's SNDR near Nyquist at slow, its parameters from block decks
-#   make agree CORNER=tt   the adc deck on transistors against the model's codes at one corner
-#   make speed   a benchmark, not a test: the adc deck's first 6 us at tt, new and former step control
-#   make crossings  each block's shortest bench once at the crossings of the specification's ranges
-#                (outside CI; results go to doc/crossings.md by hand, failures too)
 SHELL := /bin/bash
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
@@ -28,7 +12,7 @@ RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
 all: rtl
 
-# Python packages that the project imports (tests, plots); the EDA tools are the machine's.
+# Python packages only, since the EDA tools are the machine's
 setup:
 	@for t in ngspice iverilog vvp signoff; do command -v $$t >/dev/null || { echo "setup: $$t is not installed" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "setup: no ihp-sg13g2 kit under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
@@ -38,45 +22,51 @@ build/rtl/nowsar_ctrl_cosim.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
 
+# controller for ngspice's d_cosim
 rtl: build/rtl/nowsar_ctrl_cosim.vvp
 
 LAYOUT := build/layout/cdac.gds build/layout/msbdrv.gds
 $(LAYOUT) &: layout/dac_core.py layout/msbdrv.py
 	$(PYTHON) layout/dac_core.py build/layout
 
+# drawn core, cdac and msbdrv
 layout: $(LAYOUT)
 
+# doc/layout.png, committed
 layout-png:
 	$(PYTHON) layout/dac_core.py build/layout --plot doc/layout.png
 
+# the drawn core's own sign-off run
 dac: layout
 	signoff run signoff/dac.toml
 
+# converter bench at tt without mismatch
 adc: setup rtl layout
 	signoff sim signoff/nowsar.toml adc --corner tt --samples 0
 
+# one bench at one corner, make sim BENCH=adc CORNER=tt
 sim: rtl layout
 	signoff sim signoff/nowsar.toml $(BENCH) --corner $(CORNER)
 
+# top-plate parasitic and dummy at every corner
 cpar: layout
 	signoff sim signoff/nowsar.toml cpar
 
+# the model's SNDR at slow
 model: layout
 	signoff sim signoff/nowsar.toml model --corner slow
 
+# adc deck against the model's codes, make agree CORNER=tt
 agree: rtl layout
 	signoff sim signoff/nowsar.toml agree --corner $(CORNER)
 
-# The benchmark: the adc deck's first 6 us at tt with the step control of bench/pacer.inc and, beside
-# it, with the control that it replaced (tools/speed.py); time points, seconds and their ratio.
+# benchmark, not a test: the adc deck's first 6 us, new against former step control
 speed: rtl layout
 	$(PYTHON) tools/speed.py --out build/speed
 
-# Crossings of the specification's ranges (crossings/crossings.toml adds their corners to the
-# converter's configuration); each block's shortest bench once at each, in build/crossings.
-# signoff sim refuses --samples 1 (it takes 0, or 2 or more), so comp_offset runs seeds 1 and 2, the
-# fewest it allows; the other benches run without mismatch. The sampler's cal_zero_skew row sweeps
-# tskew over six values: --at tskew=0 keeps its one run. Exit 1 if any run failed or missed a row.
+# each block's shortest bench once at the five crossing corners, outside CI
+# comp_offset takes --samples 2, the fewest that signoff sim accepts, and --at tskew=0 keeps the
+# sampler to one run of its sweep.
 CROSS_CORNERS := ff_lv_hot ss_lv_hot ff_hv_cold ss_passive_bcs ff_passive_wcs
 CROSS_BENCHES := comp_noise comp_offset sampler msbstep pdstress cpar
 crossings: rtl layout
@@ -86,19 +76,21 @@ crossings: rtl layout
 	  signoff sim crossings/crossings.toml $$b --corner $$c $$f --out build/crossings/$$b-$$c 2>&1 | tail -n 20 || fail=1; \
 	done; done; exit $$fail
 
+# the project's own short tests
 check:
 	$(PYTHON) -m pytest -q tests
 	bash tools/ctl_tb.sh
 	bash tools/ctl_bench.sh
 
-# The drawn core's run (a few short jobs) goes beside the converter's, whose longest runs set the time;
-# its log is printed after, and either run's failure fails the target.
+# Run both sign-off configurations side by side, since the converter's runs set the time. The dac
+# log is printed after, and either failure fails the target.
 test: setup rtl layout check
 	@mkdir -p build; set +e; signoff run signoff/dac.toml >build/dac-signoff.log 2>&1 & pid=$$!; \
 	signoff run signoff/nowsar.toml; s=$$?; wait $$pid; d=$$?; \
 	echo "== signoff run signoff/dac.toml (exit $$d)"; cat build/dac-signoff.log; \
 	test $$s -eq 0 -a $$d -eq 0
 
+# gm/ID tables (build/gmid) and doc/gmid.png
 gmid:
 	$(PYTHON) gmid/gmid.py --out build/gmid
 	$(PYTHON) gmid/gmid.py --plot doc/gmid.png
