@@ -60,7 +60,7 @@ model: layout
 agree: rtl layout
 	signoff sim signoff/nowsar.toml agree --corner $(CORNER)
 
-# benchmark, not a test: the adc deck's first 6 us, new against former step control
+# a benchmark, not a test, of the adc deck's first 6 us with new and former step control
 speed: rtl layout
 	$(PYTHON) tools/speed.py --out build/speed
 

@@ -3,8 +3,8 @@ nowsar pdstress bench: top-plate device voltages through a power-down entry
 .param trel = {0.25*tclk}
 * move = 0: input held, C8 and C7 moved, pd at 6.25 T mid-conversion
 * move = 1: input stepped to the other full scale at 3.75 T, pd at 4.25 T before any MSB move
-* Move 1 gives the open input switch its widest Vds: the bottoms' fall pushes topn below ground
-* while inn is at 1.1 V.
+* Move 1 gives the open input switch its widest Vds, because the bottoms' fall pushes topn below
+* ground while inn is at 1.1 V.
 .param move = 0
 .param tmove = {3.75*tclk}
 * pd's rise in the held case, where its MSB moves end

@@ -28,8 +28,8 @@ RINN srcn inn 1k
 * CONTROLS
 * Seven conversions sample at n = 6, 19, 32 (calibration), 45, 63 and 76, and the seventh is cut in
 * its track. Power-down is entered at n = 50.25 after four decisions and released at 57.
-* The entry at n = 87.5, mid-track, gives the input switches their largest voltage: the bottoms' fall
-* pushes the top plate about 0.5 V below vss while its input is at 1.1 V.
+* The entry at n = 87.5, mid-track, gives the input switches their largest voltage, because the
+* bottoms' fall pushes the top plate about 0.5 V below vss while its input is at 1.1 V.
 VTRK dtrk 0 PWL(
 + 0 0  {t0+3*tc} 0  {t0+3*tc+te} {vdd}  {t0+6*tc} {vdd}  {t0+6*tc+te} 0
 + {t0+16*tc} 0  {t0+16*tc+te} {vdd}  {t0+19*tc} {vdd}  {t0+19*tc+te} 0
