@@ -1,25 +1,9 @@
 `timescale 1ns/1ps
-// nowsar_ctrl_cosim: the controller as ngspice's d_cosim sees it (Icarus Verilog, ivlng).
-//
-// d_cosim connects the top module's ports by position: all inputs in declaration order, then
-// all outputs in declaration order, and within each vector the most significant bit first. The
-// Icarus shim carries each port in one 32-bit word, so no port may be wider than 32 bits: the
-// one input vector takes 3 bits, and the outputs take two vectors (29 + 27 bits).
-//
-//   d_in  (3):  din  = {cmp, pd, clk}
-//   d_out (56): dana = {trk, cal, cmp_en, wake, step, dac_p[8:0], dac_n[8:0],
-//                       mv_p[8:6], mv_n[8:6]}                                         (29)
-//               dobs = {code[9:0], valid, raw[9:0], off[5:0]}                        (27)
-//
-// so the node lists of the A-device read, in order:
-//   [cmp pd clk]
-//   [trk cal cmp_en wake step dp8..dp0 dn8..dn0 mp8..mp6 mn8..mn6 c9..c0 valid r9..r0 o5..o0]
-// (bench/ctrl_cosim.inc wraps this as the subcircuit nowsar_ctrl_xs). off is two's complement,
-// o5 its sign.
+// The nowsar controller as ngspice's d_cosim sees it through Icarus (ivlng).
 module nowsar_ctrl_cosim (
-    input  logic [2:0]  din,
-    output logic [28:0] dana,
-    output logic [26:0] dobs
+    input  logic [2:0]  din,     // {cmp, pd, clk}
+    output logic [28:0] dana,    // outputs to the analog blocks
+    output logic [26:0] dobs     // code, valid and the bench ports
 );
     logic       trk, cal, cmp_en, wake, step, valid;
     logic [8:0] dac_p, dac_n;
@@ -32,6 +16,8 @@ module nowsar_ctrl_cosim (
         .trk, .cal, .cmp_en, .wake, .step, .dac_p, .dac_n, .mv_p, .mv_n, .code, .valid, .raw, .off
     );
 
+    // d_cosim connects ports by position, MSB first, and Icarus carries each port in one 32-bit
+    // word, so the outputs are split into two vectors (bench/ctrl_cosim.inc lists the nodes).
     assign dana = {trk, cal, cmp_en, wake, step, dac_p, dac_n, mv_p, mv_n};
     assign dobs = {code, valid, raw, off};
 endmodule
