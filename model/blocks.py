@@ -1,4 +1,3 @@
-"""The model's parameters at one corner, from block simulations run through signoff's header and cells."""
 import os
 import re
 import subprocess
@@ -53,8 +52,7 @@ def spiceinit(work):
 
 
 def inline(text, depth=0):
-    """The project's own includes written out, $ROOT replaced: ngspice lower-cases a deck, so a
-    $ROOT left in a string (the controller's d_cosim file name) would not be found."""
+    """The project's own includes written out with $ROOT replaced (design note 46)."""
     if depth > 8:
         raise BlockError("includes nested too deep")
     out = []
@@ -73,7 +71,7 @@ def inline(text, depth=0):
 def run_deck(env, deck, name, header=None, text=None):
     """Run a deck of bench/ (or the text given) after the corner's header and cells.
 
-    Returns the deck's printed figures, {name: value}. Any ngspice error fails."""
+    Returns the printed figures, {name: value}, and the run folder. Any ngspice error fails."""
     work = Path(env["SIGNOFF_DIR"]) / name
     work.mkdir(parents=True, exist_ok=True)
     spiceinit(work)

@@ -1,4 +1,3 @@
-"""Behavioural model of the nowsar converter: charge on the two top plates, one decision at a time."""
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -39,7 +38,7 @@ class Side:
 
     @property
     def tracking(self):
-        # C3 moves with the top plate during track, so it takes no charge
+        # C3's bottom follows the top plate during track, so it takes no charge
         return self.total - self.groups[TRIM]
 
 
@@ -115,8 +114,7 @@ def with_mismatch(params, seed):
 def track(params, side, vin, t_window, v_start):
     """Top plate at the end of track: C dv/dt = (vin(t) - v) / (rs + ron(v)).
 
-    vin is a function of time (array over samples, t measured back from the sampling instant, so
-    t = 0 is the instant and t = -t_window the start of track)."""
+    vin(t) gives an array over samples, t running from -t_window to 0 at the sampling instant."""
     if params.rs == 0 and not any(params.ron_ohm):
         return np.asarray(vin(0.0), dtype=float)
     steps = 256
@@ -126,10 +124,12 @@ def track(params, side, vin, t_window, v_start):
     for k in range(steps):
         t_mid = -t_window + (k + 0.5) * dt
         r = params.rs + np.interp(v, params.ron_v, params.ron_ohm)
+        # one RC step: v += (vin - v) (1 - exp(-dt / RC))
         v = v + (vin(t_mid) - v) * (1 - np.exp(-dt / (r * c)))
     return v
 
 
+# sigma = sqrt(kT / C_top)
 def ktc_noise(params, side, count, rng):
     if not params.ktc:
         return np.zeros(count)
@@ -137,9 +137,9 @@ def ktc_noise(params, side, count, rng):
 
 
 class Converter:
-    """The analog part, as the controller sees it: sample, then one decision per DAC state.
+    """The analog part as the controller sees it: sample, then one decision per DAC state.
 
-    Arrays over samples throughout: each element is an independent conversion."""
+    Arrays over samples throughout, each element an independent conversion."""
 
     def __init__(self, params, seed=1):
         self.params = params.check()
@@ -153,6 +153,7 @@ class Converter:
             raise ModelError("sample takes levels; use sample_waveform for a moving input")
         vinp, vinn = np.atleast_1d(np.asarray(vinp, float)), np.atleast_1d(np.asarray(vinn, float))
         if cal:
+            # shorted top plates: v = (Cp vinp + Cn vinn) / (Cp + Cn)
             shared = (p.tracking * vinp + n.tracking * vinn) / (p.tracking + n.tracking)
             vp, vn = shared, shared
         else:
@@ -174,7 +175,7 @@ class Converter:
         self.held = (vp, vn)
         return self.held
 
-    # top plates for a DAC state: superposition of each bottom plate's move since the sampling state
+    # top plates for a DAC state: v_top = v_held + sum(C_k dv_bottom_k) / C_top
     def tops(self, dac_p, dac_n):
         if self.held is None:
             raise ModelError("no sample held")
@@ -184,7 +185,7 @@ class Converter:
         dac_n = np.asarray(dac_n, dtype=np.int64)
         moves = {"p": np.zeros_like(vp), "n": np.zeros_like(vn)}
         for side_name, side, v_held in (("p", self.params.p, vp), ("n", self.params.n, vn)):
-            # C3 from the held top-plate voltage to vref at the sampling instant
+            # C3's bottom from the held top-plate voltage to vref
             moves[side_name] += side.groups[TRIM] * (vref - v_held)
         for k in range(9):
             bit_p = (dac_p >> k) & 1
@@ -201,7 +202,7 @@ class Converter:
         return vp + moves["p"] / self.params.p.total, vn + moves["n"] / self.params.n.total
 
     def decide(self, dac_p, dac_n):
-        """1 where the comparator finds P above N."""
+        """1 where v_top_p - v_top_n - vos + noise > 0."""
         top_p, top_n = self.tops(dac_p, dac_n)
         noise = self.rng.normal(0.0, self.params.vn, top_p.size) if self.params.vn > 0 else 0.0
         return (top_p - top_n - self.params.vos + noise > 0).astype(np.int64)
@@ -234,7 +235,7 @@ class Converter:
 
 # CALIBRATION ARITHMETIC
 def offset_from(codes):
-    """offset = (S + 2) >> 2 with S = sum - 2046 (a floor: a tie goes up), saturated to +-31."""
+    """offset = (S + 2) >> 2 with S = sum - 2046 (a floor, so a tie goes up), saturated to +-31."""
     if len(codes) != N_CAL:
         raise ModelError(f"calibration takes {N_CAL} codes, not {len(codes)}")
     total = 0
@@ -246,6 +247,7 @@ def offset_from(codes):
     return max(-OFFSET_LIMIT, min(OFFSET_LIMIT, offset))
 
 
+# code = clamp(raw - offset, 0, 1023)
 def calibrated(raw, offset):
     return np.clip(np.asarray(raw, dtype=np.int64) - offset, 0, CODES - 1)
 
@@ -334,12 +336,9 @@ def dnl_inl(levels):
 
 # RESERVOIRS AND MSB ENERGY
 def msb_energy(params, raw_codes):
-    """Energy that vref delivers to the MSB halves over a run of conversions, step-wise and direct.
+    """Energy that vref delivers to the MSB halves, step-wise and direct, over a run of conversions.
 
-    Each move charges a half through the reservoirs: the half shares its charge with the reservoir
-    that it meets (each step settles), and only the last step reaches vref or 0. A conversion moves
-    C8, C7 and C6 by its decisions and returns them at its end. Returns (step-wise J, direct J,
-    reservoir voltages after each conversion)."""
+    Returns (step-wise J, direct J, reservoir voltages after each conversion)."""
     res = params.reservoirs
     if res is None:
         raise ModelError("no reservoir parameters")
@@ -362,7 +361,8 @@ def msb_energy(params, raw_codes):
                     halves_down.append(up)
                     halves_up.append(down)
             for c_down, c_up in zip(halves_down, halves_up):
-                # first step: the falling half meets r2 and the rising half r1
+                # each step settles: v = (C_r v_r + C_half v_half) / (C_r + C_half)
+                # first step: falling half with r2, rising half with r1
                 v_down = (res.c2 * v2 + c_down * vref) / (res.c2 + c_down)
                 v2 = v_down
                 v_up = (res.c1 * v1) / (res.c1 + c_up)
@@ -370,7 +370,7 @@ def msb_energy(params, raw_codes):
                 # second step: falling half to r1, rising half to r2
                 v_down, v1 = [(res.c1 * v1 + c_down * v_down) / (res.c1 + c_down)] * 2
                 v_up, v2 = [(res.c2 * v2 + c_up * v_up) / (res.c2 + c_up)] * 2
-                # last step: to 0 and to vref
+                # last step: E = C_up (vref - v_up) vref from vref, against C_up vref^2 direct
                 stepwise += c_up * (vref - v_up) * vref
                 direct += c_up * vref * vref
         history.append((v1, v2))

@@ -1,6 +1,4 @@
 `timescale 1ns/1ps
-// Activity bench of nowsar_ctrl for its power figure: wake, calibration, then converting at 500 kS/s.
-
 module ctl_power_tb;
     localparam real T = 153.8;            // 6.5 MHz
     localparam int  VOS = 5;              // comparator offset, half LSB

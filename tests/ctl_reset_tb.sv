@@ -1,27 +1,4 @@
 `timescale 1ns/1ps
-// ctl_reset_tb: reset test of nowsar_ctrl in Icarus. Fails on any unknown output.
-//
-// Every output bit (all 56: trk cal cmp_en wake step dac_p dac_n mv_p mv_n code valid, and the bench ports
-// raw and off) is looked at, from the first assertion of pd on:
-//   1. at every change of any output (a monitor), and
-//   2. at each step of the sequence below,
-// and each bit that is ever x or z there is counted once: unknown_outputs. While pd = 1 the
-// outputs must also hold their power-down value, 0 (reset_value_errors).
-//
-// Sequence (fixed seed, +seed=N):
-//   a. all inputs unknown (x) from time 0; nothing is judged before pd is first asserted;
-//   b. pd goes from x to 1 while clk and cmp stay x;
-//   c. pd = 1 while clk and cmp take random values among 0, 1, x and z at random times (200 steps);
-//   d. clk stops at 0, cmp random, and pd is released: outputs are looked at for 3 cycles with no
-//      clock edge;
-//   e. the clock runs (6.5 MHz) with cmp random 0 or 1 for 200 cycles: wake, calibration and
-//      calibrated codes, all from reset values;
-//   f. pd rises mid-conversion with clk and cmp driven to x at once, stays high 50 steps with
-//      them random, then d and e again.
-// A clock that is unknown after the release of pd is not judged: a synchroniser clocked by x
-// holds x by definition.
-//
-// Prints "unknown_outputs = N", "reset_value_errors = N", "reset_checks = N".
 module ctl_reset_tb;
     localparam real T = 153.8;
 
@@ -76,6 +53,7 @@ module ctl_reset_tb;
         end
     endtask
 
+    // The clock is defined from the release on, because a synchroniser clocked by x holds x.
     task automatic release_and_run(input int cycles);
         clk = 1'b0;
         cmp = 1'($random(seed));
@@ -83,7 +61,8 @@ module ctl_reset_tb;
         pd = 1'b0;
         #0.1 look("just after release");
         repeat (6) #(T / 2) look("released, no clock edge");
-        repeat (cycles) begin                  // one period T, cmp moves while clk is low
+
+        repeat (cycles) begin                  // cmp moves while clk is low
             #(T / 4 - 0.1) look("clock low");
             cmp = 1'($random(seed));
             #(T / 4) clk = 1'b1;
@@ -95,19 +74,24 @@ module ctl_reset_tb;
 
     initial begin
         void'($value$plusargs("seed=%d", seed));
-        #10;                                   // a: all unknown, not judged
-        pd = 1'b1;                             // b
+        #10;                                   // all inputs x, not judged
+        pd = 1'b1;
         judging = 1;
         #0.1 look("pd set, clk and cmp x");
-        power_down_noise(200);                 // c
-        release_and_run(200);                  // d, e
-        #(T / 3) pd = 1'b1;                    // f: mid-conversion
+        power_down_noise(200);
+        release_and_run(200);
+
+        // pd mid-conversion, clk and cmp x
+        #(T / 3) pd = 1'b1;
         clk = 1'bx;
         cmp = 1'bx;
         #0.1 look("pd set mid-conversion");
         power_down_noise(50);
         release_and_run(200);
         #(T);
+
+        // unknown_outputs: output bits ever x or z once pd was first set
+        // reset_value_errors: looks with pd = 1 and an output not 0
         $display("unknown_outputs = %0d", $countones(seen_unknown));
         $display("reset_value_errors = %0d", reset_value_errors);
         $display("reset_checks = %0d", checks);

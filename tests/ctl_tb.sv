@@ -1,32 +1,4 @@
 `timescale 1ns/1ps
-// ctl_tb: self-checking bench of nowsar_ctrl in Icarus (no model, no cocotb).
-//
-// Its own reference is written from the timing table (architecture section 3), not from the RTL:
-// every expected output is a function of pd and of m, the number of falling edges of clk since
-// the release of pd (F1, F2: the synchroniser; F3: the wake edge, which acts as f9; then
-// conversion n has f0 at F(7 + 13 (n - 1)) and f9 at F(16 + 13 (n - 1))).
-//
-// The comparator stand-in drives cmp, after each rising edge, with the bit that the next falling
-// edge takes from the raw code chosen for that conversion (random bits where no edge takes one),
-// so every raw code is set by the bench. Conversions 1 to 4 after each release take the four codes
-// of a calibration case (tests/cases/ctl_offset.txt: ties of +-0.5, +-1.5, saturation at +-31,
-// +-31.5, +-32); the later ones take 0, 1023, 512, 31, 992 and random codes, so that the clamp at
-// both ends is reached for large offsets.
-//
-// Checks, 1 ns after every edge of the free-running clock and 1 ns before the next (so that no
-// output moves between edges): every output bit against the reference; the offset register
-// against both the case file and the bench's own arithmetic (a floor of a real quotient); ten
-// comparator strobes (rising edges with cmp_en = 1) in every conversion; 0.5 ns after every
-// change of pd, all outputs in their power-down state (pd is asynchronous).
-//
-// Sequence: each case starts with pd high (for 2 to 12 half periods, the clock gated off while
-// pd = 1 in every other case, as clkgen does); pd is released at a random point of a half
-// period; the case runs its four calibration and five later conversions, then pd rises again at a
-// random point of the following conversion (mid-conversion, design review R4), so the next case
-// must calibrate afresh with different codes. Before every third case, a release is cut short by
-// pd during calibration. Fixed seed (+seed=N, default 1).
-//
-// Prints "checks = N" and "failures = N"; $fatal if the case file can't be read.
 module ctl_tb;
     localparam real T = 153.8;            // clock period, ns
     localparam int  NPOST = 9;            // conversions after calibration in each case
@@ -51,7 +23,8 @@ module ctl_tb;
     int strobes = 0;                      // rising edges with cmp_en = 1 in this conversion
     bit gate_clock = 0;                   // stop the clock while pd = 1 (clkgen)
 
-    // m and the strobe count: ten rising edges with cmp_en = 1 in every conversion, f9 to f9
+    // EDGE COUNT AND STROBES
+    // ten strobes between successive f9
     always @(posedge pd) begin
         m = 0;
         strobes = 0;
@@ -70,7 +43,9 @@ module ctl_tb;
         end
     end
 
-    // ---- the reference, from m and pd
+    // REFERENCE
+    // Written from the timing table, not from the RTL. F(m) is the m-th falling edge after the
+    // release of pd: F1 and F2 clock the synchroniser, and F3 is the wake edge, which acts as f9.
 
     function automatic int phase(input int mm);  // k of the falling edge f(k) that F(mm) is
         return (mm - 3 + 9) % 13;
@@ -80,7 +55,7 @@ module ctl_tb;
         return (v < lo) ? lo : (v > hi) ? hi : v;
     endfunction
 
-    // the offset from four codes, computed as a floor of a real quotient (independent of the RTL)
+    // offset as the floor of a real quotient, independent of the RTL
     function automatic int offset_of(input int c1, c2, c3, c4);
         real q;
         q = $floor((c1 + c2 + c3 + c4 - 2046 + 2) / 4.0);
@@ -130,8 +105,7 @@ module ctl_tb;
             e.valid = 1'b1;
         end
         e.step = after_fall && (p <= 2 || (p == 9 && m > 3));
-        // move flags: between a falling edge and the next rising one, the MSB pairs whose dac bit
-        // that edge changed (f0..f2: the one set; f9: the ones that return)
+        // move flags: pairs set at f0..f2, pairs returned at f9
         mp = '0;
         mn = '0;
         if (after_fall && p <= 2 && m >= 7) begin
@@ -167,7 +141,8 @@ module ctl_tb;
         end
     endtask
 
-    // ---- the comparator stand-in: after a rising edge, the bit that the next falling edge takes
+    // COMPARATOR STAND-IN
+    // the raw-code bit that the next falling edge takes, random where none is taken
     function automatic logic next_bit();
         int mn, p, n;
         logic [9:0] r;
@@ -180,7 +155,9 @@ module ctl_tb;
         return r[9 - p];
     endfunction
 
-    // ---- one half period of the free clock, with an optional change of pd at `split` ns into it
+    // CLOCK AND PD
+    // Each half period is checked 1 ns after its edge and 1 ns before the next, and 0.5 ns after
+    // any change of pd placed at split ns into it.
     task automatic half(input real split = -1.0, input logic pd_new = 1'b0);
         clk_free = ~clk_free;
         #1 check(!clk_free, clk_free ? "after rise" : "after fall");
@@ -207,12 +184,13 @@ module ctl_tb;
         return 8.0 + ($unsigned($random(seed)) % 60);
     endfunction
 
-    // ---- the cases
+    // CASES
     int fd, nread, ncase = 0;
     int c[4], off_file;
     string line;
     int post[0:NPOST - 1];
 
+    // later codes reach the clamp at both ends for large offsets
     task automatic set_post();
         post[0] = 0;  post[1] = 1023;  post[2] = 512;  post[3] = 31;  post[4] = 992;
         for (int i = 5; i < NPOST; i++) post[i] = $unsigned($random(seed)) % 1024;
@@ -221,7 +199,7 @@ module ctl_tb;
     endtask
 
     task automatic release_pd();
-        // pd high for 2..12 half periods, then released at a random point
+        // pd high for 2 to 12 half periods
         halves(2 + $unsigned($random(seed)) % 11);
         half(rnd_split(), 1'b0);
     endtask
@@ -239,15 +217,14 @@ module ctl_tb;
         set_post();
         gate_clock = ncase % 2;
         release_pd();
-        // calibration and NPOST conversions: the last f9 is F(16 + 13 (3 + NPOST)); then into the
-        // next conversion for 1..17 half periods (its decisions f0..f8) and pd rises there
+        // calibration and NPOST conversions, then pd rises within the next one's decisions
         while (m < 16 + 13 * (3 + NPOST)) half();
         halves(1 + $unsigned($random(seed)) % 17);
         half(rnd_split(), 1'b1);
     endtask
 
     task automatic cut_calibration();
-        // a release cut short by pd during calibration: offset must not survive
+        // a release cut short during calibration leaves no offset
         for (int i = 0; i <= 4 + NPOST; i++) raw_seq[i] = $unsigned($random(seed)) % 1024;
         off_exp = 0;
         gate_clock = 1;
@@ -263,7 +240,7 @@ module ctl_tb;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "can't open the case file %s", path);
 
-        // power-up: pd goes from unknown to high; outputs take the power-down state at once
+        // pd from x to 1
         #0.5 pd = 1'b1;
         #0.5 check(1'b0, "pd at start");
         while (!$feof(fd)) begin
@@ -271,9 +248,9 @@ module ctl_tb;
             nread = 0;
             if ($fgets(line, fd) != 0 && line.len() != 0 && line[0] != "#")
                 nread = $sscanf(line, "%d %d %d %d %d", c[0], c[1], c[2], c[3], off_file);
-            if (nread > 0) begin                 // a case line; comments and blank lines give 0
+            if (nread > 0) begin                 // comments and blank lines give 0
                 if (nread != 5) $fatal(1, "bad line in %s: %s", path, line);
-                if (ncase % 3 == 2) cut_calibration();
+                if (ncase % 3 == 2) cut_calibration();   // before every third case
                 run_case(c[0], c[1], c[2], c[3], off_file);
                 ncase++;
             end

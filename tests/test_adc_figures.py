@@ -1,4 +1,3 @@
-"""Short tests of the adc bench's figure script on synthetic records with known answers."""
 import os
 import sys
 
@@ -12,9 +11,9 @@ VDD = 1.2
 
 
 def synth(codes, raws, cal_flags, vins, t_rel=1e-6, valid_from=None, path=None, cmp_pd=0.0):
-    """A record of len(codes) conversions: conversion n samples vins[n] at trk's fall, its code and
-    raw word appear 10 cycles later and hold until the next sampling instant. cmp sits at cmp_pd
-    until a cycle after the release and at VDD / 2 from then on."""
+    """Conversion n samples vins[n] at trk's fall, and its code and raw word show 10 cycles later.
+
+    cmp sits at cmp_pd until a cycle after the release, then at VDD / 2."""
     names = ["time", "vin", "pd", "trk", "cal", "valid", "cmp"] + [f"c{i}" for i in range(9, -1, -1)] + \
             [f"r{i}" for i in range(9, -1, -1)]
     rows = []

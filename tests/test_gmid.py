@@ -1,5 +1,3 @@
-"""Tests of gmid/gmid.py's pure functions: known answers, garbled and missing input."""
-
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Short tests of the msbstep bench's figure script on synthetic records with known answers."""
 import os
 import sys
 
@@ -14,11 +13,10 @@ HALVES = [f"{b}{s}{h}" for b in "876" for s in "pn" for h in "ab"]
 
 def record(path, overlap=None, extra=None, drop=None, inner=None, leak=0.0):
     """Each half takes 1 uA for 10 ns from r2, then gives 1 uA for 10 ns to r1, one path at a time.
-    overlap = (half, amps): that half also passes `amps` from vref to ground for 5 ns within the
-    step window (in through vref, out through ground at the same time): amps * 5 ns.
-    leak: a standing current from vref to ground through every half, all the record long.
-    inner = (half, amps): while its ground path carries `amps` out, its r2 path charges its inner
-    node with `amps` at the rail end only: nothing passes through the half."""
+
+    overlap = (half, amps) passes amps from vref to ground through that half for 5 ns, leak passes a
+    standing current through every half, and inner = (half, amps) charges the r2 path's inner node
+    at the rail end only while the ground path carries amps out."""
     t = np.linspace(0, 100e-9, 2001)
     step = np.where((t > 10e-9) & (t < 60e-9), 1.2, 0.0)
     cols = {"time": t, "step": step}

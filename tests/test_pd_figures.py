@@ -1,4 +1,3 @@
-"""Short tests of the pd bench's figure script on synthetic records with known answers."""
 import os
 import sys
 
@@ -12,10 +11,9 @@ T = 153.8e-9
 
 
 def record(path, t_rel2, ncal, valid_in_pd=False, vddl_pd=0.0):
-    """pd high to 1 us, low to 3 us, high to t_rel2; after t_rel2 trk falls every 13 T starting 5 T
-    after it, the first ncal of those with cal high; valid rises 10 T after the sampling instant that
-    follows them. vddl is vddl_pd while pd is high and for T/4 after each release (the header turns
-    on after the release), else 1.2 V."""
+    """pd high to 1 us, low to 3 us, high to t_rel2, then ncal calibrations and valid 10 T after.
+
+    vddl is vddl_pd while pd is high and for T/4 after each release, else 1.2 V."""
     samples = [t_rel2 + 5 * T + n * 13 * T for n in range(ncal + 2)]
     t_valid = samples[ncal] + 10 * T
     rows, t = [], 0.0

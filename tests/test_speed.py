@@ -1,4 +1,3 @@
-"""Tests of tools/speed.py: the older control put back, and run logs read or refused."""
 import os
 import sys
 

@@ -1,4 +1,3 @@
-"""Tests of tools/stress.py: known answers, worst picked in both orders, bad inputs fail."""
 import os
 import subprocess
 import sys

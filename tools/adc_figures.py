@@ -1,29 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the adc bench from its recorded waveforms.
-
-The deck (bench/adc.sp) writes adc.txt in the run folder with ngspice's wrdata (single scale, vector
-names in the first line): time, the bench's differential input at the source (vin), the controller's
-pd input, trk, cal, valid, code bits c9..c0 and raw-code bits r9..r0. Logic levels are read against
-half of the supply (the deck's highest logic level).
-
-Definitions are the specification's (section 4):
-  LSB = 2.0 V / 1024; code k's centre is (k - 511.5) LSB.
-  Each conversion samples its input at a falling edge of trk; its code is read just before the next
-  falling edge of trk (the controller registers it three cycles earlier, at f9).
-  A calibration conversion is one with cal high just before its sampling instant.
-  raw_offset_lsb      = mean of the four calibration raw codes - 511.5
-  t_first_code_us     = first rise of valid - pd release (falling pd)
-  residual_offset_lsb = the first calibrated code, whose input is the centre of code 512, minus 512
-  code_error_lsb      = largest |code - k| over the next eight conversions (inputs at code centres)
-  cmp_pd_mv           = the comparator's output (cmp) 1 ns before the release: its distance from the
-                        nearer rail (0 or the logic high, pd's level), in mV (design review R13)
-Prints 'name = value' lines; exits non-zero with a message on any missing or inconsistent input.
-"""
 import math
 import os
 import sys
 
-LSB = 2.0 / 1024
+LSB = 2.0 / 1024                       # V, differential, code k centred at (k - 511.5) LSB
 DC_CODES = [64, 192, 320, 448, 576, 704, 832, 960]
 BITS = 10
 
@@ -121,6 +101,8 @@ def figures(cols):
     samples = [s for s in crossings(t, trk, half, falling=True) if s > t_rel]
     if len(samples) < 2:
         raise FigureError("fewer than two sampling instants after the release")
+    # A conversion samples at a fall of trk. Its code, registered at f9, is read just before the
+    # next fall, and it is a calibration when cal is high just before its own.
     dt = 1e-9  # read just before the next sampling instant
     convs = []
     for n in range(len(samples) - 1):
@@ -147,8 +129,11 @@ def figures(cols):
     v_cmp = value_at(t, cmp, t_rel - 1e-9)
     vhigh = max(pd)
     out = {}
+    # cmp 1 ns before the release, from the nearer rail
     out["cmp_pd_mv"] = 1e3 * min(abs(v_cmp), abs(vhigh - v_cmp))
+    # mean calibration raw code - 511.5
     out["raw_offset_lsb"] = sum(c["raw"] for c in cal_convs) / 4.0 - 511.5
+    # release of pd to the first rise of valid
     out["t_first_code_us"] = (valid_rises[0] - t_rel) * 1e6
     first = after[0]
     if not first["valid"]:
@@ -156,6 +141,7 @@ def figures(cols):
     k, off = nearest_code(first["vin"])
     if k != 512 or abs(off) > 0.05:
         raise FigureError(f"first calibrated input is {first['vin'] * 1e3:.4f} mV, not the centre of code 512")
+    # first calibrated code less 512, its input at code 512's centre
     out["residual_offset_lsb"] = first["code"] - 512
     errors = []
     for c, want in zip(after[1:1 + len(DC_CODES)], DC_CODES):
@@ -165,6 +151,7 @@ def figures(cols):
         if not c["valid"]:
             raise FigureError(f"the conversion of code {want}'s centre is not marked valid")
         errors.append(abs(c["code"] - want))
+    # largest |code - k| over the eight DC inputs
     out["code_error_lsb"] = max(errors)
     out["_codes"] = [c["code"] for c in after[:1 + len(DC_CODES)]]
     out["_cal_raw"] = [c["raw"] for c in cal_convs]

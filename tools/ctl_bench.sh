@@ -1,9 +1,5 @@
 #!/bin/bash
-# ctl_bench: the controller's cocotb bench in Icarus, with the Python model as the converter's analog
-# part (tests/ctl_bench). Prints the first failures, "checks = N" and "failures = N"; exits 1 when any
-# check failed, and non-zero when a tool is missing, the compile or the run fails, or a figure is not
-# printed. Works in $SIGNOFF_DIR if set, else build/ctl_bench.
-#   tools/ctl_bench.sh [RTL file, default rtl/nowsar_ctrl.sv] [seed, default 1]
+# usage: tools/ctl_bench.sh [rtl file] [seed]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tools/figures.sh"

@@ -1,37 +1,5 @@
 #!/bin/bash
-# ctl_flow: nowsar_ctrl through the kit's stock OpenROAD-flow-scripts flow (flow/ctl/config.mk,
-# flow/ctl/constraint.sdc), then its figures from the routed design:
-#   route_violations = N     DRC violations left by the detailed router (5_route_drc.rpt and the
-#                            router's own count, the larger) plus nets with antenna violations
-#   setup_slack_ns = X       worst setup slack (recovery included) over the slow and fast corners
-#   hold_slack_ns = X        worst hold slack (removal included) over the slow and fast corners
-#   leakage_nw = X           leakage of the routed netlist from the Liberty, the largest of the
-#                            slow (1.08 V, 125 C), typical (1.2 V, 25 C) and fast (1.32 V, -40 C) views
-#   power_uw = X             total power of the routed controller at the typical Liberty (1.2 V,
-#                            25 C) with the switching activity of a gate-level run (below), and its
-#                            parts power_internal_uw, power_switching_uw, power_leakage_uw and
-#                            power_clock_uw (the clock network's share of the total)
-#   mv_dac_skew_ns = X       worst arrival of a move flag (mv_p[k], mv_n[k]) at its output minus
-#                            that of its pair's dac bit (dac_p[k], dac_n[k]), both launched by the
-#                            same falling edge, at the slow corner; positive means mv late
-# and, per corner, setup_slack_slow_ns, hold_slack_fast_ns, ..., leakage_typ_nw, ..., and
-# drv_violations (max slew, capacitance, fanout at either corner).
-#
-# Activity: the routed netlist (6_final.v) is simulated in Icarus with the kit's own cell models
-# (sg13g2_stdcell.v and sg13g2_udp.v, read where they lie under $PDK_ROOT) and the bench
-# tests/ctl_power_tb.sv: release of pd, the four calibration conversions, then 40 conversions at
-# 500 kS/s (6.5 MHz, 13 cycles each) of random inputs (seed 1), each code checked. The VCD of every
-# net from the release on is read by OpenSTA (read_vcd), which must annotate every pin.
-#
-# Timing: one OpenROAD session a corner, with that corner's Liberty alone, the SDC of
-# flow/ctl/constraint.sdc (5% early and late derates on cells and nets), clocks propagated, and
-# parasitics extracted afresh by OpenRCX from the kit's rules, scaled by 1.11 at the slow corner and
-# 0.89 at the fast one (the rules have one nominal corner).
-#
-# Runs from anywhere; the flow works in build/ctl_flow under the project's root, emptied first
-# (nothing is reused from an earlier run). Uses at most NUM_CORES (default 2) cores.
-# Exits non-zero when a tool or a cell model is missing, a step of the flow fails, the gate-level
-# run gives a wrong code or no VCD, or a figure can't be read.
+# usage: FLOW_HOME=<OpenROAD-flow-scripts> [NUM_CORES=2] tools/ctl_flow.sh
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/ctl_flow
@@ -67,20 +35,23 @@ for f in "$res/6_final.odb" "$logs/5_2_route.json" "$rpts/5_route_drc.rpt"; do
     [ -f "$f" ] || { echo "ctl_flow: the flow left no $f" >&2; exit 1; }
 done
 
-# ---- routing: the router's count, the report's entries, and antenna violations
+# ROUTING
+# route_violations: router DRC violations (larger of its count and its report) plus antenna nets
 route=$(python3 - "$logs/5_2_route.json" "$rpts/5_route_drc.rpt" <<'EOF'
 import json, re, sys
 metrics = json.load(open(sys.argv[1]))
 drc = metrics["detailedroute__route__drc_errors"]
 ant = metrics["detailedroute__antenna__violating__nets"]
-# each violation in the router's report starts with a "violation type:" line
+# a "violation type:" line for each violation
 rpt = sum(1 for line in open(sys.argv[2]) if re.match(r"\s*violation type:", line))
 print(int(max(drc, rpt)), int(ant))
 EOF
 ) || { echo "ctl_flow: can't read the routing figures" >&2; exit 1; }
 read -r drc antenna <<<"$route"
 
-# ---- timing and leakage, one session a corner
+# TIMING AND LEAKAGE, ONE SESSION A CORNER
+# slack includes recovery and removal
+# drv_violations: max slew, capacitance and fanout violations at either corner
 sta() {  # corner liberty rc_factor
     local corner=$1 lib=$2 rc=$3
     cat >"$work/sta_$corner.tcl" <<EOF
@@ -96,7 +67,7 @@ read_spef $work/6_final_$corner.spef
 set sta_recovery_removal_checks_enabled 1
 puts "figure setup_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "figure hold_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
-# (sta::max_fanout_violation_count crashes this OpenROAD: count the report's lines instead)
+# count the report's lines: sta::max_fanout_violation_count crashes this OpenROAD
 puts "figure drv begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "figure drv end"
@@ -135,6 +106,8 @@ print(setup, hold, drv, leak * 1e9)
 EOF
 }
 
+# The RC rules have one nominal corner: scale them by 1.11 at slow and 0.89 at fast.
+# leakage_nw is the largest of the three corners.
 read -r setup_slow hold_slow drv_slow leak_slow <<<"$(sta slow "$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib" 1.11)"
 read -r setup_fast hold_fast drv_fast leak_fast <<<"$(sta fast "$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib" 0.89)"
 read -r _ _ _ leak_typ <<<"$(sta typ "$platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib" 1.0)"
@@ -142,7 +115,8 @@ for v in "$setup_slow" "$hold_slow" "$setup_fast" "$hold_fast" "$leak_slow" "$le
     [ -n "$v" ] || { echo "ctl_flow: a timing or leakage figure is missing" >&2; exit 1; }
 done
 
-# ---- activity: the routed netlist with the kit's cell models, in Icarus
+# ACTIVITY OF THE ROUTED NETLIST
+# The routed netlist runs in Icarus on the kit's cell models, with tests/ctl_power_tb.sv.
 conversions=40
 # The models' specify blocks give zero delays; -gspecify makes their delayed_* nets copies of the
 # pins (without it they float).
@@ -171,7 +145,8 @@ if errors:
 EOF
 [ -s "$work/ctl_power.vcd" ] || { echo "ctl_flow: the gate-level run left no VCD" >&2; exit 1; }
 
-# ---- power at typical with that activity
+# POWER AT TYPICAL
+# power_uw: total power at the typical Liberty with the gate-level activity
 cat >"$work/power_typ.tcl" <<EOF
 read_liberty $platform/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 read_db $res/6_final.odb
@@ -214,7 +189,8 @@ EOF
 ) || exit 1
 read -r power_total power_internal power_switching power_leakage power_clock <<<"$power"
 
-# ---- skew of the move flags against their dac bits, slow corner
+# MOVE-FLAG SKEW, SLOW CORNER
+# mv_dac_skew_ns: worst arrival of mv less that of its dac bit (positive when mv is late)
 cat >"$work/skew_slow.tcl" <<EOF
 read_liberty $platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_db $res/6_final.odb
@@ -243,8 +219,7 @@ worst = None
 for side in "pn":
     for k in (6, 7, 8):
         mv, dac = "mv_%s[%d]" % (side, k), "dac_%s[%d]" % (side, k)
-        # mv rises at both edges that move the pair: the decision (dac bit rises) and the
-        # return (dac bit falls)
+        # mv rises at the decision (dac bit rises) and at the return (dac bit falls)
         if None in (arr.get((mv, "rise")), arr.get((dac, "rise")), arr.get((dac, "fall"))):
             sys.exit("ctl_flow: no arrival at slow for %s or %s (%s)" % (mv, dac, sys.argv[1]))
         for rf in ("rise", "fall"):

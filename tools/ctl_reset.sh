@@ -1,11 +1,4 @@
 #!/bin/bash
-# ctl_reset: the controller's reset test in Icarus (tests/ctl_reset_tb.sv).
-# Compiles rtl/nowsar_ctrl.sv with the test, runs it, and prints its figures:
-#   unknown_outputs = N     output bits ever x or z from the first assertion of pd on (must be 0)
-#   reset_value_errors = N  looks at pd = 1 where an output was not in its power-down state
-#   reset_checks = N        looks taken
-# Exits non-zero when a tool is missing, the compile or the run fails, or a figure is not printed.
-# Run from anywhere; works in $SIGNOFF_DIR when signoff runs it, else in build/ctl_reset.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/ctl_reset}
@@ -28,5 +21,5 @@ for fig in unknown_outputs reset_value_errors reset_checks; do
     [ -n "$line" ] || { echo "ctl_reset: no figure $fig in $work/ctl_reset.log" >&2; exit 1; }
     echo "$line"
 done
-# show what the test reported about unknown or wrong outputs, if anything
+# unknown or wrong outputs
 grep -E '^(unknown output bits|not in power-down state)' "$work/ctl_reset.log" | head -20 >&2 || true

@@ -1,9 +1,5 @@
 #!/bin/bash
-# ctl_tb: the controller's self-checking bench in Icarus (tests/ctl_tb.sv), with the calibration
-# cases of tests/cases/ctl_offset.txt. Prints "cases = N", "checks = N", "failures = N" and the
-# first failures; exits 1 when any check failed, and non-zero when a tool is missing, the compile
-# or the run fails, or a figure is not printed. Works in $SIGNOFF_DIR if set, else build/ctl_tb.
-#   tools/ctl_tb.sh [RTL file, default rtl/nowsar_ctrl.sv] [case file] [seed, default 1]
+# usage: tools/ctl_tb.sh [rtl file] [case file] [seed]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tools/figures.sh"

@@ -1,6 +1,4 @@
-# Figures of a logic bench's log, for the runners ctl_tb.sh and ctl_bench.sh (sourced).
-# bench_figures TOOL LOG NAME...: print each NAME's last "NAME = N" line of LOG; return 1 when one is
-# missing, when checks is 0 or when failures is not.
+# bench_figures TOOL LOG NAME...: fails on a missing figure, no check made, or any failure
 bench_figures() {
     local tool=$1 log=$2 fig line
     shift 2

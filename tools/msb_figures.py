@@ -1,26 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the msbstep bench (design review R10) from msbstep.txt.
-
-The deck writes, with ngspice's wrdata (single scale, vector names in the first line): time, step
-(the timer's trigger) and, for each MSB half and each of its four paths, the current flowing from the
-path's rail toward the half, read at both ends of the path: i_<bit><side><half>_<path><end>, bit 8,
-7 or 6, side p or n (the pair that dac_p or dac_n moves), half a or b, path v (vref), 0 (ground),
-1 (r1) or 2 (r2), end r (the device at the rail) or h (the device at the half). A path carries from
-rail to half only what flows the same way at both its ends: the smaller of the two, 0 where they
-differ in sign (the current that charges or empties the node between its two devices stays out).
-
-  shoot_fc   the charge that went straight through one half from a rail to another within one step
-             window: at each instant the smaller of the total that its paths carry in and the total
-             they carry out, integrated over the window; the largest over the halves and windows (a
-             half whose paths conduct one at a time passes none: all its current goes into or out of
-             its capacitor). A step window runs from a rise of step to 5 ns after its fall, so the
-             standing leakage of a half at rest (a few nA through an off switch at 85 C) adds only
-             what it carries in one window, under 1 fC, and a record's length does not add up.
-Also printed, as a table and not as figures: the charge through each path of the C8 halves in each
-step window, in fC.
-Exits non-zero with a message on a missing file or column, a garbled record or a record with no
-step window.
-"""
 import os
 import re
 import sys
@@ -30,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_figures import FigureError, _col, crossings, read_wrdata  # noqa: E402
 
+# i_<bit><side><half>_<path><end>: path v, 0, 1, 2 (vref, ground, r1, r2), end r or h (rail, half)
 PATHS = ("v", "0", "1", "2")
 HALF = re.compile(r"^i_([876][pn][ab])_([v012])([rh])$")
 
@@ -93,10 +72,13 @@ def figures(cols):
     falls = crossings(list(t), list(step), half_level, falling=True)
     if step.max() < 0.3 or not rises:
         raise FigureError("step never rises: no step window in the record")
+    # A window runs to 5 ns after the fall of step, so the standing leakage of a half at rest
+    # adds under 1 fC however long the record.
     windows = []
     for r in rises:
         after = [f for f in falls if f > r]
         windows.append((r, min(after[0] + 5e-9, float(t[-1])) if after else float(t[-1])))
+    # shoot_fc: largest charge passed straight through one half, rail to rail, in one window
     shoot = {h: shoot_through(t, p, windows) for h, p in hs.items()}
     worst = max(shoot, key=lambda h: shoot[h])
     table = {h: window_charges(t, hs[h], windows) for h in sorted(hs) if h.startswith("8")}

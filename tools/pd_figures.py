@@ -1,23 +1,11 @@
 #!/usr/bin/env python3
-"""Figures of the pd bench after its second release, from pd.txt (wrdata, single scale, names).
-
-  t_rewake_code_us  the last release of pd (falling pd) to the first rise of valid after it
-  rewake_cal_convs  calibration conversions (cal high just before a falling trk) between that release
-                    and the rise of valid: a fresh calibration has four (design review R4)
-  vddl_end_mv       the cut logic rail vddl 1 ns before that release, the end of the window over which
-                    the deck averages i_pd_na
-Exits non-zero with a message on a missing or garbled record, when valid never rises again, or when
-vddl is still above VDDL_MAX_MV at the end of the window: the drivers' gates would still be holding
-charge, and the current of the window would not be the steady power-down current that a power-down
-of hundreds of microseconds sees (the case of a vref switch whose gate droops as its rail collapses).
-"""
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from adc_figures import FigureError, _col, crossings, read_wrdata, value_at  # noqa: E402
 
-VDDL_MAX_MV = 50.0
+VDDL_MAX_MV = 50.0                     # below it the cut rail has collapsed
 
 
 def figures(cols):
@@ -30,14 +18,17 @@ def figures(cols):
     entries = crossings(t, pd, half, falling=False)
     if len(releases) < 2 or not entries:
         raise FigureError("the record does not hold a power-down entry and a second release")
+    # t_rewake_code_us: last release of pd to the next rise of valid
     t_rel = releases[-1]
     rises = [r for r in crossings(t, valid, half, falling=False) if r > t_rel]
     if not rises:
         raise FigureError("valid never rises after the last release")
+    # rewake_cal_convs: calibration conversions between them, four for a fresh calibration
     samples = [s for s in crossings(t, trk, half, falling=True) if t_rel < s < rises[0]]
     ncal = sum(1 for s in samples if value_at(t, cal, s - 1e-9) > half)
     if value_at(t, valid, t_rel - 1e-9) > half:
         raise FigureError("valid is high in power-down")
+    # vddl_end_mv: vddl 1 ns before the release, the end of the window of i_pd_na
     vddl_mv = value_at(t, _col(cols, "vddl"), t_rel - 1e-9) * 1e3
     if vddl_mv > VDDL_MAX_MV:
         raise FigureError(f"vddl is still at {vddl_mv:.1f} mV at the end of the power-down window "

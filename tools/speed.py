@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""The adc deck's first 6 us at tt, with the step control of bench/pacer.inc and with the control
-that it replaced, side by side: time points, analysis seconds and their ratios.
-
-The new run is `signoff sim` of the deck as it stands. Once its run folder is written, a copy runs
-beside it with the older control put back: the pacer of commit BASE (a fixed comparator window),
-the configuration's charge floor 5e-16 and trtol 1 (no xtrtol). Both run on one thread each, at
-the same time, so that they share the machine's load alike.
-"""
+"""The adc deck's first 6 us at tt, with bench/pacer.inc and with the control it replaced."""
 import argparse
 import os
 import re
@@ -16,7 +9,7 @@ import subprocess
 import sys
 import time
 
-BASE = "e24f879"
+BASE = "e24f879"                       # the older pacer, a fixed comparator window
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
 
@@ -25,7 +18,8 @@ class SpeedError(Exception):
 
 
 def old_control(run_sp, old_pacer):
-    """run_sp with the pacer block and xtrtol of the new control replaced by the old ones."""
+    """run_sp with the older control put back: its pacer, the configuration's 5e-16 charge floor and
+    trtol 1 (no xtrtol)."""
     start = run_sp.find(".option chgtol=1e-14\n")
     last = "xpacek pacek pace pp=2n\n"
     end = run_sp.find(last)
@@ -39,7 +33,7 @@ def old_control(run_sp, old_pacer):
 
 
 def figures(log_path):
-    """(time points, analysis seconds) of a finished run; a stopped run is an error."""
+    """(time points, analysis seconds) of a finished run. A stopped run is an error."""
     if not os.path.isfile(log_path):
         raise SpeedError(f"no run log {log_path}")
     text = open(log_path, errors="replace").read()
@@ -72,6 +66,7 @@ def main():
                             "--samples", "0", "--at", "tstop=6u", "--out", new_out],
                            cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, start_new_session=True)
 
+    # Run the older control beside the new run, one thread each, so that both see the same load.
     try:
         # the copy starts once ngspice has started on the new run's deck
         while not os.path.isfile(os.path.join(new_dir, "run.log")):

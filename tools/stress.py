@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Voltage stress of every MOS device of one or more instances over a transient run.
-
-For each device the largest |Vgs|, |Vgd| and |Vds| over the run is divided by the device's rating
-(sg13_lv 1.65 V, sg13_hv 3.3 V: SG13G2 Process Specification, sections 2.1 to 2.5), and the largest
-such ratio is printed as `stress_ratio = X`, with the worst device and the worst voltage of each kind.
-
-Inputs, in the run folder ($SIGNOFF_DIR or --dir):
-  stress.raw           ngspice binary rawfile of the transient (real data), with every node that a
-                       terminal of a device of the instance touches
-  stress_devices.txt   the deck after subcircuit expansion (ngspice `listing e`), from which the
-                       devices of the instance, their nodes and models are read
-A missing file, a garbled rawfile, an instance with no device, a model of unknown rating or a node that
-the rawfile lacks is an error (exit status 1), never a smaller figure.
-"""
+"""Voltage stress of every MOS device of one or more instances over a transient run."""
 import argparse
 import os
 import re
@@ -20,7 +7,7 @@ import sys
 
 import numpy as np
 
-RATINGS = (("sg13g2_lv_", 1.65), ("sg13g2_hv_", 3.3))
+RATINGS = (("sg13g2_lv_", 1.65), ("sg13g2_hv_", 3.3))   # SG13G2 Process Specification, 2.1 to 2.5
 GROUND = ("0", "gnd")
 
 
@@ -37,7 +24,9 @@ def rating_of(model):
 
 
 def read_devices(path, instance):
-    """MOS devices (OSDI 'n' instances) under `instance`: list of (name, d, g, s, model)."""
+    """MOS devices (OSDI 'n' instances) under `instance` in ngspice's `listing e`.
+
+    Returns a list of (name, d, g, s, model)."""
     if not os.path.isfile(path):
         raise StressError(f"device listing {path} is missing")
     prefix = f"n.{instance.lower()}."
@@ -111,7 +100,9 @@ def node_wave(node, names, values, device):
 
 
 def stress(devices, names, values):
-    """Worst ratio over devices: (ratio, device, kind, volts, time, per-rating worst volts)."""
+    """Worst ratio over devices: (ratio, device, kind, volts, time, per-rating worst volts).
+
+    stress_ratio: the largest |Vgs|, |Vgd| or |Vds| over the run, over the device's rating."""
     if "time" not in names:
         raise StressError("rawfile has no time vector")
     time = values[:, names["time"]]

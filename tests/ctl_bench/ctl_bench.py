@@ -1,4 +1,3 @@
-"""cocotb bench of nowsar_ctrl with the Python model as the converter's analog part."""
 import json
 import os
 import sys
@@ -123,7 +122,7 @@ def split(rng):
 
 
 def random_inputs(rng, count, ends=0.3):
-    """Differential inputs over the whole range; a share near the ends, some past full scale."""
+    """Differential inputs over the whole range, a share near the ends and some past full scale."""
     inputs = []
     for _ in range(count):
         if rng.random() < ends:
@@ -166,7 +165,7 @@ def plan(seed):
         params = model.with_mismatch(params, draw)
         add(f"mismatch draw {draw}", params, 25, "pd" if draw % 2 else "capture")
 
-    # offsets up to the limit and past it; before every third one, a release cut short
+    # offsets up to the limit and past it, a release cut short before every third
     offsets = (4.6, -9.3, 17.8, -23.2, 30.4, -30.6, 31.0, -31.0, 33.3, -35.0, 35.0, -45.0, 45.0, -60.0)
     for i, x in enumerate(offsets):
         if i % 3 == 1:
@@ -203,10 +202,7 @@ def quiet_offset(params):
 
 def rounding_params(wake, target):
     """A comparator offset near -S/4 LSB and a noise draw at which this wake's four calibration codes
-    differ and sum to 2046 + S.
-
-    Four codes of two adjacent values c and c + 1 sum to 4c + 1, 2 or 3, never to a tie, so only a
-    draw that spreads them over three values or more can give one."""
+    differ and sum to 2046 + S (design note 48)."""
     for draw in range(SEARCH_DRAWS):
         wake.draw = draw
         for step in range(SEARCH_STEPS):
@@ -275,8 +271,8 @@ class Bench:
         self.drive_clock()
 
     # EXPECTED OUTPUTS
-    # A window holds what a rising edge must see from one code-taking f9 to the next; n = 0 is
-    # the stretch from the release to the first code.
+    # A window holds what a rising edge must see from one code-taking f9 to the next. Window 0 runs
+    # from the release to the first code.
     def open_window(self, n):
         wake = self.wake
         expected = {"raw": 0, "off": 0, "code": 0, "valid": 0}
@@ -471,7 +467,8 @@ class Bench:
                      if s % 4 == 2 and len(set(w.calibration())) > 1]
         saturated = [s for s in sums if abs((s + 2) >> 2) > model.OFFSET_LIMIT]
         return {
-            # checks: codes compared with the model; failures: every kind of check
+            # checks: codes compared with the model
+            # failures: checks of every kind that failed
             "checks": sum(self.tally[kind][0] for kind in COMPARED),
             "failures": sum(f for _, f in self.tally.values()),
             "kinds": self.tally,

@@ -24,8 +24,8 @@ def main():
     results = work / "ctl_bench.json"
     results.unlink(missing_ok=True)
 
-    # The simulator finds the test module and the model through this sys.path. Under pytest the
-    # runner would exit on a failed test before the figures are printed, so its marker is dropped.
+    # The simulator finds the test module and the model through this sys.path. Drop pytest's
+    # marker, because under it the runner exits on a failed test before the figures are printed.
     sys.path[:0] = [str(HERE), str(ROOT / "model")]
     os.environ.pop("PYTEST_CURRENT_TEST", None)
     runner = get_runner("icarus")
