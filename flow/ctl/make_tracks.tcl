@@ -1,5 +1,5 @@
-# Routing tracks on the standard cells' grid: 0.48 um in x and 0.42 um in y on Metal1 to Metal5
-# (the platform's own tracks miss the cells' grid and make routing slow: `signoff help closing`).
+# Put the tracks on the cells' grid, because the platform's own miss it and slow routing down
+# (`signoff help closing`).
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
