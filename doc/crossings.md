@@ -1,8 +1,8 @@
 # nowsar at the crossings of the specification's ranges
 
-The specification (section 5) asks for each block's shortest bench to be run once, outside CI, at the
-crossings that its ranges allow. crossings/crossings.toml takes the converter's configuration
-(signoff/nowsar.toml) and adds five corners (vref 1.0 V at each):
+Each block's shortest bench was run once, outside CI, at the crossings of its ranges (specification,
+section 5). crossings/crossings.toml takes the converter's configuration (signoff/nowsar.toml) and
+adds five corners, all with vref 1.0 V:
 
 | corner | process | vdd | temp | res, cap | hbt |
 |---|---|---|---|---|---|
@@ -12,42 +12,48 @@ crossings that its ranges allow. crossings/crossings.toml takes the converter's 
 | ss_passive_bcs | ss | 1.08 V | -40 C | bcs | wcs |
 | ff_passive_wcs | ff | 1.32 V | 85 C | wcs | bcs |
 
-Run on 2026-12-23 (17:52 to 18:02 UTC) from commit b75bfb1, with the `make crossings` target
-corrected as below and no other change. All 30 runs (six benches, five corners) ran. Every figure is from
-the hand-written schematic netlists of netlist/ with their estimated wire loads (signoff printed
-"Schematic of ..." for every run; the cpar, msbstep and pdstress decks print "schematic netlists with
-estimated wire loads"; comp_noise prints that vn_mv is a .noise estimate, not a periodic noise
-analysis); nothing is extracted. ngspice
-45 (`ngspice -v`: ngspice-45), solver options of signoff/nowsar.toml [spice] at the time:
-`method=gear reltol=1e-4 chgtol=5e-16`, one thread a run. The run for bench B at corner C:
+Every row is judged at every crossing, although msb_shoot and cal_zero_skew name only the slow (and
+fast) corners in signoff/nowsar.toml:
+
+| bench | row | limit |
+|---|---|---|
+| comp_noise | comp_noise (vn_mv) | max 0.8 mV |
+| sampler | switch_stress (stress_ratio) | max 1.0 |
+| sampler | cal_zero_skew (cal_zero_mv) | within +-0.49 mV |
+| msbstep | msb_shoot (shoot_fc) | max 5 fC |
+| pdstress | pd_entry_stress (stress_ratio) | max 1.0 |
+| comp_offset, cpar | none | reported only |
+
+## First set
+
+The first set was run on 2026-12-23 (17:52 to 18:02 UTC) from commit b75bfb1, with the `make
+crossings` target corrected as below and no other change. All 30 runs (six benches, five corners)
+ran on the schematic netlists of netlist/ with their estimated wire loads, and nothing was
+extracted. signoff printed "Schematic of ..." for every run, the cpar, msbstep and pdstress decks
+print "schematic netlists with estimated wire loads", and comp_noise notes that vn_mv is a .noise
+estimate, not a periodic noise analysis. ngspice was ngspice-45 with the options of
+signoff/nowsar.toml at the time (`method=gear reltol=1e-4 chgtol=5e-16`), one thread a run. The run
+for bench B at corner C is
 
     signoff sim crossings/crossings.toml B --corner C [flags] --out build/crossings/B-C
 
-with flags `--samples 2` for comp_offset (mismatch seeds 1 and 2), `--at tskew=0` for sampler, none
-for the others (no mismatch). A script ran at most three ngspice runs at once (comp_offset's two seeds
-count as two), in place of the target's one at a time; the commands are the target's.
+with `--samples 2` for comp_offset (mismatch seeds 1 and 2), `--at tskew=0` for sampler and no flag
+for the others (no mismatch). A script ran the target's commands, at most three ngspice runs at once
+(comp_offset's two seeds count as two) in place of the target's one at a time. The times are each
+`signoff sim`'s wall time (netlisting, ngspice, post script) on a machine shared with another
+designer's simulations. The 30 runs sum to 1,365 s (22.7 min), and the set took 601 s (10.0 min) of
+wall time.
 
-**The target as it was did not run.** It passed `--samples 1` to every bench, and `signoff sim`
-refuses that: `SIGNOFF ERROR: --at takes NAME=VALUES, and --samples 0, or 2 or more` (tried once, at
-cpar ff_lv_hot), and `| tail -n 20` hid the exit status, so the loop would have printed that error
-30 times and ended with success. Corrected in the Makefile: comp_offset gets `--samples 2`, the fewest
-that signoff takes (seed 1 alone cannot be asked for; seed 2 comes with it); the other benches get no
-`--samples` (given to a bench whose rows have no samples, it would add mismatch runs beside the
-nominal one); sampler gets `--at tskew=0`, since its row cal_zero_skew otherwise sweeps tskew over six
-values; the loop now exits 1 if any run failed or missed a row. The corrected target was checked with
-`make -n crossings`; it was not itself run.
+**The target as it was did not run.** It passed `--samples 1` to every bench, which `signoff sim`
+refuses (`SIGNOFF ERROR: --at takes NAME=VALUES, and --samples 0, or 2 or more`, tried once, at cpar
+ff_lv_hot). Its `| tail -n 20` also hid the exit status, so the loop would have printed that error
+30 times and ended with success. In the corrected Makefile comp_offset gets `--samples 2`, the
+fewest that signoff takes (seed 1 cannot be asked for alone). The other benches get no `--samples`,
+which would add mismatch runs beside the nominal one. sampler gets `--at tskew=0`, because
+cal_zero_skew otherwise sweeps tskew over six values. The loop exits 1 if any run failed or missed a
+row. The corrected target was checked with `make -n crossings` and was not itself run.
 
-Run time is each `signoff sim`'s wall time (netlisting, ngspice, post script) on a machine running
-another designer's simulations beside these. Sum of the 30: 1,365 s (22.7 min); wall time of the
-whole set, three at a time: 601 s (10.0 min).
-
-Limits: comp_noise.vn_mv max 0.8 mV (comp_noise); sampler.stress_ratio max 1.0 (switch_stress);
-sampler.cal_zero_mv within +-0.49 mV (cal_zero_skew); msbstep.shoot_fc max 5 fC (msb_shoot);
-pdstress.stress_ratio max 1.0 (pd_entry_stress). comp_offset and cpar are reported only.
-msb_shoot and cal_zero_skew name only the slow (and fast) corners in signoff/nowsar.toml; here
-they are judged at every crossing, as the specification's section 5 asks.
-
-## comp_noise (row comp_noise, max 0.8 mV)
+### comp_noise (max 0.8 mV)
 
 | corner | t_int_ns | id_ua | gm_us | i_white_pa | pend (V) | t_edge (s) | t_end (s) | vn_mv | comp_noise | time |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -57,7 +63,9 @@ they are judged at every crossing, as the specification's section 5 asks.
 | ss_passive_bcs | 3.5586 | 2.5999 | 84.751 | 1.2175 | 0.70424 | 5.5001e-09 | 9.0587e-09 | 0.17311 | met | 3.6 s |
 | ff_passive_wcs | 1.3183 | 8.2781 | 154.28 | 2.1419 | 0.96956 | 5.5001e-09 | 6.8185e-09 | 0.27153 | met | 2.7 s |
 
-## comp_offset (row comp_offset, reported; seeds 1 and 2)
+### comp_offset (reported, seeds 1 and 2)
+
+Every seed made its ten decisions at vos +- 1 mV right (dec_errors 0), so every vos_mv was printed.
 
 | corner | seed | vos_mv | dec_errors | t_dec_ns | e_dec_fj | e_clk_fj | time (both seeds) |
 |---|---|---|---|---|---|---|---|
@@ -72,11 +80,11 @@ they are judged at every crossing, as the specification's section 5 asks.
 | ff_passive_wcs | 1 | 3.7378 | 0 | 2.94 | 128.34 | 5.02347 | 39.2 s |
 | ff_passive_wcs | 2 | -2.08252 | 0 | 3.08 | 129.691 | 5.07391 | |
 
-Every seed made its ten decisions at vos +- 1 mV right (dec_errors 0), so every vos_mv was printed.
+### sampler (switch_stress max 1.0, cal_zero_skew +-0.49 mV, tskew = 0)
 
-## sampler (rows switch_stress, max 1.0, and cal_zero_skew, +-0.49 mV; tskew = 0)
+The worst device is read from post.log.
 
-| corner | stress_ratio | switch_stress | cal_zero_mv | cal_zero_skew | stress_lv_v | stress_hv_v | worst device (post.log) | time |
+| corner | stress_ratio | switch_stress | cal_zero_mv | cal_zero_skew | stress_lv_v | stress_hv_v | worst device | time |
 |---|---|---|---|---|---|---|---|---|
 | ff_lv_hot | 0.8455 | met | -0.21312 | met | 1.395 | 2.0642 | xs.xbp.xmsw, vds 1.3950 V at 13.7161 us | 50.0 s |
 | ss_lv_hot | 0.8309 | met | -0.13633 | met | 1.371 | 2.0966 | xs.xbp.xmsw, vds 1.3710 V at 13.7164 us | 51.3 s |
@@ -84,7 +92,7 @@ Every seed made its ten decisions at vos +- 1 mV right (dec_errors 0), so every 
 | ss_passive_bcs | 0.9481 | met | -0.12823 | met | 1.5644 | 2.0872 | xs.xbp.xmsw, vds 1.5644 V at 13.7164 us | 53.6 s |
 | ff_passive_wcs | 0.8839 | met | -0.29274 | met | 1.4585 | 2.3131 | xs.xns.xmpb, vds -1.4585 V at 3.0238 us | 63.5 s |
 
-The sampler's other figures (no row reads them):
+The sampler's other figures, which no row reads:
 
 | corner | ron_lo_ohm | ron_mid_ohm | ron_hi_ohm | ron_s_ohm | settle_mv | sample_err_mv | i_pd_na | i_pd_in_na | p_uw | i_hold_na | cpar_topp_ff | cpar_topn_ff |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -94,17 +102,17 @@ The sampler's other figures (no row reads them):
 | ss_passive_bcs | 147.31 | 193.47 | 255.67 | 2771.8 | 7.2908e-05 | 0.35021 | 0.027568 | 0.00070591 | 0.049212 | 6.3052e-05 | 12.301 | 11.648 |
 | ff_passive_wcs | 115.07 | 125.85 | 137.67 | 761.26 | 7.5751e-05 | 0.29922 | 10.525 | 20.465 | 0.1109 | 0.68981 | 11.981 | 11.349 |
 
-## msbstep (row msb_shoot, max 5 fC)
+### msbstep (max 5 fC)
 
 | corner | shoot_fc | worst half | msb_shoot | time |
 |---|---|---|---|---|
 | ff_lv_hot | 31.9732 | 8pa | **missed** | 105.1 s |
 | ss_lv_hot | 0.608622 | 8pa | met | 108.1 s |
 | ff_hv_cold | 0.07423 | 8pa | met | 114.0 s |
-| ss_passive_bcs | none: ngspice stopped at 1.787 us | - | **not measured** | 59.9 s |
+| ss_passive_bcs | none, ngspice stopped at 1.787 us | | **not measured** | 59.9 s |
 | ff_passive_wcs | 25.7167 | 8na | **missed** | 94.9 s |
 
-## pdstress (row pd_entry_stress, max 1.0)
+### pdstress (max 1.0)
 
 | corner | stress_ratio | pd_entry_stress | stress_lv_v | stress_hv_v | worst device (post.log) | time |
 |---|---|---|---|---|---|---|
@@ -114,7 +122,7 @@ The sampler's other figures (no row reads them):
 | ss_passive_bcs | 0.7758 | met | 1.2801 | 2.0895 | xdut.xsmp.xns.xmpb, vds -1.2801 V at 0.5389 us | 67.7 s |
 | ff_passive_wcs | 0.8841 | met | 1.4588 | 2.3156 | xdut.xsmp.xns.xmpb, vds -1.4588 V at 0.5386 us | 62.3 s |
 
-## cpar (reported; no row)
+### cpar (reported)
 
 | corner | ctop_ff | carr_ff | cu_ff | cpar_ff | cd_ff | cd_target_ff | gain_err_pct | vtop | varr | vu | time |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -124,90 +132,95 @@ The sampler's other figures (no row reads them):
 | ss_passive_bcs | 6582.6 | 6540.7 | 12.627 | 41.843 | 75.686 | 71.801 | 0.060098 | 24178 | 24333 | 1.2604e+07 | 1.2 s |
 | ff_passive_wcs | 7984.7 | 7943 | 15.333 | 41.679 | 92.368 | 96.321 | -0.050349 | 19932 | 20037 | 1.038e+07 | 3.1 s |
 
-The operating point of the cpar deck was not found directly at the three 85 C corners: the log reads
-"Warning: Dynamic gmin stepping failed", "Warning: True gmin stepping failed", "Warning: source
-stepping failed", "Note: Transient op finished successfully" (ff_lv_hot, ss_lv_hot, ff_passive_wcs);
-at ss_passive_bcs "Dynamic gmin stepping completed"; at ff_hv_cold no stepping. The .ac figures
-were printed at all five.
+At the three 85 C corners (ff_lv_hot, ss_lv_hot, ff_passive_wcs) the cpar deck's operating point was
+found only by the transient op, after "Warning: Dynamic gmin stepping failed", "Warning: True gmin
+stepping failed" and "Warning: source stepping failed" ("Note: Transient op finished successfully").
+At ss_passive_bcs dynamic gmin stepping completed, and at ff_hv_cold no stepping was needed. The .ac
+figures were printed at all five.
 
-## Failures and misses
+### Failures and misses
 
-1. **msbstep at ss_passive_bcs: ngspice stopped** (build/crossings/msbstep-ss_passive_bcs). The
-   log: `doAnalyses: TRAN:  Timestep too small; time = 1.78701e-06, timestep = 6.25e-21: trouble
-   with node "wake"`, `run simulation(s) aborted`; msb_shoot not measured. Reading: the deck's own
-   run.sp, rerun by hand with every node saved (build/crossings/_diag/msbstep-ss_passive_bcs, 58 s),
-   stops at the same instant. wake sits at 1.0800 V throughout (a bench input through 50 ohm from a
-   constant source into pdctl). The stop is 17.8 ns after the step edge at 11.5 T that moves the
-   pairs back at the second conversion's track; there stepgen's first delay has ended (d1 high at
-   1779 ns) and its second is ending: the delay node xstp.xd2.n falls through the inverter's
-   threshold (0.495 V, d2 at 0.366 V and rising) and nand2 xa5 (q2, d2) is about to end phase 2
-   (q3b still 1.083 V), with vddl at 1.079 V. It matches the signature of design note 16 (stops 10 or
-   20 ns after an edge that starts MSB steps, at stepgen's second and third phases). The same
-   run.sp with `option reltol=3e-5 rshunt=1e12` added before its run (the partial fix that note 16
-   names for the adc deck at 1.08 V; no deck of the tree sets it now) completed: 9,962 points, 97 s,
-   shoot_fc = 0.000364797 fC from tools/msb_figures.py (build/crossings/_diag/msbstep-ss_passive_bcs-reltol3e-5).
-   That is a diagnostic with other solver options, not the crossing run; the crossing row stays
-   not measured.
-2. **msbstep at ff_lv_hot: msb_shoot missed**, 31.9732 fC against 5 fC
-   (build/crossings/msbstep-ff_lv_hot). Reading (from its msbstep.txt): the charge is static
-   leakage, not an overlap at a step. For the worst half 8pa, 1.30 fC of the 31.97 falls within
-   -2 to +40 ns of the eight rises of step, 30.67 fC elsewhere; cycle by cycle the figure grows by
-   0.6 to 1.3 fC per 153.8 ns (4 to 8.5 nA) over all 28 cycles of the 4.31 us record, with no jump at
-   the steps. While 8pa sits at vref (from 1.85 us on) its vref path carries about 1.4 fC in and its
-   ground path 1.2 fC out in each quiet cycle: about 8 nA from vref to ground through the off ground path.
-   While it sits at ground (0.46 to 1.69 us), about 0.5 fC comes in through the off vref path and
-   0.2 to 0.3 fC through the off r1 path each cycle, and about 1.0 fC leaves through the ground path. In the post script's
-   per-window table every C8 half that sits at vref loses about 1.24 fC a cycle through its ground
-   path.
+1. **msbstep stopped at ss_passive_bcs** (build/crossings/msbstep-ss_passive_bcs) with `doAnalyses:
+   TRAN:  Timestep too small; time = 1.78701e-06, timestep = 6.25e-21: trouble with node "wake"` and
+   `run simulation(s) aborted`, so msb_shoot was not measured. The deck's own run.sp, rerun by hand
+   with every node saved (build/crossings/_diag/msbstep-ss_passive_bcs, 58 s), stops at the same
+   instant. wake sits at 1.0800 V throughout, a bench input held through 50 ohm by a constant
+   source. The stop is 17.8 ns after the step edge at 11.5 T that moves the pairs back at the second
+   conversion's track. There stepgen's first delay has ended (d1 high at 1779 ns) and its second is
+   ending. The delay node xstp.xd2.n falls through the inverter's threshold (0.495 V, d2 at 0.366 V
+   and rising), and nand2 xa5 (q2, d2) is about to end phase 2 (q3b still 1.083 V), with vddl at
+   1.079 V. This matches design note 16 (stops 10 or 20 ns after an edge that starts MSB steps, at
+   stepgen's second and third phases). With `option reltol=3e-5 rshunt=1e12` added before its run
+   (note 16's partial fix for the adc deck at 1.08 V, which no deck sets now) the same run.sp
+   completed in 9,962 points and 97 s, with shoot_fc = 0.000364797 fC from tools/msb_figures.py
+   (build/crossings/_diag/msbstep-ss_passive_bcs-reltol3e-5). That is a diagnostic with other solver
+   options, so the crossing row stays not measured.
+2. **msb_shoot missed at ff_lv_hot**, 31.9732 fC against 5 fC (build/crossings/msbstep-ff_lv_hot).
+   msbstep.txt shows static leakage, not an overlap at a step. For the worst half 8pa, 1.30 fC of
+   the 31.97 falls within -2 to +40 ns of the eight rises of step and 30.67 fC elsewhere. Cycle by
+   cycle the figure grows by 0.6 to 1.3 fC per 153.8 ns (4 to 8.5 nA) over all 28 cycles of the
+   4.31 us record, with no jump at the steps.
+   - While 8pa sits at vref (from 1.85 us on), its vref path carries about 1.4 fC in and its ground
+     path 1.2 fC out in each quiet cycle, about 8 nA from vref to ground through the off ground
+     path.
+   - While it sits at ground (0.46 to 1.69 us), about 0.5 fC comes in through the off vref path and
+     0.2 to 0.3 fC through the off r1 path each cycle, and about 1.0 fC leaves through the ground
+     path.
+   - In the post script's per-window table every C8 half that sits at vref loses about 1.24 fC a
+     cycle through its ground path.
+
    The figure integrates whatever flows in and out of a half at once over the whole record, so at
-   fast and hot it counts the off devices' leakage (about 4 to 8 nA a C8 half) as shoot-through.
-   At ss_lv_hot (same supply and temperature, slow devices) the figure is 0.61 fC, at ff_hv_cold 0.07 fC.
-3. **msbstep at ff_passive_wcs: msb_shoot missed**, 25.7167 fC against 5 fC
-   (build/crossings/msbstep-ff_passive_wcs). The same reading: for the worst half 8na, 1.04 fC within
-   -2 to +40 ns of the step rises, 24.67 fC elsewhere, 0.7 to 1.3 fC per cycle (up to about 8 nA) for most
-   of the record and 0.15 to 0.32 fC per cycle from 2.46 to 3.69 us. This corner is the
-   specification's fast corner (ff, 1.32 V, 85 C) with res and cap wcs in place of bcs; msb_shoot
-   names only the slow corner, so signoff run does not run it at fast; it was not run at fast here.
+   fast and hot it counts the off devices' leakage (about 4 to 8 nA a C8 half) as shoot-through. At
+   ss_lv_hot (same supply and temperature, slow devices) the figure is 0.61 fC, at ff_hv_cold
+   0.07 fC.
+3. **msb_shoot missed at ff_passive_wcs**, 25.7167 fC against 5 fC
+   (build/crossings/msbstep-ff_passive_wcs), for the same reason. For the worst half 8na, 1.04 fC
+   falls within -2 to +40 ns of the step rises and 24.67 fC elsewhere, 0.7 to 1.3 fC per cycle (up
+   to about 8 nA) for most of the record and 0.15 to 0.32 fC per cycle from 2.46 to 3.69 us. This
+   corner is the specification's fast corner (ff, 1.32 V, 85 C) with res and cap wcs in place of
+   bcs. msb_shoot names only the slow corner, so signoff run does not run it at fast, and it was not
+   run at fast here.
 
-Every other run held its row: comp_noise, switch_stress, cal_zero_skew and pd_entry_stress are met at
-all five crossings; the closest to its limit is the sampler's stress_ratio at ss_passive_bcs, 0.9481
-(xs.xbp.xmsw, vds 1.5644 V at 13.716 us, in the seventh conversion's power-down entry during track).
+Every other run held its row. comp_noise, switch_stress, cal_zero_skew and pd_entry_stress are met
+at all five crossings. The closest to its limit is the sampler's stress_ratio at ss_passive_bcs,
+0.9481 (xs.xbp.xmsw, vds 1.5644 V at 13.716 us, in the seventh conversion's power-down entry during
+track).
 
-## After these runs: the shoot figure counts one step window at a time
+### The shoot figure now counts one step window at a time
 
-Misses 2 and 3 were the figure's, not the driver's: tools/msb_figures.py now integrates the
-through-current of a half over each step window alone (from a rise of step to 5 ns after its fall) and
-takes the largest window, so a half's standing leakage adds only what flows in one window. The same
-runs' records (msbstep.txt, not simulated again), read by the revised script:
+Misses 2 and 3 were the figure's, not the driver's. tools/msb_figures.py now integrates a half's
+through-current over each step window alone (from a rise of step to 5 ns after its fall) and takes
+the largest window, so a half's standing leakage adds only what flows in one window. The same runs'
+records (msbstep.txt, not simulated again) read by the revised script:
 
 | corner | shoot_fc, revised | msb_shoot |
 |---|---|---|
 | ff_lv_hot | 0.662695 | met |
 | ss_lv_hot | 0.0121184 | met |
 | ff_hv_cold | 0.00174518 | met |
-| ss_passive_bcs | none: the run stopped (failure 1) | not measured |
+| ss_passive_bcs | none, the run stopped (failure 1) | not measured |
 | ff_passive_wcs | 0.620438 | met |
 
-Failure 1 was the numerical stop of design note 26 (doc/design-notes.md) at a stepgen transition;
-the second set below, after the change of design note 27, completes there.
+Failure 1 was the numerical stop of design note 26 at a stepgen transition, and the second set,
+after the change of design note 27, completes there.
 
-## What was not done
+### Not done in the first set
 
-- No netlist, bench or configuration was changed in this first set.
-- The corrected `make crossings` was not run as a target (its commands were run by the script).
-- comp_offset ran seeds 1 and 2 only; cal_zero_skew was judged at tskew = 0 only.
-- No waveform was looked at for the ff misses beyond the path currents in msbstep.txt; the leaking
-  device within the ground path was not identified.
+- No netlist, bench or configuration was changed.
+- The corrected `make crossings` was not run as a target (the script ran its commands).
+- comp_offset ran seeds 1 and 2 only, and cal_zero_skew was judged at tskew = 0 only.
+- No waveform was looked at for the ff misses beyond the path currents in msbstep.txt, and the
+  leaking device within the ground path was not identified.
 
 ## Second set: msbstep and pdstress after the step delays' NAND order (design note 27)
 
-stepgen's two delay NANDs and trimdrv's enable NAND now take their delayed input on the top NMOS
-(doc/design-notes.md 27). msbstep holds stepgen; pdstress holds the whole analog top, with trimdrv.
-Both were run again at the five crossings on 2026-12-23 (23:09 to 23:13 UTC) with the netlists of
-the commit that adds design note 27, with the same commands
-(`signoff sim crossings/crossings.toml B --corner C --out build/crossings/B-C`), four runs at once,
-the same solver options (`method=gear reltol=1e-4 chgtol=5e-16`). The other benches of the set hold
-no block that changed (comparator, sampler, cdac) and were not run again.
+stepgen's two delay NANDs and trimdrv's enable NAND now take their delayed input on the top NMOS.
+msbstep holds stepgen, and pdstress holds the whole analog top with trimdrv. Both were run again at
+the five crossings on 2026-12-23 (23:09 to 23:13 UTC) with the netlists of the commit that adds
+design note 27, the same commands (`signoff sim crossings/crossings.toml B --corner C --out
+build/crossings/B-C`) and the same options (`method=gear reltol=1e-4 chgtol=5e-16`), four runs at
+once. The other benches hold no block that changed (comparator, sampler, cdac) and were not run
+again. Every figure is from the schematic netlists with their estimated wire loads.
 
 | corner | msbstep shoot_fc | worst half | msb_shoot | points | time | pdstress stress_ratio | pd_entry_stress | time |
 |---|---|---|---|---|---|---|---|---|
@@ -218,19 +231,19 @@ no block that changed (comparator, sampler, cdac) and were not run again.
 | ff_passive_wcs | 0.62309 | 8pb | met | 6,400 | 68.1 s | 0.8841 | met | 60.4 s |
 
 msbstep completes at every crossing, ss_passive_bcs included, and msb_shoot is met at all five.
-pdstress gives the first set's figures to the fourth digit, with the same worst device
-(xdut.xsmp.xns.xmpb, at 0.5386 to 0.5389 us). Every figure is from the schematic netlists with their
-estimated wire loads.
+pdstress repeats the first set's figures to the fourth digit, with the same worst device
+(xdut.xsmp.xns.xmpb, at 0.5386 to 0.5389 us).
 
-## Third set: msbstep with its step-timer pacer, pdstress with the moved input (design notes 40, R16)
+## Third set: msbstep with its step-timer pacer, pdstress with the moved input (design note 40, R16)
 
-Run on 2026-12-25 with the benches as committed in 3c62807, the same commands
-(`signoff sim crossings/crossings.toml B --corner C --out ...`), with the solver options of
-signoff/nowsar.toml (`method=gear reltol=2e-4 chgtol=5e-16`, reltol 2e-4 since design note 38,
-which the second set predates). Extracted arrays in both benches; msbstep's pairs from their schematic.
+The third set was run on 2026-12-25 with the benches as committed in 3c62807, the same commands
+(`signoff sim crossings/crossings.toml B --corner C --out ...`) and the options of
+signoff/nowsar.toml (`method=gear reltol=2e-4 chgtol=5e-16`, reltol 2e-4 since design note 38, which
+the second set predates). Both benches hold the extracted arrays, and msbstep holds its pairs from
+their schematic.
 
-Before its pacer, msbstep stopped at ss_lv_hot with these options (1.797 us, 28 ns after a step
-edge, "timestep too small", run of 2026-12-25 on 30e6804); the other four completed (shoot_fc 0.707,
+Before its pacer, msbstep stopped at ss_lv_hot with these options ("timestep too small" at 1.797 us,
+28 ns after a step edge, run of 2026-12-25 on 30e6804). The other four completed (shoot_fc 0.707,
 0.0018, 0.0000031 and 0.662 fC). With the pacer of bench/pace.inc on the step timer's delay nodes
 (design note 40), three runs at once:
 
@@ -242,9 +255,9 @@ edge, "timestep too small", run of 2026-12-25 on 30e6804); the other four comple
 | ss_passive_bcs | 0.0000030936 | 8na | met | 7,687 | 82 s |
 | ff_passive_wcs | 0.66444 | 8pb | met | 7,348 | 73 s |
 
-pdstress now runs two cases (move = 0, the input held; move = 1, the input stepped to the other full
-scale after the sampling instant and pd before the first MSB move), one run at a time, the time
-being both cases':
+pdstress now runs two cases, one run at a time. In the held case (move = 0) the input is held. In
+the moved case (move = 1) the input steps to the other full scale after the sampling instant and pd
+comes before the first MSB move. The time is that of both cases.
 
 | corner | stress_ratio, held | worst device, held | stress_ratio, moved | worst device, moved | pd_entry_stress | time |
 |---|---|---|---|---|---|---|
@@ -254,5 +267,5 @@ being both cases':
 | ss_passive_bcs | 0.7761 | xdut.xsmp.xns.xmpb, vds -1.2806 V at 0.5389 us | 0.8836 | xdut.xsmp.xbn.xmsw, vds 1.4579 V at 0.7079 us | met | 106 s |
 | ff_passive_wcs | 0.8841 | xdut.xsmp.xns.xmpb, vds -1.4587 V at 0.5386 us | 0.8841 | xdut.xsmp.xns.xmpb, vds -1.4587 V at 0.5386 us | met | 76 s |
 
-Every run completed and held its row. The held case gives the second set's figures to the third
+Every run completed and held its row. The held case repeats the second set's figures to the third
 digit. The other benches of the first set were not run again.
