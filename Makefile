@@ -8,7 +8,7 @@ CORNER ?= tt
 
 RTL := rtl/nowsar_ctrl.sv rtl/nowsar_ctrl_cosim.sv
 
-.PHONY: all setup rtl layout layout-png dac adc sim cpar model agree speed crossings check test gmid clean
+.PHONY: all setup rtl layout layout-png plots dac adc sim cpar model agree speed crossings check test gmid clean
 
 all: rtl
 
@@ -35,6 +35,10 @@ layout: $(LAYOUT)
 # doc/layout.png, committed
 layout-png:
 	$(PYTHON) layout/dac_core.py build/layout --plot doc/layout.png
+
+# the datasheet's plots from the last sign-off run (make test), committed
+plots: layout-png
+	$(PYTHON) tools/plots.py --spec build/signoff/nowsar/spec --out doc
 
 # the drawn core's own sign-off run
 dac: layout

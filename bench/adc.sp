@@ -69,7 +69,7 @@ bpw pw 0 v = {-1e6}*(v(vdd)*i(vdd) + v(vrefs)*i(vrefs))
 .meas tran power_uw avg v(pw) from={tp0} to={tp1}
 
 .save v(inps) v(inns) v(pd) v(trk) v(cal) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-+ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp)
++ v(r9) v(r8) v(r7) v(r6) v(r5) v(r4) v(r3) v(r2) v(r1) v(r0) v(pw) v(cmp) v(wake)
 
 * make speed overrides tstop with 6 us
 .param tstop = {181*tclk}
@@ -85,7 +85,7 @@ run
 let vin = v(inps) - v(inns)
 set wr_singlescale
 set wr_vecnames
-wrdata adc.txt vin pd trk cal valid cmp c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
+wrdata adc.txt vin pd wake trk cal valid cmp c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0
 echo "adc: DAC arrays and MSB driver bank extracted (capacitance), other blocks schematic with estimated wire loads"
 * run time
 rusage time

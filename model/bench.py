@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Command benches of the model: its SNDR near Nyquist (model) and its codes against the transistors' (agree)."""
 import argparse
+import json
 import os
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +43,9 @@ def run_model(env):
     describe(p)
     print(f"  comparator offset {p.vos * 1e3:.3f} mV, noise {p.vn * 1e3:.4f} mV rms (.noise "
           f"estimate), unit sigma {p.unit_sigma * 100:.4f} %")
+
+    # the run's parameters, for make plots
+    (Path(env["SIGNOFF_DIR"]) / "model_params.json").write_text(json.dumps(asdict(p), indent=1))
 
     codes, f_in = model.sine_codes(p, SAMPLES, CYCLES, AMPLITUDE_DBFS, NOISE_SEED, VCM)
     nominal = model.sndr_db(codes, CYCLES)

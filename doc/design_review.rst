@@ -1,0 +1,124 @@
+Design review record
+====================
+
+Findings of the review of the plan (R1 to R8), of the reviews of the later cuts (R9 to R16) and two
+cases found by reading the plan and the specification after the first review. Severity is high where
+the fault breaks a row of the specification or a device rating, medium where it breaks a project row
+or costs margin that a corner can use up, and low where it only narrows a margin. Figures come from
+CI run 11 (``.ci/run`` on a clean clone, README) unless another run is named; "extracted" means the
+DAC arrays and the MSB driver bank as their extracted layout, every other block as its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - R1
+     - The inputs shorted in front of the 1 kohm sources: 0.3 V held during calibration leaves
+       7 LSB at 100 ohm, and at slow the offset saturates.
+     - high
+     - Calibration opens both input switches and closes a boosted switch between topp and topn.
+     - adc bench (0.3 V held), rows residual_offset and dc_codes; planted fault
+       tests/faults/cal_short_open.patch fails cal_zero_skew.
+   * - R2
+     - Cd = Cu - Cpar is negative for Cpar of 20 to 60 fF; up to 2 LSB at codes 64 and 960.
+     - high
+     - C3 is a trim group, shorted to its top plate in track; Cd = 9 Cu - Cpar, chosen on the
+       extracted array.
+     - bench cpar (gain error -0.074 % at slow, +0.086 % at fast); adc codes 64 and 960 at every
+       corner and seed.
+   * - R3
+     - Noise sized at ss, -40 C grows to 0.85 to 1.1 mV at ff, 85 C, over 0.8 mV.
+     - high
+     - Integration capacitance sized for 0.6 mV at ff, 85 C.
+     - comp_noise at every corner (0.165 to 0.284 mV, a .noise estimate) and at the crossings.
+   * - R4
+     - clkgen stops the clock at pd, so a clocked pd is never seen and the next wake resumes with
+       the old offset.
+     - high
+     - pd is the controller's asynchronous reset, released through a two-flop synchroniser.
+     - tests/ctl_tb.sv; ctl_bench (43 releases, pd mid-conversion, calibrations cut short, each
+       re-wake to a new offset); pd bench at fast.
+   * - R5
+     - Long-channel delay stages leak ten times more; 300 to 480 gates exceed 300 nA at ff, 85 C.
+     - high
+     - One shared stepgen; an hv header on the drivers' logic rail; hv or stacked devices across
+       supplies in power-down.
+     - pd bench at fast, 126.3 nA; each block's share in pdshare.
+   * - R6
+     - About 20 whole-converter runs of 5 minutes behind DRC, LVS and extraction do not fit CI.
+     - medium
+     - Capacitance-only extraction, smaller drivers, save lists, step control where a run can stop
+       (design note 40).
+     - README run-time table: adc runs within 25 minutes, CI within 110 minutes with the agree
+       runs; the plan's 3 minutes a run is not met.
+   * - R7
+     - Four equal calibration codes give a half every time; Python rounding and an RTL shift differ.
+     - medium
+     - Integer (S + 2) >> 2 saturated to +-31 in both RTL and model.
+     - tests/ctl_tb.sv with tests/cases/ctl_offset.txt; ctl_bench (29 ties, 9 saturated); planted
+       fault tests/faults/offset_round_down.patch fails ctl_bench.
+   * - R8
+     - A top plate at 1.1 V reaches 1.66 V when the bottoms step up at wake.
+     - high
+     - Top plates go to 0 in power-down, before the bottoms move.
+     - sampler bench, switch_stress at every corner.
+   * - R9
+     - Bottoms fall 3 ns after the clamps close: |Vgd| of the comparator pair 1.77 V at fast.
+     - high
+     - pdctl lets the bottoms fall only once the cut rail vddl has fallen.
+     - pdstress, pd_entry_stress at every corner (0.833 / 0.776 / 0.884).
+   * - R10
+     - msbdrv shorts r1 to r2 and vref to a reservoir for two gate delays at each step.
+     - high
+     - Stateless pair driver with the move flag and interlocked phase lines, break-before-make.
+     - msbstep at slow, msb_shoot 0.0000031 fC; msb_energy 0.555.
+   * - R11
+     - At pd entry the vref PMOS and the ground NMOS of each half are on together: 35 pC an entry.
+     - high
+     - The vref gates take pd on the uncut vdd.
+     - pd bench at fast, pd_entry_vref 4.81 pC.
+   * - R12
+     - cal falling before trk by more than one inverter reopens the input switches after the short.
+     - medium
+     - ens is a latch set by cal and cleared only by trk's fall.
+     - sampler bench, cal_zero_skew at slow and fast over tskew 0 to 2 ns.
+   * - R13
+     - cmp sits at 0.58 V in power-down, the latch at its metastable point.
+     - medium
+     - The comparator runs on vddl and its latch takes the drivers' power-down.
+     - cmp_pd_rail (pd bench at fast, 0.004 mV); adc runs at every corner and seed.
+   * - R14
+     - The routed controller draws 68.6 uW, outside the power row and over the analog's.
+     - high
+     - Clock gating with the kit's cells, raw in simulation only, small clock tree; the flow
+       counts the power from a gate-level run.
+     - ctl_power 6.02 uW against 4 (not met, pending); analog and controller 13.4 uW, over 12.
+   * - R15
+     - mv decoded after the dac flip-flop leaves later than go, eating the pair driver's margin.
+     - low
+     - Each move flag is a flip-flop beside its dac bit.
+     - ctl_flow, mv_dac_skew 0.014 ns at slow.
+   * - R16
+     - An input moved by full scale after sampling puts about 1.55 V across the open switch at
+       pd entry.
+     - low
+     - None needed.
+     - pdstress move = 1, pd_entry_stress 0.878 / 0.885 / 0.884.
+   * - Case 1
+     - In a long power-down the vref PMOS gates on the cut rail leak down and vref conducts to
+       ground through the bottom plates' pull-downs.
+     - high
+     - The last gates before every vref PMOS take pd on the uncut vdd; vddl is discharged by an
+       hv NMOS.
+     - pd bench at fast (fails unless vddl is under 50 mV at the window's end).
+   * - Case 2
+     - valid only defined as 0 in reset: a slow monitor misses a pulse, and pd must clear code.
+     - medium
+     - valid is a level from the first calibrated code until pd; code changes only at f9; pd
+       clears both at once.
+     - tests/ctl_tb.sv; ctl_bench runs the user's sequence 19 times (capture while valid, then pd).

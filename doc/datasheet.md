@@ -1,0 +1,155 @@
+# nowsar: 10-bit 500 kS/s differential SAR ADC, IHP SG13G2
+
+nowsar converts a differential input of up to +-1.0 V about a 0.6 V common mode into a 10-bit code
+at 500 kS/s. It is meant for the diagnostic monitor of an optical-link transceiver, where it spends
+most of its time powered down: on release it wakes, calibrates its own comparator offset with four
+conversions of its shorted inputs, and gives its first calibrated code about 10.35 us later. The
+input is sampled on the top plates of a differential capacitive DAC; the three MSBs are charged
+step-wise through two reservoirs at one and two thirds of the reference, so the reference delivers
+about half the energy that direct switching would take. A StrongARM comparator and a clock-gated
+SystemVerilog controller complete it.
+
+Figures below name their source (the Python model, the schematic, or the extracted layout of the DAC
+arrays and the MSB driver bank with every other block as its schematic) and the run that made them.
+CI run 11 is `.ci/run` on a clean clone, as the README gives it.
+
+## Block diagram
+
+```
+ inp --> bootsw P --topp--+-- cdac P <-- trim, LSB and MSB pair drivers
+ inn --> bootsw N --topn--+-- cdac N <-- trim, LSB and MSB pair drivers
+         bootsw S (topp-topn short in calibration)      reservoirs R1, R2 <-- stepgen
+         comparator on topp, topn --> cmp               clkgen (clock gated by pd)
+ vref -> 20 pF decoupling                               pdctl (cut logic rail in power-down)
+                                   |
+ clk, pd --> nowsar_ctrl (SystemVerilog) --> code[9:0], valid
+```
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V | analog and logic supply |
+| vss | supply | 0 V | ground |
+| vref | input | 1.0 V, source of 50 ohm or less | reference; full scale is 2 vref differential |
+| inp, inn | input | 0.1 to 1.1 V each, 0.6 V common mode | differential input, sampled on about 8 pF a side (source 1 kohm in the benches) |
+| clk | input | 0 to vdd, 6.5 MHz | conversion clock, 13 cycles a conversion; both edges used |
+| pd | input | 0 to vdd | power-down, active high, asynchronous |
+| code[9:0] | output | 0 to vdd | calibrated code, offset binary (code 512 is 0 to +1 LSB) |
+| valid | output | 0 to vdd | high while code holds a calibrated result |
+
+LSB = 2.0 V / 1024 = 1.953 mV. Code k covers (k - 512) to (k - 511) LSB of differential input.
+
+## Operation
+
+A wake-measure-sleep event runs as follows:
+
+- pd = 1 powers the converter down at once: code and valid are cleared, the clock stops at the first
+  gate of clkgen, the logic rail of the drivers and the comparator is cut, and then every bottom
+  plate, both reservoirs and both top plates go to 0.
+- After pd falls, two falling clock edges pass the release synchroniser. The third wakes the
+  reservoirs (by capacitive division, with no settling time) and starts tracking.
+- Four calibration conversions follow. In each, the input switches open and a boosted switch shorts
+  topp to topn before the sampling instant, so the sampled difference is zero whatever the source.
+  The offset is taken as (S + 2) >> 2 with S = (sum of the four raw codes) - 2046, saturated to
+  +-31 LSB, and subtracted from every later code (clamped to 0..1023).
+- The first calibrated code and valid appear together at the 68th falling edge after the release,
+  about 67.5 cycles (10.35 us). A new code follows every 13 cycles, at the falling edge f9 of each
+  conversion.
+- valid is a level. Read code on any rising clock edge while valid = 1, and capture it before
+  asserting pd, because pd clears it at once.
+
+Within a conversion the rising edges r0 to r9 strobe the comparator and the falling edges f0 to f12
+belong to the controller:
+
+| edge | action |
+|---|---|
+| f12 of the conversion before | sampling instant (trk and cal fall), comparator enabled |
+| r0 to r9 | comparator strobes for b9 to b0 |
+| f0 to f8 | decision b(9-k) registered at f(k); it sets dac_p[8-k] or dac_n[8-k] |
+| f0, f1, f2 | the MSB pair that the decision names steps through R2 and R1 (or R1 and R2) to its rail until the next rising edge |
+| f9 | b0 registered, raw code taken, calibrated code and valid updated; DAC back to the sampling state, tracking starts |
+| f11 | in a calibration conversion only, the input switches open and topp is shorted to topn until f12 |
+
+The comparator's output must hold from its decision (within 40 ns of a rising edge) to the next
+rising edge, as its output latch does, because the controller clocks its DAC registers with it
+through the low clock phase.
+
+![Wake-up from an adc run](wakeup.png)
+
+## Electrical characteristics
+
+Over vdd 1.08 to 1.32 V and -40 to 85 C: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives),
+fast (ff, 1.32 V, 85 C, bcs passives); min and max over the corners and the comparator and DAC
+mismatch seeds 1 to 5, typical at tt without mismatch.
+
+| parameter | min | typ | max | unit | source | run |
+|---|---|---|---|---|---|---|
+| resolution | | 10 | | bit | design | |
+| input range, differential | -1.0 | | +1.0 | V | design (vref 1.0 V) | |
+| sample rate | | 500 | | kS/s | design (6.5 MHz / 13) | |
+| release to first calibrated code | 10.3464 | 10.3466 | 10.3468 | us | extracted | CI run 11, adc |
+| offset before calibration | -2.5 | -0.5 | +5.5 | LSB | extracted | CI run 11, adc |
+| offset after calibration | -1 | 0 | 0 | LSB | extracted | CI run 11, adc |
+| DC code error after calibration, 8 inputs | 0 | 0 | 1 | LSB | extracted | CI run 11, adc |
+| SNDR at 248.9 kHz, -0.5 dBFS, slow | 60.04 | 60.54 | | dB | model | CI run 11, model |
+| ENOB, same | 9.68 | 9.76 | | bit | model | CI run 11, model |
+| DNL, mismatch draws at slow | | | 0.39 | LSB | model | CI run 11, model |
+| INL, mismatch draws at slow | | | 0.44 | LSB | model | CI run 11, model |
+| comparator noise (.noise estimate) | 0.165 | 0.224 | 0.284 | mV rms | schematic | CI run 11, comp_noise |
+| supply and reference power, analog | | 7.35 | | uW | extracted | CI run 11, adc (tt) |
+| controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 11, ctl_flow |
+| total power | | 13.4 | | uW | sum of the two above | |
+| power-down current, analog | | | 126.3 | nA | extracted | CI run 11, pd (fast) |
+| controller leakage | | | 387 | nW | Liberty | CI run 11, ctl_flow |
+| MSB switching energy, step-wise / direct | | 0.555 | | | extracted | CI run 11, dac_energy (tt) |
+
+The power-down current is measured at the fast corner only (85 C, 1.32 V, where it is largest), and
+the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten capacitor
+mismatch draws from the unit sigma measured in the same run (0.330 %); the model agrees with the
+transistors' codes at every corner (0 LSB over the 8 DC inputs).
+
+![Spectrum near Nyquist, model at slow](spectrum.png)
+
+![DNL and INL, model at slow with mismatch](dnl_inl.png)
+
+## Power and energy
+
+![Power by block at tt](power.png)
+
+The analog shares come from the block benches at tt (comparator: its energy a decision from
+comp_offset, ten decisions a conversion; sampler: the sampler bench; MSB halves: dac_energy's
+step-wise energy over its eight conversions); the rest of the adc bench's total is the LSB and trim
+drivers, the step timer, the clock input and leakage. The controller's figure comes from a gate-level
+run of its routed netlist.
+
+One wake-measure-sleep event (release, wake, four calibration conversions, one code, power-down
+entry) takes 146.7 pJ: the converting power of analog and controller over the 10.35 us to the first
+code, and the charge that vref and vdd deliver over the power-down entry (pd bench at fast). Between
+events the converter draws its power-down current and the controller's leakage, 554 nW at the fast
+corner. The average power is then:
+
+| events a millisecond | average power |
+|---|---|
+| 1 | 0.695 uW |
+| 3 | 0.977 uW |
+| 10 | 1.964 uW |
+
+## Layout
+
+The DAC unit array (32 x 16 sites of 3 x 3 um cap_cmim in common centroid, one a side) and the MSB driver
+bank are drawn and pass the kit's DRC and LVS; the other blocks are schematics.
+
+![Drawn core](layout.png)
+
+## Not met and not characterised
+
+- Total power: analog 7.35 uW and controller 6.02 uW come to 13.4 uW, over the specification's
+  12 uW. The project's controller limit of 4 uW is not met after six attempts (design notes, 41).
+- The other blocks (sampler, comparator, drivers, timer, reservoirs, clock and power-down logic) are
+  not drawn, so their figures come from schematics with estimated wire loads.
+- Not characterised: power at slow and fast, power-down current at tt and slow, SNDR on transistors
+  (the model gives it), SNDR at tt and fast, and the comparator's noise in transient (a .noise
+  estimate stands in, since ngspice has no periodic noise analysis).
+- The model's reservoirs do not follow the transistors closely over a stepping run, so its MSB energy
+  is not quoted here; the dac_energy figure above is the transistors'.
