@@ -1,12 +1,15 @@
 #!/bin/bash
 # ctl_bench: the controller's cocotb bench in Icarus, with the Python model as the converter's analog
 # part (tests/ctl_bench). Prints the first failures, "checks = N" and "failures = N"; exits 1 when any
-# check failed, and non-zero when a tool is missing, the compile or the run fails, or a figure is not
-# printed. Works in $SIGNOFF_DIR if set, else build/ctl_bench.
-#   tools/ctl_bench.sh [RTL file, default rtl/nowsar_ctrl.sv] [seed, default 1]
+# check failed (0 with --report, where the sign-off judges the figures), and 2 when a tool is missing,
+# the compile or the run fails, or a figure is not printed. Works in $SIGNOFF_DIR if set, else
+# build/ctl_bench.
+#   tools/ctl_bench.sh [--report] [RTL file, default rtl/nowsar_ctrl.sv] [seed, default 1]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tools/figures.sh"
+report=0
+if [ "${1:-}" = "--report" ]; then report=1; shift; fi
 rtl=${1:-$root/rtl/nowsar_ctrl.sv}
 seed=${2:-1}
 work=${SIGNOFF_DIR:-$root/build/ctl_bench}
@@ -23,4 +26,7 @@ python3 "$root/tests/ctl_bench/run.py" --rtl "$rtl" --work "$work" --seed "$seed
     >"$work/ctl_bench.out" || status=$?
 grep -v -E '^(checks|failures) = ' "$work/ctl_bench.out" || true
 [ "$status" -eq 0 ] || { echo "ctl_bench: the bench did not run to its end" >&2; exit "$status"; }
-bench_figures ctl_bench "$work/ctl_bench.out" checks failures
+status=0
+bench_figures ctl_bench "$work/ctl_bench.out" checks failures || status=$?
+[ "$status" -eq 1 ] && [ "$report" -eq 1 ] && status=0
+exit "$status"

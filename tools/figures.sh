@@ -1,17 +1,17 @@
 # Figures of a logic bench's log, for the runners ctl_tb.sh and ctl_bench.sh (sourced).
-# bench_figures TOOL LOG NAME...: print each NAME's last "NAME = N" line of LOG; return 1 when one is
-# missing, when checks is 0 or when failures is not.
+# bench_figures TOOL LOG NAME...: print each NAME's last "NAME = N" line of LOG; return 2 when one is
+# missing or checks is 0, 1 when failures is not 0.
 bench_figures() {
     local tool=$1 log=$2 fig line
     shift 2
     for fig in "$@"; do
         line=$(grep -E "^$fig = [0-9]+$" "$log" | tail -1) || true
-        [ -n "$line" ] || { echo "$tool: no figure $fig in $log" >&2; return 1; }
+        [ -n "$line" ] || { echo "$tool: no figure $fig in $log" >&2; return 2; }
         echo "$line"
     done
     local checks failures
     checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$log" | tail -1)
     failures=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log" | tail -1)
-    [ "$checks" -gt 0 ] || { echo "$tool: no check was made" >&2; return 1; }
-    [ "$failures" -eq 0 ]
+    [ "$checks" -gt 0 ] || { echo "$tool: no check was made" >&2; return 2; }
+    [ "$failures" -eq 0 ] || return 1
 }

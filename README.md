@@ -85,7 +85,7 @@ the mismatch samples 1 to 5 of the converter rows (the comparator is the convert
 | msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 10 |
 | DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 10 |
 | sndr | >= 55 dB | 60.04 dB (ENOB 9.68), the worst of ten capacitor mismatch draws; 60.54 dB without mismatch; 248.9 kHz, -0.5 dBFS, 4,096 samples; DNL 0.39 LSB and INL 0.44 LSB at worst over the draws (the raw transfer) | slow | model, parameters from block decks (extracted cdac) | CI run 11 |
-| model_agreement | <= 1 LSB | 0 / 0 / 0 LSB over the 8 DC inputs (and 0 at the centre of code 512) | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 11 |
+| model_agreement | <= 1 LSB | 0 / 0 / 1 LSB over the 8 DC inputs (0 at the centre of code 512 at every corner); at fast the transistors give 833 and 961 for 832 and 960, the model 832, 961 and 191 for 192 | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 11 |
 | ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures; 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures), beside 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 11 |
 | ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 10 |
 | ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 10 |
@@ -246,14 +246,14 @@ the machine's 8 cores; the extracted core in every run):
 
 | run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch | 69,522 | 1,104 s |
-| adc at tt, seeds 1-5 | 68,665 to 69,711 | 1,085 to 1,135 s |
-| adc at slow, seeds 1-5 | 77,101 to 80,528 | 1,231 to 1,365 s |
-| adc at fast, seeds 1-5 | 66,792 to 67,258 | 989 to 1,022 s |
-| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 569 s |
-| agree at tt / slow / fast: the adc deck, no mismatch, then the model's block decks | AGREE_PTS | AGREE_S |
-| model at slow: block decks (msbstep the longest), then 11 sine records and DNL ramps | | MODEL_S |
-| ctl_bench (Icarus, cocotb): 43 releases, 1.40 ms simulated | | CTLB_S |
+| adc at tt, no mismatch | 69,522 | 913 s |
+| adc at tt, seeds 1-5 | 68,665 to 69,711 | 895 to 925 s |
+| adc at slow, seeds 1-5 | 77,101 to 80,528 | 988 to 1,113 s |
+| adc at fast, seeds 1-5 | 66,792 to 67,258 | 795 to 827 s |
+| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 423 s |
+| agree at tt / slow / fast: the adc deck without mismatch | 69,522 / 77,871 / 66,983 | 838 / 1,055 / 803 s; the whole command with the model's block decks 14.6 / 18.3 / 14.0 minutes |
+| model at slow: block decks (msbstep the longest), then 11 sine records and DNL ramps | | 1.9 minutes, the whole command |
+| ctl_bench (Icarus, cocotb): 43 releases of pd, 1.40 ms simulated | | 6.8 s of CPU |
 | whole .ci/run | | 3,105 s (52 minutes; exit status 0) |
 
 signoff starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end to

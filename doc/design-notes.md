@@ -496,3 +496,8 @@ codes. Its parameters come from decks that the bench runs at its own corner (mod
     needs a draw that spreads them over three values. Fix: the search runs over noise draws as well as offsets, at 0.7 LSB of
     noise at the input. The bench now has 11 such ties (S = +-2, +-6, +-10, +-122, +-126 and -130)
     beside the 18 ties of four equal codes.
+49. **The logic fault was not caught in CI run 11.** tools/ctl_bench.sh exited 1 when a check
+    failed, as tools/ctl_tb.sh does for make check; under the planted fault (578 failures) signoff
+    therefore read no value from the bench and counted the run as an error, which is no catch.
+    Fix: with --report (the form signoff/nowsar.toml runs) the runner exits 0 once the bench has run
+    and printed its figures, and the row ctl_bench judges failures; make check keeps the exit 1.
