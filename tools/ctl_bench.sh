@@ -1,8 +1,11 @@
 #!/bin/bash
-# usage: tools/ctl_bench.sh [rtl file] [seed]
+# usage: tools/ctl_bench.sh [--report] [rtl file] [seed]
+# --report: exit 0 once the figures are printed, since signoff judges them
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/tools/figures.sh"
+report=0
+if [ "${1:-}" = "--report" ]; then report=1; shift; fi
 rtl=${1:-$root/rtl/nowsar_ctrl.sv}
 seed=${2:-1}
 work=${SIGNOFF_DIR:-$root/build/ctl_bench}
@@ -19,4 +22,7 @@ python3 "$root/tests/ctl_bench/run.py" --rtl "$rtl" --work "$work" --seed "$seed
     >"$work/ctl_bench.out" || status=$?
 grep -v -E '^(checks|failures) = ' "$work/ctl_bench.out" || true
 [ "$status" -eq 0 ] || { echo "ctl_bench: the bench did not run to its end" >&2; exit "$status"; }
-bench_figures ctl_bench "$work/ctl_bench.out" checks failures
+status=0
+bench_figures ctl_bench "$work/ctl_bench.out" checks failures || status=$?
+[ "$status" -eq 1 ] && [ "$report" -eq 1 ] && status=0
+exit "$status"

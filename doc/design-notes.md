@@ -357,3 +357,7 @@ model/nowsar_model.py takes its parameters from decks that the bench runs at its
     sum - 2046 is never a tie, and a tie needs codes spread over three values. The search now also
     runs over noise draws (0.7 LSB), giving 11 such ties (S = +-2, +-6, +-10, +-122, +-126, -130)
     beside 18 ties of four equal codes.
+49. **The logic fault was not caught in CI run 11.** tools/ctl_bench.sh exited 1 when a check
+    failed, so under the planted fault (578 failures) signoff read no value and counted an error,
+    which is no catch. Fix: with --report, the form that signoff runs, the runner exits 0 once its
+    figures are printed and the row ctl_bench judges them. make check keeps the exit 1.
