@@ -2,13 +2,18 @@
 
 nowsar is a 10-bit, 500 kS/s differential SAR ADC on IHP SG13G2, for the diagnostic monitor of an
 optical-link transceiver. It wakes from power-down, calibrates its own offset with four conversions of
-its shorted inputs, gives a valid code within 16 us, and powers down again. Top-plate sampling onto a
-differential capacitive DAC; the three MSBs are charged step-wise through two reservoirs (vref/3 and
-2 vref/3); a StrongARM comparator; a SystemVerilog controller. This is the second cut on transistors:
-every analog block is a hand-written SPICE netlist on the kit's devices. The DAC unit arrays and the
+its shorted inputs, gives a valid code within 16 us, and powers down again. The input is sampled on
+the top plates of a differential capacitive DAC, whose three MSBs are charged step-wise through two
+reservoirs at vref/3 and 2 vref/3. A StrongARM comparator and a SystemVerilog controller complete it.
+This is the second cut on transistors, and every analog block is a hand-written SPICE netlist on the
+kit's devices. The DAC unit arrays and the
 bank of MSB drivers are drawn (layout/, common centroid) and pass DRC and LVS; every bench that holds
 them simulates their extracted netlists (capacitance only). The other blocks are simulated as
 schematics with estimated wire loads.
+
+doc/datasheet.md is the datasheet (ports, timing, electrical characteristics, power and energy),
+doc/design_review.rst the record of the design reviews, and doc/design-notes.md every design failure
+with its cause and fix.
 
 ## Block diagram
 
