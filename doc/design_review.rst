@@ -68,7 +68,7 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
      - Top plates go to 0 in power-down, before the bottoms move.
      - sampler bench, switch_stress at every corner.
    * - R9
-     - Bottoms fall 3 ns after the clamps close: |Vgd| of the comparator pair 1.77 V at fast.
+     - Bottoms fall 3 ns after the clamps close: the comparator pair sees 1.77 V from gate to drain at fast.
      - high
      - pdctl lets the bottoms fall only once the cut rail vddl has fallen.
      - pdstress, pd_entry_stress at every corner (0.833 / 0.776 / 0.884).
