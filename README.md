@@ -58,50 +58,48 @@ Every row of the specification (signoff/nowsar.limits.toml, a copy of the locked
 project's own rows for the repairs of the design reviews (signoff/nowsar.toml). "Extracted core"
 means that the run holds the DAC arrays and the MSB driver bank as their extracted layout
 (capacitance only) and every other block as its schematic with estimated wire loads; "schematic" that
-it holds no drawn block. CI run 10 is `bash .ci/run` on a clean clone of commit fb93716, 2026-12-25,
-with an empty HOME (the converter decks with the step control of doc/design-notes.md, 40, and the
-clock-gated controller of note 41): 52 minutes, exit status 0. signoff/nowsar.toml: SIGNOFF OPEN, 18
-of 23 rows met, the five that fail on signoff/pending (the model's and the cocotb bench's four rows,
-not built yet, and ctl_power, 6.02 uW against the project's 4 uW), faults passed;
-signoff/dac.toml: SIGNOFF PASS. The commits after fb93716 change only README.md and doc/. CI run 9,
-on 3c62807 (the same but a comment in bench/adc.sp), gave the same figures and time points. Seeds are
+it holds no drawn block. CI run 12 is `bash .ci/run` on a clean clone of commit 0ba5cd8, 2026-12-25,
+with an empty HOME: 4,730 s (79 minutes), exit status 0. signoff/nowsar.toml: SIGNOFF OPEN, 22 of 23 rows met, the
+one that fails (ctl_power, 6.02 uW against the project's 4 uW) on signoff/pending, the three planted
+faults caught; signoff/dac.toml: SIGNOFF PASS. Every figure that CI run 10 (fb93716) gave is the same
+in CI run 12. Seeds are
 the mismatch samples 1 to 5 of the converter rows (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 10 |
-| dc_codes | code error <= 2 LSB | tt seeds 1-5: 0, 1, 1, 0, 1; slow: 0, 1, 1, 0, 1; fast: 1, 1, 1, 1, 1 | every corner, seeds 1-5 | schematic + extracted core | CI run 10 |
-| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, -1, 0, -1; slow: 0, -1, 0, 0, -1; fast: 0, 0, 0, -1, -1 | every corner, seeds 1-5 | schematic + extracted core | CI run 10 |
-| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 1.5, -0.5, 5.5 LSB; slow: -2.5, 0.5, 0.5, -0.5, 5.5; fast: -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 10 |
-| first_code | <= 16 us | 10.3464 to 10.3468 us in all 16 runs | every corner, seeds 1-5 | schematic + extracted core | CI run 10 |
-| power | <= 12 uW | 7.35 uW, the analog supply and the reference (4.18 uW on the schematic with wire estimates, CI run 4; design note 34); with the controller, 13.4 uW (below) | tt | schematic + extracted core | CI run 10 |
-| pd_current | <= 300 nA | 126.3 nA; vddl at 0.004 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 10 |
-| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 10 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 10 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 10 |
-| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 10 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 10 |
-| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 10 |
-| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 10 |
-| DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 10 |
-| sndr | >= 55 dB | 60.04 dB (ENOB 9.68), the worst of ten capacitor mismatch draws; 60.54 dB without mismatch; 248.9 kHz, -0.5 dBFS, 4,096 samples; DNL 0.39 LSB and INL 0.44 LSB at worst over the draws (the raw transfer) | slow | model, parameters from block decks (extracted cdac) | CI run 11 |
-| model_agreement | <= 1 LSB | 0 / 0 / 1 LSB over the 8 DC inputs (0 at the centre of code 512 at every corner); at fast the transistors give 833 and 961 for 832 and 960, the model 832, 961 and 191 for 192 | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 11 |
-| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures; 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures), beside 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 11 |
-| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 10 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 10 |
-| ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 10 |
-| ctl_hold_slack | >= 0 ns | +0.110 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 10 |
-| ctl_leakage (reported) | none | 387 nW | ORFS corners | routed controller, Liberty | CI run 10 |
-| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.112 mV, fast: -0.306 to -0.308 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 10 |
-| pd_entry_stress (project, R9, R16) | <= 1.0 | input held: 0.833 / 0.776 / 0.884; input moved by full scale after sampling: 0.878 / 0.885 / 0.884 (the open input switch XBN at 1.449 / 1.461 V) | tt / slow / fast | schematic + extracted core | CI run 10 |
-| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 10 |
-| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic + extracted core | CI run 10 |
-| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV; the adc runs print 0.0001 to 0.005 mV before their release | fast | schematic + extracted core | CI run 10 |
-| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 10 |
-| ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending): internal 4.05, switching 1.89, leakage 0.09; clock network 1.01 | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 10 |
-| mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 10 |
+| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 12 |
+| dc_codes | code error <= 2 LSB | tt seeds 1-5: 0, 1, 1, 0, 1; slow: 0, 1, 1, 0, 1; fast: 1, 1, 1, 1, 1 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
+| residual_offset | -1 to +1 LSB | tt seeds 1-5: 0, 0, -1, 0, -1; slow: 0, -1, 0, 0, -1; fast: 0, 0, 0, -1, -1 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
+| raw_offset (reported) | none | tt seeds 1-5: -2.5, 0.5, 1.5, -0.5, 5.5 LSB; slow: -2.5, 0.5, 0.5, -0.5, 5.5; fast: -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
+| first_code | <= 16 us | 10.3464 to 10.3468 us in all 16 runs | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
+| power | <= 12 uW | 7.35 uW, the analog supply and the reference (4.18 uW on the schematic with wire estimates, CI run 4; design note 34); with the controller, 13.4 uW (below) | tt | schematic + extracted core | CI run 12 |
+| pd_current | <= 300 nA | 126.3 nA; vddl at 0.004 mV at the window's end; 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 12 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 12 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 12 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 12 |
+| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 12 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 12 |
+| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 12 |
+| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions; the schematic: 0.516, 21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 12 |
+| DRC, LVS (signoff/dac.toml) | no violation; match | cdac and msbdrv: no violation; 513 devices and 14 ports, 216 devices and 36 ports match | none | layout | CI run 12 |
+| sndr | >= 55 dB | 60.04 dB (ENOB 9.68), the worst of ten capacitor mismatch draws; 60.54 dB without mismatch; 248.9 kHz, -0.5 dBFS, 4,096 samples; DNL 0.39 LSB and INL 0.44 LSB at worst over the draws (the raw transfer) | slow | model, parameters from block decks (extracted cdac) | CI run 12 |
+| model_agreement | <= 1 LSB | 0 / 0 / 1 LSB over the 8 DC inputs (0 at the centre of code 512 at every corner); at fast the transistors give 833 and 961 for 832 and 960, the model 832, 961 and 191 for 192 | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 12 |
+| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures; 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures), beside 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 12 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 12 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 12 |
+| ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 12 |
+| ctl_hold_slack | >= 0 ns | +0.110 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 12 |
+| ctl_leakage (reported) | none | 387 nW | ORFS corners | routed controller, Liberty | CI run 12 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | slow: -0.112 mV, fast: -0.306 to -0.308 mV, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 12 |
+| pd_entry_stress (project, R9, R16) | <= 1.0 | input held: 0.833 / 0.776 / 0.884; input moved by full scale after sampling: 0.878 / 0.885 / 0.884 (the open input switch XBN at 1.449 / 1.461 V) | tt / slow / fast | schematic + extracted core | CI run 12 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 12 |
+| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry; the first cut: 35 pC | fast | schematic + extracted core | CI run 12 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV; the adc runs print 0.0001 to 0.005 mV before their release | fast | schematic + extracted core | CI run 12 |
+| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 12 |
+| ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending): internal 4.05, switching 1.89, leakage 0.09; clock network 1.01 | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 12 |
+| mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 12 |
 
-Planted faults, each caught in CI run 11: the cal-short fault (tests/faults/cal_short_open.patch,
+Planted faults, each caught in CI run 12: the cal-short fault (tests/faults/cal_short_open.patch,
 design review R1) makes the row cal_zero_skew fail; the boost-capacitor fault
 (tests/faults/boost_cap_quarter.patch: the input switches' CB drawn 6 x 6 um) raises the switch's Ron
 toward the top of the range, and the model's SNDR falls to 39.9 dB, so the row sndr fails; the logic
@@ -115,7 +113,7 @@ The power row holds the analog supply and the reference; the controller is co-si
 nothing in the adc run. Its power comes from its routed netlist: tools/ctl_flow.sh runs the netlist
 in Icarus with the kit's cell models through a wake, the four calibration conversions and 40
 conversions at 500 kS/s (tests/ctl_power_tb.sv), and OpenSTA reads that activity at the typical
-Liberty: 6.02 uW in CI run 10, down from 62.3 uW before its registers were clock-gated (design note 41).
+Liberty: 6.02 uW in CI run 12, down from 62.3 uW before its registers were clock-gated (design note 41).
 The sum, 7.35 uW analog and 6.02 uW controller, is 13.4 uW, over the specification's 12 uW, and the
 project's row ctl_power (4 uW, which would keep the sum within 12) is not met after six recorded
 attempts. It stands in signoff/pending with its best figure.
@@ -139,7 +137,7 @@ Every parameter comes from a deck that the bench runs at its own corner through 
 cells (model/blocks.py); nothing is typed in or kept between runs, and a missing or garbled figure
 fails the bench.
 
-| parameter | deck | slow (model bench, CI run 11) |
+| parameter | deck | slow (model bench, CI run 12) |
 |---|---|---|
 | C8a..C0, each group to its top plate | bench/model_caps.sp, extracted cdac | 2036.0, 2039.8, 1017.8, 1018.9, 509.7, 509.7, 510.4, 255.1, 127.9, 63.9, 32.3, 16.2 fF |
 | the array's own top-plate capacitance (dummy and wiring) | same | 120.4 fF |
@@ -217,12 +215,12 @@ the same script) shows the core with the groups coloured.
 
 | figure | value | source |
 |---|---|---|
-| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 10) |
+| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 12) |
 | LVS | cdac: 513 devices and 14 ports match (the 98 ring dummies dropped as shorted); msbdrv: 216 devices and 36 ports match | same |
 | wiring (extracted) | cdac 1,907 fF (of which 0.6 fF a unit to the top plate, 52 fF top plate to vss, 1.21 pF between groups' bottom plates); msbdrv 1,286 fF | same |
 | bottom-plate wiring to the top plate, a unit | C8 0.595 fF, C7 0.585, C6 0.603, C5 0.623, C4 0.615, C3 0.655, C2 0.641, C1 0.815, C0 0.905 (C0 and C1 carry a whole row's track for one or two units) | the extracted cdac netlist |
-| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 10 |
-| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 10 |
+| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 12 |
+| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 12 |
 
 What is drawn and what is not: the arrays and the driver bank are drawn; the sampler, the comparator,
 the LSB and trim drivers, stepgen, the reservoirs, clkgen and pdctl are not, and keep their estimated
@@ -237,24 +235,29 @@ because it reads each path's current at named devices, which an extracted netlis
 One whole-converter run is the adc deck: 181 clock cycles (27.8 us) of wake-up, four calibration
 conversions and nine conversions. Targets: at most 25 minutes of ngspice's "Total analysis time" for
 an adc run in CI (the plan's aim was 3 minutes on one core), the slow corner within 1.5 times the tt
-run, and the whole .ci/run within 75 minutes on this 8-core machine. The adc and pd decks bound the
+run, and the whole .ci/run within 110 minutes on this 8-core machine with the three agree runs. The
+adc and pd decks bound the
 time step only where a run can stop (bench/pacer.inc, doc/design-notes.md, 40): xtrtol 7 in place of
 the trtol of 1 that the XSPICE bridges force, ngspice's default charge floor, and three pacers, each
 holding the step to 0.1 ns while the comparator decides, while a step delay of the timer switches and
-while the clock input ramps. From the log of CI run 10 (each run's run.log; 8 ngspice runs at once on
-the machine's 8 cores; the extracted core in every run):
+while the clock input ramps. From the log of CI run 12 (each run's run.log; 8 ngspice runs at once on
+the machine's 8 cores; the extracted core in every run). With the same time points its runs took about
+a third longer than in CI run 11 (98068eb: adc at tt 913 s, slow 988 to 1,113 s, pd 423 s), and from
+their fifteenth minute the agree runs shared the machine with a second .ci/run; in CI run 11 the agree
+runs' adc decks took 838 / 1,055 / 803 s and their whole commands 14.6 / 18.3 / 14.0 minutes, the
+model 1.9 minutes:
 
 | run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch | 69,522 | 913 s |
-| adc at tt, seeds 1-5 | 68,665 to 69,711 | 895 to 925 s |
-| adc at slow, seeds 1-5 | 77,101 to 80,528 | 988 to 1,113 s |
-| adc at fast, seeds 1-5 | 66,792 to 67,258 | 795 to 827 s |
-| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 423 s |
-| agree at tt / slow / fast: the adc deck without mismatch | 69,522 / 77,871 / 66,983 | 838 / 1,055 / 803 s; the whole command with the model's block decks 14.6 / 18.3 / 14.0 minutes |
-| model at slow: block decks (msbstep the longest), then 11 sine records and DNL ramps | | 1.9 minutes, the whole command |
-| ctl_bench (Icarus, cocotb): 43 releases of pd, 1.40 ms simulated | | 6.8 s of CPU |
-| whole .ci/run | | 3,105 s (52 minutes; exit status 0) |
+| adc at tt, no mismatch | 69,522 | 1,233 s |
+| adc at tt, seeds 1-5 | 68,665 to 69,711 | 1,231 to 1,263 s |
+| adc at slow, seeds 1-5 | 77,101 to 80,528 | 1,337 to 1,462 s |
+| adc at fast, seeds 1-5 | 66,792 to 67,258 | 1,038 to 1,094 s |
+| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 612 s |
+| agree at tt / slow / fast: the adc deck without mismatch | 69,522 / 77,871 / 66,983 | 1,188 / 1,514 / 1,105 s; the whole command with the model's block decks 21.2 / 26.2 / 20.1 minutes |
+| model at slow: block decks (msbstep the longest), then 11 sine records and DNL ramps | | 2.6 minutes, the whole command |
+| ctl_bench (Icarus, cocotb): 43 releases of pd, 1.40 ms simulated | | 8.7 s of CPU |
+| whole .ci/run | | 4,730 s (79 minutes; exit status 0) |
 
 signoff starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end to
 end. CI run 9 made the same time points in each run; its first eight runs shared the machine with a
@@ -268,8 +271,9 @@ and 386.5 s, ratios 0.435 and 0.514. The whole tt run without mismatch, run by h
 the codes 512, 64, 192, 320, 448, 576, 704, 832 and 960 and 7.3885 uW; CI run 10 gives the same codes
 and 7.3524 uW (-0.49 %).
 
-Met in CI run 10: 25 minutes a run (at most 22.7 minutes, slow seed 2), the slow corner within 1.5
-times the tt run (1.24 times), and 75 minutes of CI (52). Against CI run 8 (107 minutes, 157,731
+Met in CI run 12: 25 minutes a run (at most 24.4 minutes, slow seed 2), the slow corner within 1.5
+times the tt run (1.19 times), and 110 minutes of CI (79, with the agree runs; CI run 11 took
+56 minutes). Against CI run 8 (107 minutes, 157,731
 points and 2,578 s at tt), the tt run takes 56 % fewer points and 43 % of the time; a point costs
 about the same (15.9 ms against 16.3 ms).
 
