@@ -5,7 +5,7 @@ Findings of the review of the plan (R1 to R8), of the reviews of the later cuts 
 cases found by reading the plan and the specification after the first review. Severity is high where
 the fault breaks a row of the specification or a device rating, medium where it breaks a project row
 or costs margin that a corner can use up, and low where it only narrows a margin. Figures come from
-CI run 11 (``.ci/run`` on a clean clone, README) unless another run is named; "extracted" means the
+CI run 12 (``.ci/run`` on a clean clone, README) unless another run is named; "extracted" means the
 DAC arrays and the MSB driver bank as their extracted layout, every other block as its schematic.
 
 .. list-table::

@@ -11,7 +11,7 @@ SystemVerilog controller complete it.
 
 Figures below name their source (the Python model, the schematic, or the extracted layout of the DAC
 arrays and the MSB driver bank with every other block as its schematic) and the run that made them.
-CI run 11 is `.ci/run` on a clean clone, as the README gives it.
+CI run 12 is `.ci/run` on a clean clone, as the README gives it.
 
 ## Block diagram
 
@@ -88,21 +88,21 @@ mismatch seeds 1 to 5, typical at tt without mismatch.
 | resolution | | 10 | | bit | design | |
 | input range, differential | -1.0 | | +1.0 | V | design (vref 1.0 V) | |
 | sample rate | | 500 | | kS/s | design (6.5 MHz / 13) | |
-| release to first calibrated code | 10.3464 | 10.3466 | 10.3468 | us | extracted | CI run 11, adc |
-| offset before calibration | -2.5 | -0.5 | +5.5 | LSB | extracted | CI run 11, adc |
-| offset after calibration | -1 | 0 | 0 | LSB | extracted | CI run 11, adc |
-| DC code error after calibration, 8 inputs | 0 | 0 | 1 | LSB | extracted | CI run 11, adc |
-| SNDR at 248.9 kHz, -0.5 dBFS, slow | 60.04 | 60.54 | | dB | model | CI run 11, model |
-| ENOB, same | 9.68 | 9.76 | | bit | model | CI run 11, model |
-| DNL, mismatch draws at slow | | | 0.39 | LSB | model | CI run 11, model |
-| INL, mismatch draws at slow | | | 0.44 | LSB | model | CI run 11, model |
-| comparator noise (.noise estimate) | 0.165 | 0.224 | 0.284 | mV rms | schematic | CI run 11, comp_noise |
-| supply and reference power, analog | | 7.35 | | uW | extracted | CI run 11, adc (tt) |
-| controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 11, ctl_flow |
+| release to first calibrated code | 10.3464 | 10.3466 | 10.3468 | us | extracted | CI run 12, adc |
+| offset before calibration | -2.5 | -0.5 | +5.5 | LSB | extracted | CI run 12, adc |
+| offset after calibration | -1 | 0 | 0 | LSB | extracted | CI run 12, adc |
+| DC code error after calibration, 8 inputs | 0 | 0 | 1 | LSB | extracted | CI run 12, adc |
+| SNDR at 248.9 kHz, -0.5 dBFS, slow | 60.04 | 60.54 | | dB | model | CI run 12, model |
+| ENOB, same | 9.68 | 9.76 | | bit | model | CI run 12, model |
+| DNL, mismatch draws at slow | | | 0.39 | LSB | model | CI run 12, model |
+| INL, mismatch draws at slow | | | 0.44 | LSB | model | CI run 12, model |
+| comparator noise (.noise estimate) | 0.165 | 0.224 | 0.284 | mV rms | schematic | CI run 12, comp_noise |
+| supply and reference power, analog | | 7.35 | | uW | extracted | CI run 12, adc (tt) |
+| controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 12, ctl_flow |
 | total power | | 13.4 | | uW | sum of the two above | |
-| power-down current, analog | | | 126.3 | nA | extracted | CI run 11, pd (fast) |
-| controller leakage | | | 387 | nW | Liberty | CI run 11, ctl_flow |
-| MSB switching energy, step-wise / direct | | 0.555 | | | extracted | CI run 11, dac_energy (tt) |
+| power-down current, analog | | | 126.3 | nA | extracted | CI run 12, pd (fast) |
+| controller leakage | | | 387 | nW | Liberty | CI run 12, ctl_flow |
+| MSB switching energy, step-wise / direct | | 0.555 | | | extracted | CI run 12, dac_energy (tt) |
 
 The power-down current is measured at the fast corner only (85 C, 1.32 V, where it is largest), and
 the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten capacitor
