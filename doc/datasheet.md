@@ -4,7 +4,7 @@ nowsar converts a differential input of up to +-1.0 V about a 0.6 V common mode 
 at 500 kS/s. It is meant for the diagnostic monitor of an optical-link transceiver, where it spends
 most of its time powered down: on release it wakes, calibrates its own comparator offset with four
 conversions of its shorted inputs, and gives its first calibrated code about 10.35 us later. The
-input is sampled on the top plates of a differential capacitive DAC; the three MSBs are charged
+input is sampled on the top plates of a differential capacitive DAC, whose three MSBs are charged
 step-wise through two reservoirs at one and two thirds of the reference, so the reference delivers
 about half the energy that direct switching would take. A StrongARM comparator and a clock-gated
 SystemVerilog controller complete it.
@@ -31,9 +31,9 @@ CI run 12 is `.ci/run` on a clean clone, as the README gives it.
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | analog and logic supply |
 | vss | supply | 0 V | ground |
-| vref | input | 1.0 V, source of 50 ohm or less | reference; full scale is 2 vref differential |
+| vref | input | 1.0 V, source of 50 ohm or less | reference, full scale is 2 vref differential |
 | inp, inn | input | 0.1 to 1.1 V each, 0.6 V common mode | differential input, sampled on about 8 pF a side (source 1 kohm in the benches) |
-| clk | input | 0 to vdd, 6.5 MHz | conversion clock, 13 cycles a conversion; both edges used |
+| clk | input | 0 to vdd, 6.5 MHz | conversion clock, 13 cycles a conversion, both edges used |
 | pd | input | 0 to vdd | power-down, active high, asynchronous |
 | code[9:0] | output | 0 to vdd | calibrated code, offset binary (code 512 is 0 to +1 LSB) |
 | valid | output | 0 to vdd | high while code holds a calibrated result |
@@ -66,9 +66,9 @@ belong to the controller:
 |---|---|
 | f12 of the conversion before | sampling instant (trk and cal fall), comparator enabled |
 | r0 to r9 | comparator strobes for b9 to b0 |
-| f0 to f8 | decision b(9-k) registered at f(k); it sets dac_p[8-k] or dac_n[8-k] |
+| f0 to f8 | decision b(9-k) registered at f(k), setting dac_p[8-k] or dac_n[8-k] |
 | f0, f1, f2 | the MSB pair that the decision names steps through R2 and R1 (or R1 and R2) to its rail until the next rising edge |
-| f9 | b0 registered, raw code taken, calibrated code and valid updated; DAC back to the sampling state, tracking starts |
+| f9 | b0 registered, raw code taken, calibrated code and valid updated, DAC back to the sampling state, tracking starts |
 | f11 | in a calibration conversion only, the input switches open and topp is shorted to topn until f12 |
 
 The comparator's output must hold from its decision (within 40 ns of a rising edge) to the next
@@ -80,7 +80,7 @@ through the low clock phase.
 ## Electrical characteristics
 
 Over vdd 1.08 to 1.32 V and -40 to 85 C: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives),
-fast (ff, 1.32 V, 85 C, bcs passives); min and max over the corners and the comparator and DAC
+fast (ff, 1.32 V, 85 C, bcs passives). Min and max are over the corners and the comparator and DAC
 mismatch seeds 1 to 5, typical at tt without mismatch.
 
 | parameter | min | typ | max | unit | source | run |
@@ -106,7 +106,7 @@ mismatch seeds 1 to 5, typical at tt without mismatch.
 
 The power-down current is measured at the fast corner only (85 C, 1.32 V, where it is largest), and
 the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten capacitor
-mismatch draws from the unit sigma measured in the same run (0.330 %); the model agrees with the
+mismatch draws from the unit sigma measured in the same run (0.330 %). The model agrees with the
 transistors' codes at every corner (0 LSB over the 8 DC inputs).
 
 ![Spectrum near Nyquist, model at slow](spectrum.png)
@@ -117,11 +117,11 @@ transistors' codes at every corner (0 LSB over the 8 DC inputs).
 
 ![Power by block at tt](power.png)
 
-The analog shares come from the block benches at tt (comparator: its energy a decision from
-comp_offset, ten decisions a conversion; sampler: the sampler bench; MSB halves: dac_energy's
-step-wise energy over its eight conversions); the rest of the adc bench's total is the LSB and trim
-drivers, the step timer, the clock input and leakage. The controller's figure comes from a gate-level
-run of its routed netlist.
+The analog shares come from the block benches at tt. The comparator's is its energy a decision
+(comp_offset) times ten decisions a conversion, the sampler's comes from the sampler bench, and the
+MSB halves' from dac_energy's step-wise energy over its eight conversions. The rest of the adc bench's
+total is the LSB and trim drivers, the step timer, the clock input and leakage. The controller's
+figure comes from a gate-level run of its routed netlist.
 
 One wake-measure-sleep event (release, wake, four calibration conversions, one code, power-down
 entry) takes 146.7 pJ: the converting power of analog and controller over the 10.35 us to the first
@@ -138,7 +138,7 @@ corner. The average power is then:
 ## Layout
 
 The DAC unit array (32 x 16 sites of 3 x 3 um cap_cmim in common centroid, one a side) and the MSB driver
-bank are drawn and pass the kit's DRC and LVS; the other blocks are schematics.
+bank are drawn and pass the kit's DRC and LVS. The other blocks are schematics.
 
 ![Drawn core](layout.png)
 
