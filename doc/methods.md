@@ -45,37 +45,38 @@ for a comment beside the code. Design failures, with their causes and fixes, are
 ### netlist/sampler.sp
 - In power-down (trk = cal = 0, clr = 1) trkb is high, so of the input inverters only trkb's 0.3 um
   NMOS leaks.
-- Top-plate clear: 3 kohm at ss, -40 C, so 7.2 pF is at 0 within one clock cycle, before the bottom
-  plates fall. An lv clear would droop a held plate by 0.4 mV in 1.5 us at ff, 85 C.
+- The top-plate clear is 3 kohm at ss, -40 C, so 7.2 pF is at 0 within one clock cycle, before the
+  bottom plates fall. An lv clear would droop a held plate by 0.4 mV in 1.5 us at ff, 85 C.
 - At trk's fall trkb rises first and holds enp at 0 while ens falls one gate later. The controller
   raises cal only while trk = 1 (at f11), and cal and trk leave two flops of the routed controller.
 - In power-down (trk = cal = 0, clr = 1) calx is high with both NMOS off and ens is low with its series
   PMOS off, so the latch adds little leakage.
 
 ### netlist/comparator.sp
-- Input pair: 2.6 uA (ss), 5.3 uA (tt) and 8.3 uA (ff) a device at the integration operating point,
-  0.6 to 2.1 uA/um, moderate inversion (gm/ID 33, 23 and 19). Area 0.8 um^2 gives 4.4 mV sigma of
-  Vth a device (kit: 3.9 mV*um), 6 mV for the pair. Input capacitance 4.8 fF while integrating.
-- Integration capacitor: one 3 x 3 um cap_cmim a side, 14 fF. Each fF costs 2*vdd^2 = 2.9 fJ a
+- The input pair carries 2.6 uA (ss), 5.3 uA (tt) and 8.3 uA (ff) a device at the integration operating
+  point, 0.6 to 2.1 uA/um, moderate inversion (gm/ID 33, 23 and 19). Area 0.8 um^2 gives 4.4 mV sigma
+  of Vth a device (kit: 3.9 mV*um), 6 mV for the pair. Input capacitance 4.8 fF while integrating.
+- The integration capacitor is one 3 x 3 um cap_cmim a side, 14 fF. Each fF costs 2*vdd^2 = 2.9 fJ a
   decision at tt.
 - Measured on the schematic (bench/comp_noise.sp, bench/comp_offset.sp): noise 0.16 to 0.28 mV rms
   (.noise estimate, ss to ff), offset sigma about 5 mV, decision 2.6 ns (ff) to 13 ns (ss, -40 C,
   0.54 V common mode) at 1 mV from the flip point, 91 fJ a decision from vdd at tt plus 3.9 fJ for the
   clock input (2.7 fF), and 8.4 nA from vdd with the clock held low at ff, 85 C, 1.32 V. The input
   capacitance (4.5 fF in reset, 10 fF after the decision) stays in the netlist.
-- No static current: in reset the tail is off, and after a decision every path from vdd to vss has a
-  device off.
+- There is no static current. In reset the tail is off, and after a decision every path from vdd to vss
+  has a device off.
 - Energy is C*vdd^2 of the nodes that swing (dp, dn, one of xp and xn, the buffers and the latch),
   whatever the current. The tail sets only the speed and the input pair's gm/ID.
-- Tail: 27 uA/um at ss and 69 uA/um at ff in saturation (gm/ID tables). Latch NMOS threshold 0.46 V
-  at tt. Input pair Cgg about 1.6 fF/um from the tables, 4.5 fF measured at the gate.
-- The integration capacitor is 12.6 fF at the bcs corner. The 28 fF on the node is ID*T/dV from comp_noise,
-  and the noise estimate takes gamma = 0.75. What is left of the 0.6 mV target is for the latch's own
-  noise, which the estimate leaves out.
+- The tail carries 27 uA/um at ss and 69 uA/um at ff in saturation (gm/ID tables). Latch NMOS threshold
+  0.46 V at tt. Input pair Cgg about 1.6 fF/um from the tables, 4.5 fF measured at the gate.
+- The integration capacitor is 12.6 fF at the bcs corner. The 28 fF on the node is ID*T/dV from
+  comp_noise, and the noise estimate takes gamma = 0.75. What is left of the 0.6 mV target is for the
+  latch's own noise, which the estimate leaves out.
 
 ### netlist/pdctl.sp
-- Rail discharge XMD: 10 ns (fast) to 30 ns (slow) to the sense threshold. A wider device would only
-  speed the entry, which waits on nothing but this. Off leakage tens of pA at ff, 85 C.
+- The rail discharge XMD takes vddl to the sense threshold in 10 ns (fast) to 30 ns (slow). A wider
+  device would only speed the entry, which waits on nothing but this. Its off leakage is tens of pA at
+  ff, 85 C.
 - The 2 pF decoupling lets the switching logic and the comparator draw their edge current from the
   cut rail, not through the header.
 - The second cut's order, in full. wake is the controller's, 0 in power-down and set to 0 at once by
@@ -106,21 +107,21 @@ for a comment beside the code. Design failures, with their causes and fixes, are
   a single unit and cannot be centred, so its mirror site holds the spare unit (512 - 511), tied to vss.
 - Dispersed, interleaved groups. The 256 mirrored pairs are numbered m = 0 to 255, and m's bits are
   dealt to the site's coordinates finest first (bit 0 to x bit 0, bit 1 to y bit 0, bit 2 to x bit 1,
-  and so on). A group is the set of m with the same number of trailing ones (C8: m even, 128 pairs;
-  C7: m ending in 01, 64 pairs; up to C1: m = 127; C0 and the spare: m = 255). Each group is then a
-  regular sub-lattice over the whole array, so second-order gradients and local defects fall on every
-  group in proportion. The halves A and B of one MSB are split by the next bit of m, so they alternate
-  row by row (C8, C6) or every second column (C7) and share one centroid.
+  and so on). A group is the set of m with the same number of trailing ones. C8 takes the even m (128
+  pairs), C7 the m ending in 01 (64 pairs), and so on up to C1 (m = 127). C0 and the spare take
+  m = 255. Each group is then a regular sub-lattice over the whole array, so second-order gradients and
+  local defects fall on every group in proportion. The halves A and B of one MSB are split by the next
+  bit of m, so they alternate row by row (C8, C6) or every second column (C7) and share one centroid.
 - The dummy ring gives every active unit the same neighbours in Metal5, MIM and TopMetal1 (etch and
   CMP loading). Both plates are on vss, and LVS drops them as shorted devices.
-- Top plate: one TopMetal1 sheet over the active array joins every unit's Vmim. Its edge lies 0.2 um
-  inside the outer units' MIM (0.46 um beyond their Vmim, 0.42 um asked) and more than 1.64 um
-  (TopMetal1 space) from the ring's TopMetal1, which ties the dummies' top plates to vss through
-  TopVia1. The sheet leaves the ring on the right through two ring sites left without MIM, as the
-  port top, and carries Cd there.
-- Bottom plates: each unit's Metal5 plate drops through two Via4 at its left margin to a Metal4 stub of
+- One TopMetal1 sheet over the active array forms the top plate and joins every unit's Vmim. Its edge
+  lies 0.2 um inside the outer units' MIM (0.46 um beyond their Vmim, 0.42 um asked) and more than
+  1.64 um (TopMetal1 space) from the ring's TopMetal1, which ties the dummies' top plates to vss through
+  TopVia1. The sheet leaves the ring on the right through two ring sites left without MIM, as the port
+  top, and carries Cd there.
+- Each unit's Metal5 bottom plate drops through two Via4 at its left margin to a Metal4 stub of
   the same length for every unit, which crosses the row's Metal3 tracks (one per group present in that
-  row, at 0.7 um pitch since design note 34; the docstring still said 0.42 um) and lands by Via3 on
+  row, at 0.7 um pitch since design note 34, up from 0.42 um) and lands by Via3 on
   its group's track. The tracks run the full row to Metal4 collector buses left of the ring, one a
   net, which end in the ports at the bottom. The stubs and tracks lie under the Metal5 plates, which
   shield them from the top plate, so the routing capacitance to the top plate is alike per unit (the
@@ -137,17 +138,17 @@ for a comment beside the code. Design failures, with their causes and fixes, are
   n1) are short Metal1 bridges between neighbouring devices, and sources on vdd or vss run straight out
   in Metal1 to the row's tap strip. Gates are contacted beside the device (poly jog) on the channel
   side, so gate, source and drain stubs rise on three columns 0.51 um apart.
-- Mirror symmetry: in every band the A output stage and its reservoir switches sit at the left end and
+- In every band the A output stage and its reservoir switches sit at the left end, and
   the B stage at the right end, mirrored about the cell's centre line. The A and B outputs share one
   1 um Metal3 track that leaves at the left and right edges, so the wires to the two arrays are mirror
   images (the extracted loads of a pair's two outputs agree within 1.5 %). The band of pair xKn is the
   band of xKp mirrored, so every left-edge output comes from a band's left half (bKap, bKbp) and every
   right-edge output from a right half (bKan, bKbn).
-- Wells: one NWell per row half on vdd, and the three go-path inverters' PMOS (on vddl, whose bulk is
-  vddl) in their own NWell in the middle, 1.8 um clear of the vdd wells (NW.b1). NWell ties are a strip
+- Each row half has one NWell on vdd. The three go-path inverters' PMOS (on vddl, whose bulk is vddl)
+  sit in their own NWell in the middle, 1.8 um clear of the vdd wells (NW.b1). NWell ties are a strip
   along the top of each PMOS row and substrate ties a strip along the bottom of each NMOS row, so every
   diffusion is within 13 um of a tie (LU.a and LU.b ask for 20 um).
-- Metal: Metal1 inside a device row, Metal2 for the PMOS stubs and the band's vdd and vss rails (over
+- Metal1 is used inside a device row, Metal2 for the PMOS stubs and the band's vdd and vss rails (over
   the tie strips), Metal3 for the channel tracks and the outputs, Metal4 for the NMOS stubs and the
   straps that carry the rails and the inputs across the bands (ports at the top and bottom edges).
   Tracks run from their strap to their farthest stub only, and the two tracks on each side of the
@@ -318,9 +319,11 @@ for a comment beside the code. Design failures, with their causes and fixes, are
 - The comparator stand-in sets every raw code. Conversions 1 to 4 after each release take the four
   codes of a calibration case (ties of +-0.5 and +-1.5, saturation at +-31, +-31.5 and +-32). The
   later ones take 0, 1023, 512, 31, 992 and random codes.
-- Checks: every output bit 1 ns after every edge of the free-running clock and 1 ns before the next;
-  the offset register against the case file and against the bench's own floor of a real quotient;
-  ten strobes in every conversion; all outputs in their power-down state 0.5 ns after every change of pd.
+- The bench checks:
+  - every output bit 1 ns after every edge of the free-running clock and 1 ns before the next
+  - the offset register against the case file and against the bench's own floor of a real quotient
+  - ten strobes in every conversion
+  - all outputs in their power-down state 0.5 ns after every change of pd
 - Sequence: pd high for 2 to 12 half periods, with the clock gated off in every other case as
   clkgen does, then released at a random point of a half period. After four calibrations and nine
   conversions pd rises at a random point of the next conversion, so the next case must calibrate
@@ -329,10 +332,13 @@ for a comment beside the code. Design failures, with their causes and fixes, are
 ### tests/ctl_reset_tb.sv (sequence)
 - All 56 output bits (the bench ports included) are looked at on every change and at each step,
   from the first assertion of pd on. Each bit that is ever x or z counts once (unknown_outputs).
-- Steps: all inputs x from time 0, not judged; pd from x to 1 with clk and cmp x; pd = 1 with clk
-  and cmp taking 0, 1, x and z at random times (200 steps); clk stopped at 0 and pd released, three
-  cycles with no edge; 200 cycles at 6.5 MHz with random cmp; pd again mid-conversion with clk and
-  cmp x, 50 random steps, then release and run again.
+- The steps are:
+  - all inputs x from time 0, not judged
+  - pd from x to 1 with clk and cmp x
+  - pd = 1 with clk and cmp taking 0, 1, x and z at random times (200 steps)
+  - clk stopped at 0 and pd released, three cycles with no edge
+  - 200 cycles at 6.5 MHz with random cmp
+  - pd again mid-conversion with clk and cmp x, 50 random steps, then release and run again
 
 ### tools/msb_figures.py
 - A half at rest carries a standing leakage of a few nA through an off switch at 85 C. The window's
