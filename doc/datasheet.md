@@ -11,7 +11,8 @@ SystemVerilog controller complete it.
 
 Figures below name their source (the Python model, the schematic, or the extracted layout of the DAC
 arrays and the MSB driver bank with every other block as its schematic) and the run that made them.
-CI run 12 is `.ci/run` on a clean clone, as the README gives it.
+CI run 12 is `.ci/run` on a clean clone, as the README gives it. The plots are made by `make plots`
+from the run folders of CI run 13, on the same design, which gave the same figures.
 
 ## Block diagram
 
