@@ -84,7 +84,7 @@ took 4,730 s (79 minutes) and ended with exit status 0. The two sign-off runs ga
   6.02 uW against the project's 4 uW) stands in signoff/pending. The three planted faults are caught.
 - signoff/dac.toml gave SIGNOFF PASS.
 
-Every figure that CI run 10 (fb93716) gave is the same in CI run 12. The seeds of the converter rows
+Every figure that CI run 10 (fb93716) gave is the same in CI run 12. The comments and documents were then rewritten without a change to any device, value or node, and CI run 13 (a clean clone of 2e2cb83, 4,762 s, exit status 0, 22 of 23 rows, faults caught, its first 20 minutes beside CI run 12) gave every figure of CI run 12 again The results below name CI run 12. The seeds of the converter rows
 are the mismatch samples 1 to 5 (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
