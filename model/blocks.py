@@ -13,7 +13,8 @@ import nowsar_model as model  # noqa: E402
 from adc_figures import FigureError, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# "name = value", and ngspice's measures with their window after it
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+from=.*)?\s*$")
 FAILED = re.compile(r"^\s*(error|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|"
                     r".*doAnalyses|.*measure .* failed|.*unable to open|.*mismatched xspice)",
                     re.IGNORECASE)

@@ -2,7 +2,6 @@
 """The datasheet's plots and its event energy, from the run folders of a sign-off run."""
 import argparse
 import json
-import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -16,11 +15,11 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
+import bench  # noqa: E402
 import nowsar_model as model  # noqa: E402
+from blocks import FIGURE  # noqa: E402
 from adc_figures import FigureError, read_wrdata  # noqa: E402
 
-# "name = value", and ngspice's measures with their window after it
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+from=.*)?\s*$")
 SIZE = (6.4, 3.6)
 DPI = 100
 EVENT_RATES = (1, 3, 10)          # wake-measure-sleep events a millisecond
@@ -221,8 +220,8 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         params = model_params(run_folder(args.spec, "model", "slow"))
-        settings = (4096, 2039, -0.5, 1, 0.6)
-        seeds = range(1, 11)
+        settings = (bench.SAMPLES, bench.CYCLES, bench.AMPLITUDE_DBFS, bench.NOISE_SEED, bench.VCM)
+        seeds = bench.MISMATCH_SEEDS
         sndr, seed = plot_spectrum(params, settings, seeds, args.out / "spectrum.png")
         print(f"spectrum.png: model at slow, worst SNDR {sndr:.3f} dB (draw {seed})")
         seed, dnl, inl = plot_dnl_inl(params, seeds, args.out / "dnl_inl.png")
