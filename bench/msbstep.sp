@@ -53,36 +53,36 @@ vrl vrefl 0 {vref}
 xsmp inp inn topp topn trk 0 clr vdd 0 sampler
 xpdc wake wke wkl clr dpd dpdb vddl vdd 0 pdctl
 xres r1 r2 wke wkl vref vdd 0 reservoir
-xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
+xstp step trk ga1 ga2 nf vddl 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 
 * PAIR DRIVERS
 * Use the schematic msbpair, because an extracted netlist renumbers the devices read below
 * (design note 30).
-xm8p b8ap b8bn dp8 mp8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
-xm8n b8an b8bp dn8 mn8 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
-xm7p b7ap b7bn dp7 mp7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
-xm7n b7an b7bp dn7 mn7 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
-xm6p b6ap b6bn dp6 mp6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
-xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
+xm8p b8ap b8bn dp8 mp8 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
+xm8n b8an b8bp dn8 mn8 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=4
+xm7p b7ap b7bn dp7 mp7 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
+xm7n b7an b7bp dn7 mn7 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=2
+xm6p b6ap b6bn dp6 mp6 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
+xm6n b6an b6bp dn6 mn6 ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbpair k=1
 
 * PATH CURRENTS
-* both devices of each path, at the rail and at the half
+* both ends of each path (one device on the reservoir paths), at the rail and at the half
 * PSP's ids is a magnitude, and sdint gives the sign of vds.
 .save v(step) v(trk) v(r1) v(r2)
-+ @n.xm8p.xpa1.nsg13_lv_pmos[ids] @n.xm8p.xpa1.nsg13_lv_pmos[sdint] @n.xm8p.xpa2.nsg13_lv_pmos[ids] @n.xm8p.xpa2.nsg13_lv_pmos[sdint] @n.xm8p.xna1.nsg13_lv_nmos[ids] @n.xm8p.xna1.nsg13_lv_nmos[sdint] @n.xm8p.xna2.nsg13_lv_nmos[ids] @n.xm8p.xna2.nsg13_lv_nmos[sdint] @n.xm8p.xna4.nsg13_lv_nmos[ids] @n.xm8p.xna4.nsg13_lv_nmos[sdint] @n.xm8p.xna3.nsg13_lv_nmos[ids] @n.xm8p.xna3.nsg13_lv_nmos[sdint] @n.xm8p.xpa4.nsg13_lv_pmos[ids] @n.xm8p.xpa4.nsg13_lv_pmos[sdint] @n.xm8p.xpa3.nsg13_lv_pmos[ids] @n.xm8p.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm8p.xpb1.nsg13_lv_pmos[ids] @n.xm8p.xpb1.nsg13_lv_pmos[sdint] @n.xm8p.xpb2.nsg13_lv_pmos[ids] @n.xm8p.xpb2.nsg13_lv_pmos[sdint] @n.xm8p.xnb1.nsg13_lv_nmos[ids] @n.xm8p.xnb1.nsg13_lv_nmos[sdint] @n.xm8p.xnb2.nsg13_lv_nmos[ids] @n.xm8p.xnb2.nsg13_lv_nmos[sdint] @n.xm8p.xnb4.nsg13_lv_nmos[ids] @n.xm8p.xnb4.nsg13_lv_nmos[sdint] @n.xm8p.xnb3.nsg13_lv_nmos[ids] @n.xm8p.xnb3.nsg13_lv_nmos[sdint] @n.xm8p.xpb4.nsg13_lv_pmos[ids] @n.xm8p.xpb4.nsg13_lv_pmos[sdint] @n.xm8p.xpb3.nsg13_lv_pmos[ids] @n.xm8p.xpb3.nsg13_lv_pmos[sdint]
-+ @n.xm8n.xpa1.nsg13_lv_pmos[ids] @n.xm8n.xpa1.nsg13_lv_pmos[sdint] @n.xm8n.xpa2.nsg13_lv_pmos[ids] @n.xm8n.xpa2.nsg13_lv_pmos[sdint] @n.xm8n.xna1.nsg13_lv_nmos[ids] @n.xm8n.xna1.nsg13_lv_nmos[sdint] @n.xm8n.xna2.nsg13_lv_nmos[ids] @n.xm8n.xna2.nsg13_lv_nmos[sdint] @n.xm8n.xna4.nsg13_lv_nmos[ids] @n.xm8n.xna4.nsg13_lv_nmos[sdint] @n.xm8n.xna3.nsg13_lv_nmos[ids] @n.xm8n.xna3.nsg13_lv_nmos[sdint] @n.xm8n.xpa4.nsg13_lv_pmos[ids] @n.xm8n.xpa4.nsg13_lv_pmos[sdint] @n.xm8n.xpa3.nsg13_lv_pmos[ids] @n.xm8n.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm8n.xpb1.nsg13_lv_pmos[ids] @n.xm8n.xpb1.nsg13_lv_pmos[sdint] @n.xm8n.xpb2.nsg13_lv_pmos[ids] @n.xm8n.xpb2.nsg13_lv_pmos[sdint] @n.xm8n.xnb1.nsg13_lv_nmos[ids] @n.xm8n.xnb1.nsg13_lv_nmos[sdint] @n.xm8n.xnb2.nsg13_lv_nmos[ids] @n.xm8n.xnb2.nsg13_lv_nmos[sdint] @n.xm8n.xnb4.nsg13_lv_nmos[ids] @n.xm8n.xnb4.nsg13_lv_nmos[sdint] @n.xm8n.xnb3.nsg13_lv_nmos[ids] @n.xm8n.xnb3.nsg13_lv_nmos[sdint] @n.xm8n.xpb4.nsg13_lv_pmos[ids] @n.xm8n.xpb4.nsg13_lv_pmos[sdint] @n.xm8n.xpb3.nsg13_lv_pmos[ids] @n.xm8n.xpb3.nsg13_lv_pmos[sdint]
-+ @n.xm7p.xpa1.nsg13_lv_pmos[ids] @n.xm7p.xpa1.nsg13_lv_pmos[sdint] @n.xm7p.xpa2.nsg13_lv_pmos[ids] @n.xm7p.xpa2.nsg13_lv_pmos[sdint] @n.xm7p.xna1.nsg13_lv_nmos[ids] @n.xm7p.xna1.nsg13_lv_nmos[sdint] @n.xm7p.xna2.nsg13_lv_nmos[ids] @n.xm7p.xna2.nsg13_lv_nmos[sdint] @n.xm7p.xna4.nsg13_lv_nmos[ids] @n.xm7p.xna4.nsg13_lv_nmos[sdint] @n.xm7p.xna3.nsg13_lv_nmos[ids] @n.xm7p.xna3.nsg13_lv_nmos[sdint] @n.xm7p.xpa4.nsg13_lv_pmos[ids] @n.xm7p.xpa4.nsg13_lv_pmos[sdint] @n.xm7p.xpa3.nsg13_lv_pmos[ids] @n.xm7p.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm7p.xpb1.nsg13_lv_pmos[ids] @n.xm7p.xpb1.nsg13_lv_pmos[sdint] @n.xm7p.xpb2.nsg13_lv_pmos[ids] @n.xm7p.xpb2.nsg13_lv_pmos[sdint] @n.xm7p.xnb1.nsg13_lv_nmos[ids] @n.xm7p.xnb1.nsg13_lv_nmos[sdint] @n.xm7p.xnb2.nsg13_lv_nmos[ids] @n.xm7p.xnb2.nsg13_lv_nmos[sdint] @n.xm7p.xnb4.nsg13_lv_nmos[ids] @n.xm7p.xnb4.nsg13_lv_nmos[sdint] @n.xm7p.xnb3.nsg13_lv_nmos[ids] @n.xm7p.xnb3.nsg13_lv_nmos[sdint] @n.xm7p.xpb4.nsg13_lv_pmos[ids] @n.xm7p.xpb4.nsg13_lv_pmos[sdint] @n.xm7p.xpb3.nsg13_lv_pmos[ids] @n.xm7p.xpb3.nsg13_lv_pmos[sdint]
-+ @n.xm7n.xpa1.nsg13_lv_pmos[ids] @n.xm7n.xpa1.nsg13_lv_pmos[sdint] @n.xm7n.xpa2.nsg13_lv_pmos[ids] @n.xm7n.xpa2.nsg13_lv_pmos[sdint] @n.xm7n.xna1.nsg13_lv_nmos[ids] @n.xm7n.xna1.nsg13_lv_nmos[sdint] @n.xm7n.xna2.nsg13_lv_nmos[ids] @n.xm7n.xna2.nsg13_lv_nmos[sdint] @n.xm7n.xna4.nsg13_lv_nmos[ids] @n.xm7n.xna4.nsg13_lv_nmos[sdint] @n.xm7n.xna3.nsg13_lv_nmos[ids] @n.xm7n.xna3.nsg13_lv_nmos[sdint] @n.xm7n.xpa4.nsg13_lv_pmos[ids] @n.xm7n.xpa4.nsg13_lv_pmos[sdint] @n.xm7n.xpa3.nsg13_lv_pmos[ids] @n.xm7n.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm7n.xpb1.nsg13_lv_pmos[ids] @n.xm7n.xpb1.nsg13_lv_pmos[sdint] @n.xm7n.xpb2.nsg13_lv_pmos[ids] @n.xm7n.xpb2.nsg13_lv_pmos[sdint] @n.xm7n.xnb1.nsg13_lv_nmos[ids] @n.xm7n.xnb1.nsg13_lv_nmos[sdint] @n.xm7n.xnb2.nsg13_lv_nmos[ids] @n.xm7n.xnb2.nsg13_lv_nmos[sdint] @n.xm7n.xnb4.nsg13_lv_nmos[ids] @n.xm7n.xnb4.nsg13_lv_nmos[sdint] @n.xm7n.xnb3.nsg13_lv_nmos[ids] @n.xm7n.xnb3.nsg13_lv_nmos[sdint] @n.xm7n.xpb4.nsg13_lv_pmos[ids] @n.xm7n.xpb4.nsg13_lv_pmos[sdint] @n.xm7n.xpb3.nsg13_lv_pmos[ids] @n.xm7n.xpb3.nsg13_lv_pmos[sdint]
-+ @n.xm6p.xpa1.nsg13_lv_pmos[ids] @n.xm6p.xpa1.nsg13_lv_pmos[sdint] @n.xm6p.xpa2.nsg13_lv_pmos[ids] @n.xm6p.xpa2.nsg13_lv_pmos[sdint] @n.xm6p.xna1.nsg13_lv_nmos[ids] @n.xm6p.xna1.nsg13_lv_nmos[sdint] @n.xm6p.xna2.nsg13_lv_nmos[ids] @n.xm6p.xna2.nsg13_lv_nmos[sdint] @n.xm6p.xna4.nsg13_lv_nmos[ids] @n.xm6p.xna4.nsg13_lv_nmos[sdint] @n.xm6p.xna3.nsg13_lv_nmos[ids] @n.xm6p.xna3.nsg13_lv_nmos[sdint] @n.xm6p.xpa4.nsg13_lv_pmos[ids] @n.xm6p.xpa4.nsg13_lv_pmos[sdint] @n.xm6p.xpa3.nsg13_lv_pmos[ids] @n.xm6p.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm6p.xpb1.nsg13_lv_pmos[ids] @n.xm6p.xpb1.nsg13_lv_pmos[sdint] @n.xm6p.xpb2.nsg13_lv_pmos[ids] @n.xm6p.xpb2.nsg13_lv_pmos[sdint] @n.xm6p.xnb1.nsg13_lv_nmos[ids] @n.xm6p.xnb1.nsg13_lv_nmos[sdint] @n.xm6p.xnb2.nsg13_lv_nmos[ids] @n.xm6p.xnb2.nsg13_lv_nmos[sdint] @n.xm6p.xnb4.nsg13_lv_nmos[ids] @n.xm6p.xnb4.nsg13_lv_nmos[sdint] @n.xm6p.xnb3.nsg13_lv_nmos[ids] @n.xm6p.xnb3.nsg13_lv_nmos[sdint] @n.xm6p.xpb4.nsg13_lv_pmos[ids] @n.xm6p.xpb4.nsg13_lv_pmos[sdint] @n.xm6p.xpb3.nsg13_lv_pmos[ids] @n.xm6p.xpb3.nsg13_lv_pmos[sdint]
-+ @n.xm6n.xpa1.nsg13_lv_pmos[ids] @n.xm6n.xpa1.nsg13_lv_pmos[sdint] @n.xm6n.xpa2.nsg13_lv_pmos[ids] @n.xm6n.xpa2.nsg13_lv_pmos[sdint] @n.xm6n.xna1.nsg13_lv_nmos[ids] @n.xm6n.xna1.nsg13_lv_nmos[sdint] @n.xm6n.xna2.nsg13_lv_nmos[ids] @n.xm6n.xna2.nsg13_lv_nmos[sdint] @n.xm6n.xna4.nsg13_lv_nmos[ids] @n.xm6n.xna4.nsg13_lv_nmos[sdint] @n.xm6n.xna3.nsg13_lv_nmos[ids] @n.xm6n.xna3.nsg13_lv_nmos[sdint] @n.xm6n.xpa4.nsg13_lv_pmos[ids] @n.xm6n.xpa4.nsg13_lv_pmos[sdint] @n.xm6n.xpa3.nsg13_lv_pmos[ids] @n.xm6n.xpa3.nsg13_lv_pmos[sdint]
-+ @n.xm6n.xpb1.nsg13_lv_pmos[ids] @n.xm6n.xpb1.nsg13_lv_pmos[sdint] @n.xm6n.xpb2.nsg13_lv_pmos[ids] @n.xm6n.xpb2.nsg13_lv_pmos[sdint] @n.xm6n.xnb1.nsg13_lv_nmos[ids] @n.xm6n.xnb1.nsg13_lv_nmos[sdint] @n.xm6n.xnb2.nsg13_lv_nmos[ids] @n.xm6n.xnb2.nsg13_lv_nmos[sdint] @n.xm6n.xnb4.nsg13_lv_nmos[ids] @n.xm6n.xnb4.nsg13_lv_nmos[sdint] @n.xm6n.xnb3.nsg13_lv_nmos[ids] @n.xm6n.xnb3.nsg13_lv_nmos[sdint] @n.xm6n.xpb4.nsg13_lv_pmos[ids] @n.xm6n.xpb4.nsg13_lv_pmos[sdint] @n.xm6n.xpb3.nsg13_lv_pmos[ids] @n.xm6n.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm8p.xpa1.nsg13_lv_pmos[ids] @n.xm8p.xpa1.nsg13_lv_pmos[sdint] @n.xm8p.xpa2.nsg13_lv_pmos[ids] @n.xm8p.xpa2.nsg13_lv_pmos[sdint] @n.xm8p.xna1.nsg13_lv_nmos[ids] @n.xm8p.xna1.nsg13_lv_nmos[sdint] @n.xm8p.xna2.nsg13_lv_nmos[ids] @n.xm8p.xna2.nsg13_lv_nmos[sdint] @n.xm8p.xna3.nsg13_lv_nmos[ids] @n.xm8p.xna3.nsg13_lv_nmos[sdint] @n.xm8p.xna3.nsg13_lv_nmos[ids] @n.xm8p.xna3.nsg13_lv_nmos[sdint] @n.xm8p.xpa3.nsg13_lv_pmos[ids] @n.xm8p.xpa3.nsg13_lv_pmos[sdint] @n.xm8p.xpa3.nsg13_lv_pmos[ids] @n.xm8p.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm8p.xpb1.nsg13_lv_pmos[ids] @n.xm8p.xpb1.nsg13_lv_pmos[sdint] @n.xm8p.xpb2.nsg13_lv_pmos[ids] @n.xm8p.xpb2.nsg13_lv_pmos[sdint] @n.xm8p.xnb1.nsg13_lv_nmos[ids] @n.xm8p.xnb1.nsg13_lv_nmos[sdint] @n.xm8p.xnb2.nsg13_lv_nmos[ids] @n.xm8p.xnb2.nsg13_lv_nmos[sdint] @n.xm8p.xnb3.nsg13_lv_nmos[ids] @n.xm8p.xnb3.nsg13_lv_nmos[sdint] @n.xm8p.xnb3.nsg13_lv_nmos[ids] @n.xm8p.xnb3.nsg13_lv_nmos[sdint] @n.xm8p.xpb3.nsg13_lv_pmos[ids] @n.xm8p.xpb3.nsg13_lv_pmos[sdint] @n.xm8p.xpb3.nsg13_lv_pmos[ids] @n.xm8p.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm8n.xpa1.nsg13_lv_pmos[ids] @n.xm8n.xpa1.nsg13_lv_pmos[sdint] @n.xm8n.xpa2.nsg13_lv_pmos[ids] @n.xm8n.xpa2.nsg13_lv_pmos[sdint] @n.xm8n.xna1.nsg13_lv_nmos[ids] @n.xm8n.xna1.nsg13_lv_nmos[sdint] @n.xm8n.xna2.nsg13_lv_nmos[ids] @n.xm8n.xna2.nsg13_lv_nmos[sdint] @n.xm8n.xna3.nsg13_lv_nmos[ids] @n.xm8n.xna3.nsg13_lv_nmos[sdint] @n.xm8n.xna3.nsg13_lv_nmos[ids] @n.xm8n.xna3.nsg13_lv_nmos[sdint] @n.xm8n.xpa3.nsg13_lv_pmos[ids] @n.xm8n.xpa3.nsg13_lv_pmos[sdint] @n.xm8n.xpa3.nsg13_lv_pmos[ids] @n.xm8n.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm8n.xpb1.nsg13_lv_pmos[ids] @n.xm8n.xpb1.nsg13_lv_pmos[sdint] @n.xm8n.xpb2.nsg13_lv_pmos[ids] @n.xm8n.xpb2.nsg13_lv_pmos[sdint] @n.xm8n.xnb1.nsg13_lv_nmos[ids] @n.xm8n.xnb1.nsg13_lv_nmos[sdint] @n.xm8n.xnb2.nsg13_lv_nmos[ids] @n.xm8n.xnb2.nsg13_lv_nmos[sdint] @n.xm8n.xnb3.nsg13_lv_nmos[ids] @n.xm8n.xnb3.nsg13_lv_nmos[sdint] @n.xm8n.xnb3.nsg13_lv_nmos[ids] @n.xm8n.xnb3.nsg13_lv_nmos[sdint] @n.xm8n.xpb3.nsg13_lv_pmos[ids] @n.xm8n.xpb3.nsg13_lv_pmos[sdint] @n.xm8n.xpb3.nsg13_lv_pmos[ids] @n.xm8n.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm7p.xpa1.nsg13_lv_pmos[ids] @n.xm7p.xpa1.nsg13_lv_pmos[sdint] @n.xm7p.xpa2.nsg13_lv_pmos[ids] @n.xm7p.xpa2.nsg13_lv_pmos[sdint] @n.xm7p.xna1.nsg13_lv_nmos[ids] @n.xm7p.xna1.nsg13_lv_nmos[sdint] @n.xm7p.xna2.nsg13_lv_nmos[ids] @n.xm7p.xna2.nsg13_lv_nmos[sdint] @n.xm7p.xna3.nsg13_lv_nmos[ids] @n.xm7p.xna3.nsg13_lv_nmos[sdint] @n.xm7p.xna3.nsg13_lv_nmos[ids] @n.xm7p.xna3.nsg13_lv_nmos[sdint] @n.xm7p.xpa3.nsg13_lv_pmos[ids] @n.xm7p.xpa3.nsg13_lv_pmos[sdint] @n.xm7p.xpa3.nsg13_lv_pmos[ids] @n.xm7p.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm7p.xpb1.nsg13_lv_pmos[ids] @n.xm7p.xpb1.nsg13_lv_pmos[sdint] @n.xm7p.xpb2.nsg13_lv_pmos[ids] @n.xm7p.xpb2.nsg13_lv_pmos[sdint] @n.xm7p.xnb1.nsg13_lv_nmos[ids] @n.xm7p.xnb1.nsg13_lv_nmos[sdint] @n.xm7p.xnb2.nsg13_lv_nmos[ids] @n.xm7p.xnb2.nsg13_lv_nmos[sdint] @n.xm7p.xnb3.nsg13_lv_nmos[ids] @n.xm7p.xnb3.nsg13_lv_nmos[sdint] @n.xm7p.xnb3.nsg13_lv_nmos[ids] @n.xm7p.xnb3.nsg13_lv_nmos[sdint] @n.xm7p.xpb3.nsg13_lv_pmos[ids] @n.xm7p.xpb3.nsg13_lv_pmos[sdint] @n.xm7p.xpb3.nsg13_lv_pmos[ids] @n.xm7p.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm7n.xpa1.nsg13_lv_pmos[ids] @n.xm7n.xpa1.nsg13_lv_pmos[sdint] @n.xm7n.xpa2.nsg13_lv_pmos[ids] @n.xm7n.xpa2.nsg13_lv_pmos[sdint] @n.xm7n.xna1.nsg13_lv_nmos[ids] @n.xm7n.xna1.nsg13_lv_nmos[sdint] @n.xm7n.xna2.nsg13_lv_nmos[ids] @n.xm7n.xna2.nsg13_lv_nmos[sdint] @n.xm7n.xna3.nsg13_lv_nmos[ids] @n.xm7n.xna3.nsg13_lv_nmos[sdint] @n.xm7n.xna3.nsg13_lv_nmos[ids] @n.xm7n.xna3.nsg13_lv_nmos[sdint] @n.xm7n.xpa3.nsg13_lv_pmos[ids] @n.xm7n.xpa3.nsg13_lv_pmos[sdint] @n.xm7n.xpa3.nsg13_lv_pmos[ids] @n.xm7n.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm7n.xpb1.nsg13_lv_pmos[ids] @n.xm7n.xpb1.nsg13_lv_pmos[sdint] @n.xm7n.xpb2.nsg13_lv_pmos[ids] @n.xm7n.xpb2.nsg13_lv_pmos[sdint] @n.xm7n.xnb1.nsg13_lv_nmos[ids] @n.xm7n.xnb1.nsg13_lv_nmos[sdint] @n.xm7n.xnb2.nsg13_lv_nmos[ids] @n.xm7n.xnb2.nsg13_lv_nmos[sdint] @n.xm7n.xnb3.nsg13_lv_nmos[ids] @n.xm7n.xnb3.nsg13_lv_nmos[sdint] @n.xm7n.xnb3.nsg13_lv_nmos[ids] @n.xm7n.xnb3.nsg13_lv_nmos[sdint] @n.xm7n.xpb3.nsg13_lv_pmos[ids] @n.xm7n.xpb3.nsg13_lv_pmos[sdint] @n.xm7n.xpb3.nsg13_lv_pmos[ids] @n.xm7n.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm6p.xpa1.nsg13_lv_pmos[ids] @n.xm6p.xpa1.nsg13_lv_pmos[sdint] @n.xm6p.xpa2.nsg13_lv_pmos[ids] @n.xm6p.xpa2.nsg13_lv_pmos[sdint] @n.xm6p.xna1.nsg13_lv_nmos[ids] @n.xm6p.xna1.nsg13_lv_nmos[sdint] @n.xm6p.xna2.nsg13_lv_nmos[ids] @n.xm6p.xna2.nsg13_lv_nmos[sdint] @n.xm6p.xna3.nsg13_lv_nmos[ids] @n.xm6p.xna3.nsg13_lv_nmos[sdint] @n.xm6p.xna3.nsg13_lv_nmos[ids] @n.xm6p.xna3.nsg13_lv_nmos[sdint] @n.xm6p.xpa3.nsg13_lv_pmos[ids] @n.xm6p.xpa3.nsg13_lv_pmos[sdint] @n.xm6p.xpa3.nsg13_lv_pmos[ids] @n.xm6p.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm6p.xpb1.nsg13_lv_pmos[ids] @n.xm6p.xpb1.nsg13_lv_pmos[sdint] @n.xm6p.xpb2.nsg13_lv_pmos[ids] @n.xm6p.xpb2.nsg13_lv_pmos[sdint] @n.xm6p.xnb1.nsg13_lv_nmos[ids] @n.xm6p.xnb1.nsg13_lv_nmos[sdint] @n.xm6p.xnb2.nsg13_lv_nmos[ids] @n.xm6p.xnb2.nsg13_lv_nmos[sdint] @n.xm6p.xnb3.nsg13_lv_nmos[ids] @n.xm6p.xnb3.nsg13_lv_nmos[sdint] @n.xm6p.xnb3.nsg13_lv_nmos[ids] @n.xm6p.xnb3.nsg13_lv_nmos[sdint] @n.xm6p.xpb3.nsg13_lv_pmos[ids] @n.xm6p.xpb3.nsg13_lv_pmos[sdint] @n.xm6p.xpb3.nsg13_lv_pmos[ids] @n.xm6p.xpb3.nsg13_lv_pmos[sdint]
++ @n.xm6n.xpa1.nsg13_lv_pmos[ids] @n.xm6n.xpa1.nsg13_lv_pmos[sdint] @n.xm6n.xpa2.nsg13_lv_pmos[ids] @n.xm6n.xpa2.nsg13_lv_pmos[sdint] @n.xm6n.xna1.nsg13_lv_nmos[ids] @n.xm6n.xna1.nsg13_lv_nmos[sdint] @n.xm6n.xna2.nsg13_lv_nmos[ids] @n.xm6n.xna2.nsg13_lv_nmos[sdint] @n.xm6n.xna3.nsg13_lv_nmos[ids] @n.xm6n.xna3.nsg13_lv_nmos[sdint] @n.xm6n.xna3.nsg13_lv_nmos[ids] @n.xm6n.xna3.nsg13_lv_nmos[sdint] @n.xm6n.xpa3.nsg13_lv_pmos[ids] @n.xm6n.xpa3.nsg13_lv_pmos[sdint] @n.xm6n.xpa3.nsg13_lv_pmos[ids] @n.xm6n.xpa3.nsg13_lv_pmos[sdint]
++ @n.xm6n.xpb1.nsg13_lv_pmos[ids] @n.xm6n.xpb1.nsg13_lv_pmos[sdint] @n.xm6n.xpb2.nsg13_lv_pmos[ids] @n.xm6n.xpb2.nsg13_lv_pmos[sdint] @n.xm6n.xnb1.nsg13_lv_nmos[ids] @n.xm6n.xnb1.nsg13_lv_nmos[sdint] @n.xm6n.xnb2.nsg13_lv_nmos[ids] @n.xm6n.xnb2.nsg13_lv_nmos[sdint] @n.xm6n.xnb3.nsg13_lv_nmos[ids] @n.xm6n.xnb3.nsg13_lv_nmos[sdint] @n.xm6n.xnb3.nsg13_lv_nmos[ids] @n.xm6n.xnb3.nsg13_lv_nmos[sdint] @n.xm6n.xpb3.nsg13_lv_pmos[ids] @n.xm6n.xpb3.nsg13_lv_pmos[sdint] @n.xm6n.xpb3.nsg13_lv_pmos[ids] @n.xm6n.xpb3.nsg13_lv_pmos[sdint]
 
 * STEP TIMER PACER
 * as in the converter decks (design note 40)
@@ -99,97 +99,97 @@ let i_8pa_vr = @n.xm8p.xpa1.nsg13_lv_pmos[sdint]*@n.xm8p.xpa1.nsg13_lv_pmos[ids]
 let i_8pa_vh = @n.xm8p.xpa2.nsg13_lv_pmos[sdint]*@n.xm8p.xpa2.nsg13_lv_pmos[ids]
 let i_8pa_0r = -@n.xm8p.xna1.nsg13_lv_nmos[sdint]*@n.xm8p.xna1.nsg13_lv_nmos[ids]
 let i_8pa_0h = -@n.xm8p.xna2.nsg13_lv_nmos[sdint]*@n.xm8p.xna2.nsg13_lv_nmos[ids]
-let i_8pa_1r = -@n.xm8p.xna4.nsg13_lv_nmos[sdint]*@n.xm8p.xna4.nsg13_lv_nmos[ids]
+let i_8pa_1r = -@n.xm8p.xna3.nsg13_lv_nmos[sdint]*@n.xm8p.xna3.nsg13_lv_nmos[ids]
 let i_8pa_1h = -@n.xm8p.xna3.nsg13_lv_nmos[sdint]*@n.xm8p.xna3.nsg13_lv_nmos[ids]
-let i_8pa_2r = @n.xm8p.xpa4.nsg13_lv_pmos[sdint]*@n.xm8p.xpa4.nsg13_lv_pmos[ids]
+let i_8pa_2r = @n.xm8p.xpa3.nsg13_lv_pmos[sdint]*@n.xm8p.xpa3.nsg13_lv_pmos[ids]
 let i_8pa_2h = @n.xm8p.xpa3.nsg13_lv_pmos[sdint]*@n.xm8p.xpa3.nsg13_lv_pmos[ids]
 let i_8pb_vr = @n.xm8p.xpb1.nsg13_lv_pmos[sdint]*@n.xm8p.xpb1.nsg13_lv_pmos[ids]
 let i_8pb_vh = @n.xm8p.xpb2.nsg13_lv_pmos[sdint]*@n.xm8p.xpb2.nsg13_lv_pmos[ids]
 let i_8pb_0r = -@n.xm8p.xnb1.nsg13_lv_nmos[sdint]*@n.xm8p.xnb1.nsg13_lv_nmos[ids]
 let i_8pb_0h = -@n.xm8p.xnb2.nsg13_lv_nmos[sdint]*@n.xm8p.xnb2.nsg13_lv_nmos[ids]
-let i_8pb_1r = -@n.xm8p.xnb4.nsg13_lv_nmos[sdint]*@n.xm8p.xnb4.nsg13_lv_nmos[ids]
+let i_8pb_1r = -@n.xm8p.xnb3.nsg13_lv_nmos[sdint]*@n.xm8p.xnb3.nsg13_lv_nmos[ids]
 let i_8pb_1h = -@n.xm8p.xnb3.nsg13_lv_nmos[sdint]*@n.xm8p.xnb3.nsg13_lv_nmos[ids]
-let i_8pb_2r = @n.xm8p.xpb4.nsg13_lv_pmos[sdint]*@n.xm8p.xpb4.nsg13_lv_pmos[ids]
+let i_8pb_2r = @n.xm8p.xpb3.nsg13_lv_pmos[sdint]*@n.xm8p.xpb3.nsg13_lv_pmos[ids]
 let i_8pb_2h = @n.xm8p.xpb3.nsg13_lv_pmos[sdint]*@n.xm8p.xpb3.nsg13_lv_pmos[ids]
 let i_8na_vr = @n.xm8n.xpa1.nsg13_lv_pmos[sdint]*@n.xm8n.xpa1.nsg13_lv_pmos[ids]
 let i_8na_vh = @n.xm8n.xpa2.nsg13_lv_pmos[sdint]*@n.xm8n.xpa2.nsg13_lv_pmos[ids]
 let i_8na_0r = -@n.xm8n.xna1.nsg13_lv_nmos[sdint]*@n.xm8n.xna1.nsg13_lv_nmos[ids]
 let i_8na_0h = -@n.xm8n.xna2.nsg13_lv_nmos[sdint]*@n.xm8n.xna2.nsg13_lv_nmos[ids]
-let i_8na_1r = -@n.xm8n.xna4.nsg13_lv_nmos[sdint]*@n.xm8n.xna4.nsg13_lv_nmos[ids]
+let i_8na_1r = -@n.xm8n.xna3.nsg13_lv_nmos[sdint]*@n.xm8n.xna3.nsg13_lv_nmos[ids]
 let i_8na_1h = -@n.xm8n.xna3.nsg13_lv_nmos[sdint]*@n.xm8n.xna3.nsg13_lv_nmos[ids]
-let i_8na_2r = @n.xm8n.xpa4.nsg13_lv_pmos[sdint]*@n.xm8n.xpa4.nsg13_lv_pmos[ids]
+let i_8na_2r = @n.xm8n.xpa3.nsg13_lv_pmos[sdint]*@n.xm8n.xpa3.nsg13_lv_pmos[ids]
 let i_8na_2h = @n.xm8n.xpa3.nsg13_lv_pmos[sdint]*@n.xm8n.xpa3.nsg13_lv_pmos[ids]
 let i_8nb_vr = @n.xm8n.xpb1.nsg13_lv_pmos[sdint]*@n.xm8n.xpb1.nsg13_lv_pmos[ids]
 let i_8nb_vh = @n.xm8n.xpb2.nsg13_lv_pmos[sdint]*@n.xm8n.xpb2.nsg13_lv_pmos[ids]
 let i_8nb_0r = -@n.xm8n.xnb1.nsg13_lv_nmos[sdint]*@n.xm8n.xnb1.nsg13_lv_nmos[ids]
 let i_8nb_0h = -@n.xm8n.xnb2.nsg13_lv_nmos[sdint]*@n.xm8n.xnb2.nsg13_lv_nmos[ids]
-let i_8nb_1r = -@n.xm8n.xnb4.nsg13_lv_nmos[sdint]*@n.xm8n.xnb4.nsg13_lv_nmos[ids]
+let i_8nb_1r = -@n.xm8n.xnb3.nsg13_lv_nmos[sdint]*@n.xm8n.xnb3.nsg13_lv_nmos[ids]
 let i_8nb_1h = -@n.xm8n.xnb3.nsg13_lv_nmos[sdint]*@n.xm8n.xnb3.nsg13_lv_nmos[ids]
-let i_8nb_2r = @n.xm8n.xpb4.nsg13_lv_pmos[sdint]*@n.xm8n.xpb4.nsg13_lv_pmos[ids]
+let i_8nb_2r = @n.xm8n.xpb3.nsg13_lv_pmos[sdint]*@n.xm8n.xpb3.nsg13_lv_pmos[ids]
 let i_8nb_2h = @n.xm8n.xpb3.nsg13_lv_pmos[sdint]*@n.xm8n.xpb3.nsg13_lv_pmos[ids]
 let i_7pa_vr = @n.xm7p.xpa1.nsg13_lv_pmos[sdint]*@n.xm7p.xpa1.nsg13_lv_pmos[ids]
 let i_7pa_vh = @n.xm7p.xpa2.nsg13_lv_pmos[sdint]*@n.xm7p.xpa2.nsg13_lv_pmos[ids]
 let i_7pa_0r = -@n.xm7p.xna1.nsg13_lv_nmos[sdint]*@n.xm7p.xna1.nsg13_lv_nmos[ids]
 let i_7pa_0h = -@n.xm7p.xna2.nsg13_lv_nmos[sdint]*@n.xm7p.xna2.nsg13_lv_nmos[ids]
-let i_7pa_1r = -@n.xm7p.xna4.nsg13_lv_nmos[sdint]*@n.xm7p.xna4.nsg13_lv_nmos[ids]
+let i_7pa_1r = -@n.xm7p.xna3.nsg13_lv_nmos[sdint]*@n.xm7p.xna3.nsg13_lv_nmos[ids]
 let i_7pa_1h = -@n.xm7p.xna3.nsg13_lv_nmos[sdint]*@n.xm7p.xna3.nsg13_lv_nmos[ids]
-let i_7pa_2r = @n.xm7p.xpa4.nsg13_lv_pmos[sdint]*@n.xm7p.xpa4.nsg13_lv_pmos[ids]
+let i_7pa_2r = @n.xm7p.xpa3.nsg13_lv_pmos[sdint]*@n.xm7p.xpa3.nsg13_lv_pmos[ids]
 let i_7pa_2h = @n.xm7p.xpa3.nsg13_lv_pmos[sdint]*@n.xm7p.xpa3.nsg13_lv_pmos[ids]
 let i_7pb_vr = @n.xm7p.xpb1.nsg13_lv_pmos[sdint]*@n.xm7p.xpb1.nsg13_lv_pmos[ids]
 let i_7pb_vh = @n.xm7p.xpb2.nsg13_lv_pmos[sdint]*@n.xm7p.xpb2.nsg13_lv_pmos[ids]
 let i_7pb_0r = -@n.xm7p.xnb1.nsg13_lv_nmos[sdint]*@n.xm7p.xnb1.nsg13_lv_nmos[ids]
 let i_7pb_0h = -@n.xm7p.xnb2.nsg13_lv_nmos[sdint]*@n.xm7p.xnb2.nsg13_lv_nmos[ids]
-let i_7pb_1r = -@n.xm7p.xnb4.nsg13_lv_nmos[sdint]*@n.xm7p.xnb4.nsg13_lv_nmos[ids]
+let i_7pb_1r = -@n.xm7p.xnb3.nsg13_lv_nmos[sdint]*@n.xm7p.xnb3.nsg13_lv_nmos[ids]
 let i_7pb_1h = -@n.xm7p.xnb3.nsg13_lv_nmos[sdint]*@n.xm7p.xnb3.nsg13_lv_nmos[ids]
-let i_7pb_2r = @n.xm7p.xpb4.nsg13_lv_pmos[sdint]*@n.xm7p.xpb4.nsg13_lv_pmos[ids]
+let i_7pb_2r = @n.xm7p.xpb3.nsg13_lv_pmos[sdint]*@n.xm7p.xpb3.nsg13_lv_pmos[ids]
 let i_7pb_2h = @n.xm7p.xpb3.nsg13_lv_pmos[sdint]*@n.xm7p.xpb3.nsg13_lv_pmos[ids]
 let i_7na_vr = @n.xm7n.xpa1.nsg13_lv_pmos[sdint]*@n.xm7n.xpa1.nsg13_lv_pmos[ids]
 let i_7na_vh = @n.xm7n.xpa2.nsg13_lv_pmos[sdint]*@n.xm7n.xpa2.nsg13_lv_pmos[ids]
 let i_7na_0r = -@n.xm7n.xna1.nsg13_lv_nmos[sdint]*@n.xm7n.xna1.nsg13_lv_nmos[ids]
 let i_7na_0h = -@n.xm7n.xna2.nsg13_lv_nmos[sdint]*@n.xm7n.xna2.nsg13_lv_nmos[ids]
-let i_7na_1r = -@n.xm7n.xna4.nsg13_lv_nmos[sdint]*@n.xm7n.xna4.nsg13_lv_nmos[ids]
+let i_7na_1r = -@n.xm7n.xna3.nsg13_lv_nmos[sdint]*@n.xm7n.xna3.nsg13_lv_nmos[ids]
 let i_7na_1h = -@n.xm7n.xna3.nsg13_lv_nmos[sdint]*@n.xm7n.xna3.nsg13_lv_nmos[ids]
-let i_7na_2r = @n.xm7n.xpa4.nsg13_lv_pmos[sdint]*@n.xm7n.xpa4.nsg13_lv_pmos[ids]
+let i_7na_2r = @n.xm7n.xpa3.nsg13_lv_pmos[sdint]*@n.xm7n.xpa3.nsg13_lv_pmos[ids]
 let i_7na_2h = @n.xm7n.xpa3.nsg13_lv_pmos[sdint]*@n.xm7n.xpa3.nsg13_lv_pmos[ids]
 let i_7nb_vr = @n.xm7n.xpb1.nsg13_lv_pmos[sdint]*@n.xm7n.xpb1.nsg13_lv_pmos[ids]
 let i_7nb_vh = @n.xm7n.xpb2.nsg13_lv_pmos[sdint]*@n.xm7n.xpb2.nsg13_lv_pmos[ids]
 let i_7nb_0r = -@n.xm7n.xnb1.nsg13_lv_nmos[sdint]*@n.xm7n.xnb1.nsg13_lv_nmos[ids]
 let i_7nb_0h = -@n.xm7n.xnb2.nsg13_lv_nmos[sdint]*@n.xm7n.xnb2.nsg13_lv_nmos[ids]
-let i_7nb_1r = -@n.xm7n.xnb4.nsg13_lv_nmos[sdint]*@n.xm7n.xnb4.nsg13_lv_nmos[ids]
+let i_7nb_1r = -@n.xm7n.xnb3.nsg13_lv_nmos[sdint]*@n.xm7n.xnb3.nsg13_lv_nmos[ids]
 let i_7nb_1h = -@n.xm7n.xnb3.nsg13_lv_nmos[sdint]*@n.xm7n.xnb3.nsg13_lv_nmos[ids]
-let i_7nb_2r = @n.xm7n.xpb4.nsg13_lv_pmos[sdint]*@n.xm7n.xpb4.nsg13_lv_pmos[ids]
+let i_7nb_2r = @n.xm7n.xpb3.nsg13_lv_pmos[sdint]*@n.xm7n.xpb3.nsg13_lv_pmos[ids]
 let i_7nb_2h = @n.xm7n.xpb3.nsg13_lv_pmos[sdint]*@n.xm7n.xpb3.nsg13_lv_pmos[ids]
 let i_6pa_vr = @n.xm6p.xpa1.nsg13_lv_pmos[sdint]*@n.xm6p.xpa1.nsg13_lv_pmos[ids]
 let i_6pa_vh = @n.xm6p.xpa2.nsg13_lv_pmos[sdint]*@n.xm6p.xpa2.nsg13_lv_pmos[ids]
 let i_6pa_0r = -@n.xm6p.xna1.nsg13_lv_nmos[sdint]*@n.xm6p.xna1.nsg13_lv_nmos[ids]
 let i_6pa_0h = -@n.xm6p.xna2.nsg13_lv_nmos[sdint]*@n.xm6p.xna2.nsg13_lv_nmos[ids]
-let i_6pa_1r = -@n.xm6p.xna4.nsg13_lv_nmos[sdint]*@n.xm6p.xna4.nsg13_lv_nmos[ids]
+let i_6pa_1r = -@n.xm6p.xna3.nsg13_lv_nmos[sdint]*@n.xm6p.xna3.nsg13_lv_nmos[ids]
 let i_6pa_1h = -@n.xm6p.xna3.nsg13_lv_nmos[sdint]*@n.xm6p.xna3.nsg13_lv_nmos[ids]
-let i_6pa_2r = @n.xm6p.xpa4.nsg13_lv_pmos[sdint]*@n.xm6p.xpa4.nsg13_lv_pmos[ids]
+let i_6pa_2r = @n.xm6p.xpa3.nsg13_lv_pmos[sdint]*@n.xm6p.xpa3.nsg13_lv_pmos[ids]
 let i_6pa_2h = @n.xm6p.xpa3.nsg13_lv_pmos[sdint]*@n.xm6p.xpa3.nsg13_lv_pmos[ids]
 let i_6pb_vr = @n.xm6p.xpb1.nsg13_lv_pmos[sdint]*@n.xm6p.xpb1.nsg13_lv_pmos[ids]
 let i_6pb_vh = @n.xm6p.xpb2.nsg13_lv_pmos[sdint]*@n.xm6p.xpb2.nsg13_lv_pmos[ids]
 let i_6pb_0r = -@n.xm6p.xnb1.nsg13_lv_nmos[sdint]*@n.xm6p.xnb1.nsg13_lv_nmos[ids]
 let i_6pb_0h = -@n.xm6p.xnb2.nsg13_lv_nmos[sdint]*@n.xm6p.xnb2.nsg13_lv_nmos[ids]
-let i_6pb_1r = -@n.xm6p.xnb4.nsg13_lv_nmos[sdint]*@n.xm6p.xnb4.nsg13_lv_nmos[ids]
+let i_6pb_1r = -@n.xm6p.xnb3.nsg13_lv_nmos[sdint]*@n.xm6p.xnb3.nsg13_lv_nmos[ids]
 let i_6pb_1h = -@n.xm6p.xnb3.nsg13_lv_nmos[sdint]*@n.xm6p.xnb3.nsg13_lv_nmos[ids]
-let i_6pb_2r = @n.xm6p.xpb4.nsg13_lv_pmos[sdint]*@n.xm6p.xpb4.nsg13_lv_pmos[ids]
+let i_6pb_2r = @n.xm6p.xpb3.nsg13_lv_pmos[sdint]*@n.xm6p.xpb3.nsg13_lv_pmos[ids]
 let i_6pb_2h = @n.xm6p.xpb3.nsg13_lv_pmos[sdint]*@n.xm6p.xpb3.nsg13_lv_pmos[ids]
 let i_6na_vr = @n.xm6n.xpa1.nsg13_lv_pmos[sdint]*@n.xm6n.xpa1.nsg13_lv_pmos[ids]
 let i_6na_vh = @n.xm6n.xpa2.nsg13_lv_pmos[sdint]*@n.xm6n.xpa2.nsg13_lv_pmos[ids]
 let i_6na_0r = -@n.xm6n.xna1.nsg13_lv_nmos[sdint]*@n.xm6n.xna1.nsg13_lv_nmos[ids]
 let i_6na_0h = -@n.xm6n.xna2.nsg13_lv_nmos[sdint]*@n.xm6n.xna2.nsg13_lv_nmos[ids]
-let i_6na_1r = -@n.xm6n.xna4.nsg13_lv_nmos[sdint]*@n.xm6n.xna4.nsg13_lv_nmos[ids]
+let i_6na_1r = -@n.xm6n.xna3.nsg13_lv_nmos[sdint]*@n.xm6n.xna3.nsg13_lv_nmos[ids]
 let i_6na_1h = -@n.xm6n.xna3.nsg13_lv_nmos[sdint]*@n.xm6n.xna3.nsg13_lv_nmos[ids]
-let i_6na_2r = @n.xm6n.xpa4.nsg13_lv_pmos[sdint]*@n.xm6n.xpa4.nsg13_lv_pmos[ids]
+let i_6na_2r = @n.xm6n.xpa3.nsg13_lv_pmos[sdint]*@n.xm6n.xpa3.nsg13_lv_pmos[ids]
 let i_6na_2h = @n.xm6n.xpa3.nsg13_lv_pmos[sdint]*@n.xm6n.xpa3.nsg13_lv_pmos[ids]
 let i_6nb_vr = @n.xm6n.xpb1.nsg13_lv_pmos[sdint]*@n.xm6n.xpb1.nsg13_lv_pmos[ids]
 let i_6nb_vh = @n.xm6n.xpb2.nsg13_lv_pmos[sdint]*@n.xm6n.xpb2.nsg13_lv_pmos[ids]
 let i_6nb_0r = -@n.xm6n.xnb1.nsg13_lv_nmos[sdint]*@n.xm6n.xnb1.nsg13_lv_nmos[ids]
 let i_6nb_0h = -@n.xm6n.xnb2.nsg13_lv_nmos[sdint]*@n.xm6n.xnb2.nsg13_lv_nmos[ids]
-let i_6nb_1r = -@n.xm6n.xnb4.nsg13_lv_nmos[sdint]*@n.xm6n.xnb4.nsg13_lv_nmos[ids]
+let i_6nb_1r = -@n.xm6n.xnb3.nsg13_lv_nmos[sdint]*@n.xm6n.xnb3.nsg13_lv_nmos[ids]
 let i_6nb_1h = -@n.xm6n.xnb3.nsg13_lv_nmos[sdint]*@n.xm6n.xnb3.nsg13_lv_nmos[ids]
-let i_6nb_2r = @n.xm6n.xpb4.nsg13_lv_pmos[sdint]*@n.xm6n.xpb4.nsg13_lv_pmos[ids]
+let i_6nb_2r = @n.xm6n.xpb3.nsg13_lv_pmos[sdint]*@n.xm6n.xpb3.nsg13_lv_pmos[ids]
 let i_6nb_2h = @n.xm6n.xpb3.nsg13_lv_pmos[sdint]*@n.xm6n.xpb3.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames

@@ -23,9 +23,9 @@ vsr_res s_vref 0 {vref}
 xs_res s_r1 s_r2 s_0 s_0 s_vref s_res 0 reservoir
 vsb_drv s_drv 0 {vdd}
 vsr_drv s_vrefd 0 {vref}
-xs_stp s_0 s_0 s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_vddl 0 stepgen
+xs_stp s_0 s_0 s_ga1 s_ga2 s_nf s_vddl 0 stepgen
 xs_m s_b1 s_b2 s_b3 s_b4 s_b5 s_b6 s_b7 s_b8 s_b9 s_b10 s_b11 s_b12 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0 s_0
-+ s_ga1 s_ga1b s_ga2 s_ga2b s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv
++ s_ga1 s_ga2 s_nf s_0 s_r1 s_r2 s_vrefd s_vddl s_drv 0 msbdrv
 xs_l5p s_c1 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=1u wn=0.5u
 xs_l5n s_c2 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=1u wn=0.5u
 xs_l4p s_c3 s_0 s_hi s_vrefd s_drv 0 lsbdrv wp=0.6u wn=0.3u

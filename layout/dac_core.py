@@ -19,6 +19,7 @@ MIM_OFF = 0.9       # MIM's corner in its site
 PLATE = 0.6         # Metal5 enclosure of MIM (SG13G2 layout rules, MIM.c)
 NX, NY = 32, 16     # active sites
 TRACK = 0.7         # Metal3 0.2 wide, 0.5 apart against group coupling (design note 34)
+TRACK_SPAN = 3.5    # first to last track of a row; a row of fewer groups spreads its tracks over it
 TRACK0 = 0.45       # first track's lower edge above its site's lower edge
 BUS = 1.0           # collector bus pitch, Metal4 0.4 wide
 
@@ -131,8 +132,9 @@ def cdac_cell(sites=None):
     for y in range(NY):
         y0 = y * PITCH
         order = [n for n in NETS if n in rows[y]]
+        pitch = max(TRACK, int(TRACK_SPAN / max(len(order) - 1, 1) / 0.01) * 0.01)
         for t, net in enumerate(order):
-            ty = y0 + TRACK0 + t * TRACK
+            ty = y0 + TRACK0 + t * pitch
             rect(c, M3, xleft, ty, right, ty + 0.2)
             xb = xbus[net]
             rect(c, V3, xb - 0.095, ty + 0.005, xb + 0.095, ty + 0.195)
@@ -145,7 +147,7 @@ def cdac_cell(sites=None):
             for vy in (3.62, 4.07):
                 rect(c, V4, sx + 0.005, y0 + vy, sx + 0.195, y0 + vy + 0.19)
             t = order.index(sites[(x, y)])
-            ty = y0 + TRACK0 + t * TRACK
+            ty = y0 + TRACK0 + t * pitch
             rect(c, V3, sx + 0.005, ty + 0.005, sx + 0.195, ty + 0.195)
 
     # COLLECTOR BUSES AND PORTS

@@ -61,35 +61,48 @@ def pcell(kind, w, l):
 
 
 # PAIR DEVICES
-def devices(k):
+def devices(k, mx=1):
     """One msbpair's devices by row (A stage, decode, B stage), left to right as placed.
 
     fx = +1 puts the source left, the drain right and the gate contact right of the drain.
+    The local phase gate whose line comes from this side's strap stands at the decode's
+    outer end, so each phase line runs only from its strap to its nearest gate.
     """
-    wl = 0.3 * k + 0.3                                   # xga, xgb, xh, xhb NMOS
+    wl = 0.3 * k + 0.3                                   # xga, xgb NMOS and PMOS, xhb NMOS
     wph = 0.6 * k + 0.3                                  # xhb PMOS
+    wh = 0.15 * k + 0.3                                  # xh and the local phase gates
+    left, right = ("1", "2") if mx > 0 else ("2", "1")
     P_A = [("XPA1", 3 * k, "xa", "ga", "vref", +1), ("XPA2", 3 * k, "bota", "hb", "xa", +1),
-           ("XPA3", 2.4 * k, "bota", "h", "ra2", -1), ("XPA4", 2.4 * k, "ra2", "ga2b", "r2", -1)]
+           ("XPA3", 1.2 * k, "bota", "s2b", "r2", -1)]
     P_B = [("XPB1", 3 * k, "xb", "gb", "vref", -1), ("XPB2", 3 * k, "botb", "hb", "xb", -1),
-           ("XPB3", 2.4 * k, "botb", "h", "rb2", +1), ("XPB4", 2.4 * k, "rb2", "ga1b", "r2", +1)]
+           ("XPB3", 1.2 * k, "botb", "s1b", "r2", +1)]
     N_A = [("XNA1", k, "ya", "ga", "vss", +1), ("XNA2", k, "bota", "h", "ya", +1),
-           ("XNA3", 1.2 * k, "bota", "hb", "ra1", -1), ("XNA4", 1.2 * k, "ra1", "ga1", "r1", -1)]
+           ("XNA3", 0.6 * k, "bota", "s1", "r1", -1)]
     N_B = [("XNB1", k, "yb", "gb", "vss", -1), ("XNB2", k, "botb", "h", "yb", -1),
-           ("XNB3", 1.2 * k, "botb", "hb", "rb1", +1), ("XNB4", 1.2 * k, "rb1", "ga2", "r1", +1)]
-    P_D = [("xga.XMPA", wl, "ga", "gobd", "vdd", +1), ("xga.XMPB", wl, "ga", "pdb", "vdd", +1),
-           ("xh.XMPA", wl, "h", "mv", "vdd", +1), ("xh.XMPB", wl, "h", "nf", "vdd", +1),
+           ("XNB3", 0.6 * k, "botb", "s2", "r1", +1)]
+    L, R = left, right
+    P_D = [(f"xs{L}.XMPB", wh, f"s{L}b", f"ga{L}", "vdd", +1), (f"xs{L}.XMPA", wh, f"s{L}b", "hb", "vdd", +1),
+           (f"xs{L}i.XMP", 0.6, f"s{L}", f"s{L}b", "vdd", +1),
+           ("xga.XMPA", wl, "ga", "gobd", "vdd", +1), ("xga.XMPB", wl, "ga", "pdb", "vdd", +1),
+           ("xh.XMPA", wh, "h", "mv", "vdd", +1), ("xh.XMPB", wh, "h", "nf", "vdd", +1),
            "well",
            ("xgo.XMP", 0.6, "gob", "go", "vddl", +1), ("xgo2.XMP", 0.6, "god", "gob", "vddl", +1, 0.4),
            ("xgo3.XMP", 0.6, "gobd", "god", "vddl", +1, 0.4),
            "well",
            ("xgb.XMPA", wl, "gb", "god", "vdd", +1), ("xgb.XMPB", wl, "gb", "pdb", "vdd", +1),
-           ("xhb.XMP", wph, "hb", "h", "vdd", +1)]
-    N_D = [("xga.XMNB", wl, "n1a", "pdb", "vss", +1), ("xga.XMNA", wl, "ga", "gobd", "n1a", +1),
-           ("xh.XMNB", wl, "n1h", "nf", "vss", +1), ("xh.XMNA", wl, "h", "mv", "n1h", +1),
+           ("xhb.XMP", wph, "hb", "h", "vdd", +1),
+           (f"xs{R}i.XMP", 0.6, f"s{R}", f"s{R}b", "vdd", +1),
+           (f"xs{R}.XMPA", wh, f"s{R}b", "hb", "vdd", +1), (f"xs{R}.XMPB", wh, f"s{R}b", f"ga{R}", "vdd", +1)]
+    N_D = [(f"xs{L}.XMNB", wh, f"n{L}s", f"ga{L}", "vss", +1), (f"xs{L}.XMNA", wh, f"s{L}b", "hb", f"n{L}s", +1),
+           (f"xs{L}i.XMN", 0.3, f"s{L}", f"s{L}b", "vss", +1),
+           ("xga.XMNB", wl, "n1a", "pdb", "vss", +1), ("xga.XMNA", wl, "ga", "gobd", "n1a", +1),
+           ("xh.XMNB", wh, "n1h", "nf", "vss", +1), ("xh.XMNA", wh, "h", "mv", "n1h", +1),
            ("xgo.XMN", 0.3, "gob", "go", "vss", +1), ("xgo2.XMN", 0.3, "god", "gob", "vss", +1, 0.4),
            ("xgo3.XMN", 0.3, "gobd", "god", "vss", +1, 0.4),
            ("xgb.XMNB", wl, "n1b", "pdb", "vss", +1), ("xgb.XMNA", wl, "gb", "god", "n1b", +1),
-           ("xhb.XMN", wl, "hb", "h", "vss", +1)]
+           ("xhb.XMN", wl, "hb", "h", "vss", +1),
+           (f"xs{R}i.XMN", 0.3, f"s{R}", f"s{R}b", "vss", +1),
+           (f"xs{R}.XMNA", wh, f"s{R}b", "hb", f"n{R}s", -1), (f"xs{R}.XMNB", wh, f"n{R}s", f"ga{R}", "vss", -1)]
 
     def norm(lst):
         out = []
@@ -103,7 +116,7 @@ def devices(k):
     return dict(P=(norm(P_A), norm(P_D), norm(P_B)), N=(norm(N_A), norm(N_D), norm(N_B)))
 
 
-LOCAL = {"xa", "xb", "ya", "yb", "ra1", "ra2", "rb1", "rb2", "n1a", "n1b", "n1h"}   # Metal1 bridges
+LOCAL = {"xa", "xb", "ya", "yb", "n1a", "n1b", "n1h", "n1s", "n2s"}                   # Metal1 bridges
 TIED = {"P": "vdd", "N": "vss"}                                                      # to the tap strip
 
 # DEVICE FRAME
@@ -170,24 +183,31 @@ def place_row(groups, xd):
 
 def half_width(k):
     """The smallest xd that fits both rows of a band (0.3 um between the output group and the decode)."""
-    g = devices(k)
     need = 0
-    for row in "PN":
-        _, a_width, _, half = row_geometry(g[row])
-        need = max(need, a_width + 0.3 + half)
+    for mx in (1, -1):
+        g = devices(k, mx)
+        for row in "PN":
+            _, a_width, _, half = row_geometry(g[row])
+            need = max(need, a_width + 0.3 + half)
     return s(need + 0.0025)
 
 
 # STRAPS AND TRACKS
 SIG_W, PWR_W, STRAP_GAP = 0.3, 1.0, 0.3
-LEFT = ["dp8", "mp8", "dp7", "mp7", "dp6", "mp6", "nf", "ga1", "ga1b", ("vss", PWR_W), ("vref", PWR_W), ("r1", PWR_W)]
-RIGHT = ["dn8", "mn8", "dn7", "mn7", "dn6", "mn6", "pdb", "ga2", "ga2b", ("vdd", PWR_W), ("vddl", PWR_W), ("r2", PWR_W)]
-GLOBAL = ["nf", "ga1", "ga1b", "vref", "r1", "pdb", "ga2", "ga2b", "vddl", "r2"]     # channel tracks to straps
+LEFT = ["dp8", "mp8", "dp7", "mp7", "dp6", "mp6", "nf", "ga1", ("vss", PWR_W), ("vref", PWR_W), ("r1", PWR_W)]
+RIGHT = ["dn8", "mn8", "dn7", "mn7", "dn6", "mn6", "pdb", "ga2", ("vdd", PWR_W), ("vddl", PWR_W), ("r2", PWR_W)]
+GLOBAL = ["nf", "ga1", "vref", "r1", "pdb", "ga2", "vddl", "r2"]     # channel tracks to straps
 
-# channel tracks from the PMOS side down; a|b shares one y, a left and b right
-TRACKS = [("vddl", 0.2), ("vref", 1.0), ("r2", 1.0), ("ga2b", 0.2), ("ga1b", 0.2), ("go", 0.2), ("gob", 0.2),
-          ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("pdb", 0.2), ("mv", 0.2), ("nf", 0.2), ("h", 0.2),
-          ("hb", 0.2), ("bota|botb", 1.0), ("ga1", 0.2), ("ga2", 0.2), ("r1", 1.0)]
+# The timer's lines switch at every step of every pair, so their straps and tracks keep
+# wider gaps (coupling at 0.25 to 0.3 um was most of their 90 to 147 fF).
+PHASE = {"nf", "ga1", "ga2"}
+PHASE_GAP = 1.0
+PHASE_TRACK_GAP = 0.45
+
+# channel tracks from the PMOS side down; a|b shares one y, one segment each
+TRACKS = [("vddl", 0.2), ("vref", 1.0), ("r2", 1.0), ("s1b", 0.2), ("s2b", 0.2), ("go", 0.2), ("gob", 0.2),
+          ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("pdb", 0.2), ("ga1|ga2", 0.2), ("mv", 0.2), ("nf", 0.2),
+          ("s1", 0.2), ("s2", 0.2), ("h", 0.2), ("hb", 0.2), ("bota|botb", 1.0), ("r1", 1.0)]
 TRACK_GAP = 0.25
 _io = [t[0] for t in TRACKS].index("bota|botb")
 NEAR_OUT = {t[0] for t in TRACKS[_io - 2:_io + 3]} - {"bota|botb"}     # output track's neighbours
@@ -230,7 +250,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
     outputs leave on one shared track with mirror-image wires. Returns (height, outputs).
     """
     dr.mx, dr.y0 = mx, y0
-    g = devices(k)
+    g = devices(k, mx)
     placed = {}
     for row in "PN":
         xa, xdec, xb = place_row(g[row], xd)
@@ -245,8 +265,10 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
     y = y_n + 0.755 + 0.25                      # above the NMOS gate and via-stack pads
     ty = {}
     for name, w in reversed(TRACKS):
+        extra = PHASE_TRACK_GAP if set(name.split("|")) & PHASE else 0.0
+        y += extra
         ty[name] = (y + w / 2, w)
-        y += w + TRACK_GAP
+        y += w + TRACK_GAP + extra
     y_p = y - TRACK_GAP + 0.8                  # PMOS diffusion edge on the channel side
     y_ntap = y_p + wmax["P"] + 0.75            # NWell tie strip, Metal1 0.6 um
     y_nw_top = y_ntap + 0.6 + 0.2
@@ -354,6 +376,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
             segs.append((lo, hi))
             dr.box(M3, lo, yc - w / 2, hi, yc + w / 2)
         if len(segs) == 2:
+            segs.sort()
             assert segs[0][1] + 0.25 <= segs[1][0], (name, segs)
         outputs[("track",) + tuple(nets)] = (y0 + yc, w)
 
@@ -413,15 +436,16 @@ def msbdrv_cell():
     # mirror images, so both outputs cross the same straps
     strap_x, x = {}, xd + 0.8
     widths = {}
-    for lname, rname in zip(LEFT, RIGHT):
+    names = [(l[0] if isinstance(l, tuple) else l, r[0] if isinstance(r, tuple) else r) for l, r in zip(LEFT, RIGHT)]
+    for i, (lname, rname) in enumerate(zip(LEFT, RIGHT)):
         lw = lname[1] if isinstance(lname, tuple) else SIG_W
         rw = rname[1] if isinstance(rname, tuple) else SIG_W
         w = max(lw, rw)
-        ln = lname[0] if isinstance(lname, tuple) else lname
-        rn = rname[0] if isinstance(rname, tuple) else rname
+        ln, rn = names[i]
         strap_x[ln], strap_x[rn] = s(-(x + w / 2)), s(x + w / 2)
         widths[ln] = widths[rn] = w
-        x += w + STRAP_GAP
+        beside = set(names[i]) | (set(names[i + 1]) if i + 1 < len(names) else set())
+        x += w + (PHASE_GAP if beside & PHASE else STRAP_GAP)
     xc = s(x + 0.5)
     # BANDS, BOTTOM TO TOP
     order = [(1, "6n", -1), (1, "6p", 1), (2, "7n", -1), (2, "7p", 1), (4, "8n", -1), (4, "8p", 1)]

@@ -1,5 +1,5 @@
 * MSB pair driver, the two halves that one DAC bit moves
-.subckt msbpair bota botb go mv ga1 ga1b ga2 ga2b nf pdb r1 r2 vref vddl vdd vss k=4
+.subckt msbpair bota botb go mv ga1 ga2 nf pdb r1 r2 vref vddl vdd vss k=4
 * k = 4 for C8 (128 Cu, 1.7 pF a half), 2 for C7, 1 for C6
 
 * DECODE
@@ -13,10 +13,23 @@ xgo3 god gobd vddl vss inv lnm=0.4u lpm=0.4u
 * 0.3 ns edge into 4*k um of gate
 xga gobd pdb ga vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
 xgb god pdb gb vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
-* h = !(mv & nf) into 8.4*k um of gate
+* h = !(mv & nf), the pair's step window
 * mv high over the step window, nf low from the final phase
-xh mv nf h vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
+* into 2*k um of output gate and the window inverter
+xh mv nf h vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
+* into 6*k um of output gate and the two local phase gates
 xhb h hb vdd vss inv wn={0.3u*k+0.3u} wp={0.6u*k+0.3u}
+
+* LOCAL PHASE GATES
+* The shared phase lines see only these gates' inputs, and a reservoir switch's gate
+* swings only when its pair steps. On vdd, so in power-down hb = 0 holds every
+* reservoir switch off however far vddl falls.
+* s1 = hb & ga1: A half on r1, B half on r2
+xs1 hb ga1 s1b vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
+xs1i s1b s1 vdd vss inv
+* s2 = hb & ga2: A half on r2, B half on r1
+xs2 hb ga2 s2b vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
+xs2i s2b s2 vdd vss inv
 
 * OUTPUT STAGES
 * Tri-state inverters from vref, on while h = 1; one data gate drives both devices,
@@ -36,16 +49,11 @@ XNB1 yb gb vss vss sg13_lv_nmos w={1u*k} l=0.13u as={1u*k*0.3u} ad={1u*k*0.3u} p
 
 * RESERVOIR SWITCHES
 * vref, r2, r1, 0 and back ("Low-power analog-to-digital conversion", section 6.3.6)
-* window and phase line in series, off while h = 1
-* ga1: A on r1, B on r2; ga2 the other way
-* r1 by NMOS, Vgs >= 0.75 V at slow: 1.2*k um
-* r2 by PMOS, |Vgs| >= 0.67 V (NMOS 0.41 V): 2.4*k um
-XNA3 bota hb ra1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
-XNA4 ra1 ga1 r1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
-XPA3 bota h ra2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
-XPA4 ra2 ga2b r2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
-XNB3 botb hb rb1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
-XNB4 rb1 ga2 r1 vss sg13_lv_nmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
-XPB3 botb h rb2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
-XPB4 rb2 ga1b r2 vdd sg13_lv_pmos w={2.4u*k} l=0.13u as={2.4u*k*0.3u} ad={2.4u*k*0.3u} ps={2*(2.4u*k+0.3u)} pd={2*(2.4u*k+0.3u)}
+* one device a path, gated by its local phase gate
+* r1 by NMOS, Vgs >= 0.75 V at slow: 0.6*k um, the Ron of the former 1.2*k um pair in series
+* r2 by PMOS, |Vgs| >= 0.67 V (NMOS 0.41 V): 1.2*k um, likewise
+XNA3 bota s1 r1 vss sg13_lv_nmos w={0.6u*k} l=0.13u as={0.6u*k*0.3u} ad={0.6u*k*0.3u} ps={2*(0.6u*k+0.3u)} pd={2*(0.6u*k+0.3u)}
+XPA3 bota s2b r2 vdd sg13_lv_pmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
+XNB3 botb s2 r1 vss sg13_lv_nmos w={0.6u*k} l=0.13u as={0.6u*k*0.3u} ad={0.6u*k*0.3u} ps={2*(0.6u*k+0.3u)} pd={2*(0.6u*k+0.3u)}
+XPB3 botb s1b r2 vdd sg13_lv_pmos w={1.2u*k} l=0.13u as={1.2u*k*0.3u} ad={1.2u*k*0.3u} ps={2*(1.2u*k+0.3u)} pd={2*(1.2u*k+0.3u)}
 .ends msbpair

@@ -13,7 +13,7 @@ xsmp inp inn topp topn trk cal clr vdd vss sampler
 xclk clk pd cmp_en clk_d cmp_clk vdd vss clkgen
 xpdc wake wke wkl clr dpd dpdb vddl vdd vss pdctl
 xres r1 r2 wke wkl vref vdd vss reservoir
-xstp step trk ga1 ga1b ga2 ga2b nf vddl vss stepgen
+xstp step trk ga1 ga2 nf vddl vss stepgen
 
 * P SIDE
 * dpK moves P's CK down for K <= 5
@@ -28,7 +28,7 @@ xt3p b3p topp trk dp3 dpd vref vddl vdd vss trimdrv
 * MSB PAIR DRIVERS
 * dac_p[K] moves P's A half down and N's B half up, dac_n[K] the other pair
 xm b8ap b8bn b8an b8bp b7ap b7bn b7an b7bp b6ap b6bn b6an b6bp dp8 dn8 dp7 dn7 dp6 dn6 mp8 mn8 mp7 mn7 mp6 mn6
-+ ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd vss msbdrv
++ ga1 ga2 nf dpdb r1 r2 vref vddl vdd vss msbdrv
 
 * N SIDE
 xdacn topn b8an b8bn b7an b7bn b6an b6bn b5n b4n b3n b2n b1n b0n vss cdac

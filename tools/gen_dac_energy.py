@@ -86,11 +86,11 @@ xdl2 vrefl 0 cap_cmim w=58u l=58u
 xsmp inp inn topp topn trk 0 clr vdd 0 sampler
 xpdc wake wke wkl clr dpd dpdb vddl vdd 0 pdctl
 xres r1 r2 wke wkl vref vdd 0 reservoir
-xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
+xstp step trk ga1 ga2 nf vddl 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xm b8ap b8bn b8an b8bp b7ap b7bn b7an b7bp b6ap b6bn b6an b6bp dp8 dn8 dp7 dn7 dp6 dn6 mp8 mn8 mp7 mn7 mp6 mn6
-+ ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv
++ ga1 ga2 nf dpdb r1 r2 vref vddl vdd 0 msbdrv
 
 * DIRECT COPY
 * each MSB half switched straight to vref or 0 by an lsbdrv sized for it, with the same timing
