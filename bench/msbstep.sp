@@ -70,7 +70,7 @@ xm6n b6an b6bp dn6 mn6 ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbpair k
 * PATH CURRENTS
 * both devices of each path, at the rail and at the half
 * PSP's ids is a magnitude, and sdint gives the sign of vds.
-.save v(step) v(trk) v(r1) v(r2)
+.save v(step) v(trk) v(r1) v(r2) v(ga1) v(ga2)
 + @n.xm8p.xpa1.nsg13_lv_pmos[ids] @n.xm8p.xpa1.nsg13_lv_pmos[sdint] @n.xm8p.xpa2.nsg13_lv_pmos[ids] @n.xm8p.xpa2.nsg13_lv_pmos[sdint] @n.xm8p.xna1.nsg13_lv_nmos[ids] @n.xm8p.xna1.nsg13_lv_nmos[sdint] @n.xm8p.xna2.nsg13_lv_nmos[ids] @n.xm8p.xna2.nsg13_lv_nmos[sdint] @n.xm8p.xna4.nsg13_lv_nmos[ids] @n.xm8p.xna4.nsg13_lv_nmos[sdint] @n.xm8p.xna3.nsg13_lv_nmos[ids] @n.xm8p.xna3.nsg13_lv_nmos[sdint] @n.xm8p.xpa4.nsg13_lv_pmos[ids] @n.xm8p.xpa4.nsg13_lv_pmos[sdint] @n.xm8p.xpa3.nsg13_lv_pmos[ids] @n.xm8p.xpa3.nsg13_lv_pmos[sdint]
 + @n.xm8p.xpb1.nsg13_lv_pmos[ids] @n.xm8p.xpb1.nsg13_lv_pmos[sdint] @n.xm8p.xpb2.nsg13_lv_pmos[ids] @n.xm8p.xpb2.nsg13_lv_pmos[sdint] @n.xm8p.xnb1.nsg13_lv_nmos[ids] @n.xm8p.xnb1.nsg13_lv_nmos[sdint] @n.xm8p.xnb2.nsg13_lv_nmos[ids] @n.xm8p.xnb2.nsg13_lv_nmos[sdint] @n.xm8p.xnb4.nsg13_lv_nmos[ids] @n.xm8p.xnb4.nsg13_lv_nmos[sdint] @n.xm8p.xnb3.nsg13_lv_nmos[ids] @n.xm8p.xnb3.nsg13_lv_nmos[sdint] @n.xm8p.xpb4.nsg13_lv_pmos[ids] @n.xm8p.xpb4.nsg13_lv_pmos[sdint] @n.xm8p.xpb3.nsg13_lv_pmos[ids] @n.xm8p.xpb3.nsg13_lv_pmos[sdint]
 + @n.xm8n.xpa1.nsg13_lv_pmos[ids] @n.xm8n.xpa1.nsg13_lv_pmos[sdint] @n.xm8n.xpa2.nsg13_lv_pmos[ids] @n.xm8n.xpa2.nsg13_lv_pmos[sdint] @n.xm8n.xna1.nsg13_lv_nmos[ids] @n.xm8n.xna1.nsg13_lv_nmos[sdint] @n.xm8n.xna2.nsg13_lv_nmos[ids] @n.xm8n.xna2.nsg13_lv_nmos[sdint] @n.xm8n.xna4.nsg13_lv_nmos[ids] @n.xm8n.xna4.nsg13_lv_nmos[sdint] @n.xm8n.xna3.nsg13_lv_nmos[ids] @n.xm8n.xna3.nsg13_lv_nmos[sdint] @n.xm8n.xpa4.nsg13_lv_pmos[ids] @n.xm8n.xpa4.nsg13_lv_pmos[sdint] @n.xm8n.xpa3.nsg13_lv_pmos[ids] @n.xm8n.xpa3.nsg13_lv_pmos[sdint]
@@ -193,7 +193,7 @@ let i_6nb_2r = @n.xm6n.xpb4.nsg13_lv_pmos[sdint]*@n.xm6n.xpb4.nsg13_lv_pmos[ids]
 let i_6nb_2h = @n.xm6n.xpb3.nsg13_lv_pmos[sdint]*@n.xm6n.xpb3.nsg13_lv_pmos[ids]
 set wr_singlescale
 set wr_vecnames
-wrdata msbstep.txt step r1 r2 i_8pa_vr i_8pa_vh i_8pa_0r i_8pa_0h i_8pa_1r i_8pa_1h i_8pa_2r i_8pa_2h i_8pb_vr i_8pb_vh i_8pb_0r i_8pb_0h i_8pb_1r i_8pb_1h i_8pb_2r i_8pb_2h i_8na_vr i_8na_vh i_8na_0r i_8na_0h i_8na_1r i_8na_1h i_8na_2r i_8na_2h i_8nb_vr i_8nb_vh i_8nb_0r i_8nb_0h i_8nb_1r i_8nb_1h i_8nb_2r i_8nb_2h i_7pa_vr i_7pa_vh i_7pa_0r i_7pa_0h i_7pa_1r i_7pa_1h i_7pa_2r i_7pa_2h i_7pb_vr i_7pb_vh i_7pb_0r i_7pb_0h i_7pb_1r i_7pb_1h i_7pb_2r i_7pb_2h i_7na_vr i_7na_vh i_7na_0r i_7na_0h i_7na_1r i_7na_1h i_7na_2r i_7na_2h i_7nb_vr i_7nb_vh i_7nb_0r i_7nb_0h i_7nb_1r i_7nb_1h i_7nb_2r i_7nb_2h i_6pa_vr i_6pa_vh i_6pa_0r i_6pa_0h i_6pa_1r i_6pa_1h i_6pa_2r i_6pa_2h i_6pb_vr i_6pb_vh i_6pb_0r i_6pb_0h i_6pb_1r i_6pb_1h i_6pb_2r i_6pb_2h i_6na_vr i_6na_vh i_6na_0r i_6na_0h i_6na_1r i_6na_1h i_6na_2r i_6na_2h i_6nb_vr i_6nb_vh i_6nb_0r i_6nb_0h i_6nb_1r i_6nb_1h i_6nb_2r i_6nb_2h
+wrdata msbstep.txt step r1 r2 ga1 ga2 i_8pa_vr i_8pa_vh i_8pa_0r i_8pa_0h i_8pa_1r i_8pa_1h i_8pa_2r i_8pa_2h i_8pb_vr i_8pb_vh i_8pb_0r i_8pb_0h i_8pb_1r i_8pb_1h i_8pb_2r i_8pb_2h i_8na_vr i_8na_vh i_8na_0r i_8na_0h i_8na_1r i_8na_1h i_8na_2r i_8na_2h i_8nb_vr i_8nb_vh i_8nb_0r i_8nb_0h i_8nb_1r i_8nb_1h i_8nb_2r i_8nb_2h i_7pa_vr i_7pa_vh i_7pa_0r i_7pa_0h i_7pa_1r i_7pa_1h i_7pa_2r i_7pa_2h i_7pb_vr i_7pb_vh i_7pb_0r i_7pb_0h i_7pb_1r i_7pb_1h i_7pb_2r i_7pb_2h i_7na_vr i_7na_vh i_7na_0r i_7na_0h i_7na_1r i_7na_1h i_7na_2r i_7na_2h i_7nb_vr i_7nb_vh i_7nb_0r i_7nb_0h i_7nb_1r i_7nb_1h i_7nb_2r i_7nb_2h i_6pa_vr i_6pa_vh i_6pa_0r i_6pa_0h i_6pa_1r i_6pa_1h i_6pa_2r i_6pa_2h i_6pb_vr i_6pb_vh i_6pb_0r i_6pb_0h i_6pb_1r i_6pb_1h i_6pb_2r i_6pb_2h i_6na_vr i_6na_vh i_6na_0r i_6na_0h i_6na_1r i_6na_1h i_6na_2r i_6na_2h i_6nb_vr i_6nb_vh i_6nb_0r i_6nb_0h i_6nb_1r i_6nb_1h i_6nb_2r i_6nb_2h
 echo "msbstep: arrays extracted, pair drivers schematic (msbpair); figures from tools/msb_figures.py"
 quit
 .endc

@@ -22,6 +22,7 @@ AMPLITUDE_DBFS = -0.5
 NOISE_SEED = 1
 MISMATCH_SEEDS = range(1, 11)
 SOURCE_OHM = 1e3               # each input, as in the adc deck
+STEPPED = 256                  # conversions of the sine through the reservoirs' steps
 VCM = 0.6
 
 
@@ -49,14 +50,22 @@ def run_model(env):
 
     codes, f_in = model.sine_codes(p, SAMPLES, CYCLES, AMPLITUDE_DBFS, NOISE_SEED, VCM)
     nominal = model.sndr_db(codes, CYCLES)
-    stepwise, direct, history = model.msb_energy(p, raw_of(p, f_in))
+    raw, inputs = raw_of(p, f_in)
+    stepwise, direct, history = model.msb_energy(p, raw[:STEPPED], inputs[:, :STEPPED])
     droop = 1e3 * np.max(np.abs(history - [p.reservoirs.v1, p.reservoirs.v2]))
     # msbstep's two conversions: decisions (1, 0, 1) then (0, 1, 0) on b9, b8, b7
-    _, _, stepped = model.msb_energy(p, [0b101 << 7, 0b010 << 7])
-    print(f"  reservoirs: r1 {p.reservoirs.v1 * 1e3:.1f} mV and r2 {p.reservoirs.v2 * 1e3:.1f} mV at "
-          f"wake, {p.reservoirs.c1 * 1e12:.3f} and {p.reservoirs.c2 * 1e12:.3f} pF; after msbstep's "
-          f"two conversions {p.reservoirs.measured_end[0] * 1e3:.1f} and "
-          f"{p.reservoirs.measured_end[1] * 1e3:.1f} mV, the model {stepped[-1][0] * 1e3:.1f} and "
+    _, _, stepped = model.msb_energy(p, [0b101 << 7, 0b010 << 7], p.reservoirs.measured_inputs)
+    measured = np.array(p.reservoirs.measured_end)
+    res = p.reservoirs
+    print(f"  reservoirs: r1 {res.v1 * 1e3:.1f} mV and r2 {res.v2 * 1e3:.1f} mV at wake, "
+          f"{res.c1 * 1e12:.3f} and {res.c2 * 1e12:.3f} pF, of which {res.driven[0][0] * 1e12:.3f} "
+          f"and {res.driven[1][0] * 1e12:.3f} pF on vref through {res.driven[0][1]:.0f} and "
+          f"{res.driven[1][1]:.0f} ohm; phases on {res.phases[0] * 1e9:.2f} and "
+          f"{res.phases[1] * 1e9:.2f} ns")
+    print(f"  C8 half's bottom: {p.p.groups['8a'] * 1e15:.1f} fF to the top and "
+          f"{res.bottoms['8a']['rest'] * 1e15:.1f} fF to the rest (other bottoms, substrate)")
+    print(f"  after msbstep's two conversions: transistors r1 {measured[0] * 1e3:.1f} and r2 "
+          f"{measured[1] * 1e3:.1f} mV, the model {stepped[-1][0] * 1e3:.1f} and "
           f"{stepped[-1][1] * 1e3:.1f} mV")
 
     worst = None
@@ -80,17 +89,20 @@ def run_model(env):
     print(f"sndr_nominal_db = {nominal:.4f}")
     print(f"dnl_max_lsb = {worst[1]:.4f}")
     print(f"inl_max_lsb = {worst[2]:.4f}")
+    print(f"  msb_vref_energy_ratio and reservoir_droop_mv over the sine's first {STEPPED} conversions")
     print(f"msb_vref_energy_ratio = {stepwise / direct:.4f}")
     print(f"reservoir_droop_mv = {droop:.4f}")
+    print(f"model_reservoir_mv = {1e3 * np.max(np.abs(stepped[-1] - measured)):.4f}")
 
 
 def raw_of(p, f_in):
-    """Raw codes of the sine, noise-free: the decisions that move the MSB halves."""
+    """Raw codes of the sine, noise-free (the decisions that move the MSB halves), and the inputs
+    (vinp, vinn) that they sample."""
     quiet = model.replace(p, vn=0.0, ktc=False)
     converter = model.Converter(quiet)
     amplitude = 10 ** (AMPLITUDE_DBFS / 20) * model.CODES / 2 * model.LSB
     vin = amplitude * np.sin(2 * np.pi * f_in * np.arange(SAMPLES) / 500e3)
-    return converter.convert(vin, VCM)
+    return converter.convert(vin, VCM), np.array([VCM + vin / 2, VCM - vin / 2])
 
 
 def run_agree(env):

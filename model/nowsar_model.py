@@ -46,8 +46,14 @@ class Side:
 class Reservoirs:
     v1: float                          # V after wake, r1 and r2
     v2: float
-    c1: float                          # F
+    c1: float                          # F, the whole of each
     c2: float
+    driven: tuple = ()                 # (F, ohm) of each, its segments on vref through the wake drivers
+    # step-wise charging of the MSB halves
+    bottoms: dict = field(default_factory=dict)   # F, {half: {"rest": C, other half: C}}
+    grid: list = field(default_factory=list)      # V, levels of the path tables
+    paths: dict = field(default_factory=dict)     # A, {"8a1": table[bottom][reservoir]}, 8a to r1
+    phases: tuple = ()                            # s, on-time of the first and second phase
 
 
 @dataclass
@@ -335,43 +341,161 @@ def dnl_inl(levels):
 
 
 # RESERVOIRS AND MSB ENERGY
-def msb_energy(params, raw_codes):
-    """Energy that vref delivers to the MSB halves, step-wise and direct, over a run of conversions.
+# A move takes the falling half vref -> r2 -> r1 -> 0 and the rising half 0 -> r1 -> r2 -> vref.
+# Phase 1 puts falling halves on r2 and rising halves on r1, phase 2 the other way, and the last
+# step puts them on their rails. The return at f9 brings every moved half back the same way.
+MSB = (8, 7, 6)
+STEPS_A_PHASE = 128                    # integration steps in each phase's on-time
+TOPS = {"p": "topp", "n": "topn"}
 
-    Returns (step-wise J, direct J, reservoir voltages after each conversion)."""
+
+def path_tables(res, halves, reservoirs):
+    """The measured path tables of these halves, each to its reservoir (1 or 2)."""
+    return np.array([res.paths[f"{h}{r}"] for h, r in zip(halves, reservoirs)], float)
+
+
+def path_currents(grid, tables, v_bottom, v_reservoir):
+    """Current (A) from each half's bottom plate into its reservoir: its table, read bilinearly."""
+    step = grid[1] - grid[0]
+    x = np.clip((v_bottom - grid[0]) / step, 0, grid.size - 1.000001)
+    y = np.clip((v_reservoir - grid[0]) / step, 0, grid.size - 1.000001)
+    i, j = x.astype(int), y.astype(int)
+    fx, fy = x - i, y - j
+    k = np.arange(len(tables))
+    return (tables[k, i, j] * (1 - fx) * (1 - fy) + tables[k, i + 1, j] * fx * (1 - fy)
+            + tables[k, i, j + 1] * (1 - fx) * fy + tables[k, i + 1, j + 1] * fx * fy)
+
+
+def capacitances(params, nodes):
+    """Capacitance matrix of the free nodes, C[a, b] with the charge on node a sum_b C[a, b] v_b.
+
+    The free nodes are r1 and r2, the bottoms of their segments on vref (r1w, r2w), the top plates
+    and the moving bottoms; every other plate is held by its driver."""
     res = params.reservoirs
-    if res is None:
-        raise ModelError("no reservoir parameters")
+    sides = {"p": params.p, "n": params.n}
+    index = {node: a for a, node in enumerate(nodes)}
+    c = np.zeros((len(nodes), len(nodes)))
+    for r, whole, (driven, _) in ((1, res.c1, res.driven[0]), (2, res.c2, res.driven[1])):
+        a, w = index[f"r{r}"], index[f"r{r}w"]
+        c[a, a], c[w, w] = whole, driven
+        c[a, w] = c[w, a] = -driven
+    for s, top in TOPS.items():
+        c[index[top], index[top]] = sides[s].total
+    for node in nodes:
+        if not isinstance(node, tuple):
+            continue
+        s, half = node
+        a, top = index[node], index[TOPS[s]]
+        c[a, a] = sides[s].groups[half] + res.bottoms[half]["rest"]
+        c[a, top] = c[top, a] = -sides[s].groups[half]
+        for other in nodes:
+            if isinstance(other, tuple) and other[0] == s and other != node:
+                c[a, index[other]] = -res.bottoms[half][other[1]]
+    return c
+
+
+def step_sequence(params, levels, moves, track_to=None):
+    """One step sequence of the MSB halves through the reservoirs, levels updated in place.
+
+    levels holds r1, r2, topp, topn and each half's bottom, keyed (side, half); moves lists
+    (side, half, +1 rising or -1 falling); track_to gives (vinp, vinn) while the input switches
+    track (the return at f9), None while the top plates float. Returns the charge (C) that vref
+    gives the rising halves in the last step, and what it gives them switched there directly."""
+    res = params.reservoirs
     vref = params.vref
-    v1, v2 = res.v1, res.v2
+    if track_to is not None and params.rs + min(params.ron_ohm) <= 0:
+        raise ModelError("tracking through the reservoirs' steps needs a source or switch resistance")
+    nodes = ["r1", "r2", "r1w", "r2w", "topp", "topn"] + [(s, h) for s, h, _ in moves]
+    c = capacitances(params, nodes)
+    inverse = np.linalg.inv(c)
+    # the segments on vref have settled since the last sequence
+    v = np.array([levels[n] for n in nodes[:2]] + [vref, vref]
+                 + [levels[n] for n in nodes[4:]], float)
+    start = v.copy()
+    reservoirs, wake, tops = np.arange(2), np.arange(2, 4), np.arange(4, 6)
+    bottoms = np.arange(6, len(nodes))
+    halves = [h for _, h, _ in moves]
+    rising = np.array([d > 0 for _, _, d in moves])
+    wake_ohm = np.array([r for _, r in res.driven])
+    grid = np.asarray(res.grid, float)
+
+    # C dv/dt = i: the paths, the wake drivers and, while tracking, the input switches
+    def currents(v, on, tables):
+        i = np.zeros(len(nodes))
+        flow = path_currents(grid, tables, v[bottoms], v[on - 1])
+        i[bottoms] -= flow
+        np.add.at(i, on - 1, flow)
+        i[wake] += (vref - v[wake]) / wake_ohm
+        if track_to is not None:
+            ron = np.interp(v[tops], params.ron_v, params.ron_ohm)
+            i[tops] += (np.asarray(track_to) - v[tops]) / (params.rs + ron)
+        return i
+
+    for phase, t_on in enumerate(res.phases, start=1):
+        # phase 1: falling halves on r2 and rising halves on r1; phase 2 the other way
+        on = np.where(rising == (phase == 1), 1, 2)
+        tables = path_tables(res, halves, on)
+        dt = t_on / STEPS_A_PHASE
+        for _ in range(STEPS_A_PHASE):
+            k1 = inverse @ currents(v, on, tables)
+            k2 = inverse @ currents(v + dt * k1, on, tables)
+            v = v + dt / 2 * (k1 + k2)
+        if not np.all(np.isfinite(v)):
+            raise ModelError(f"phase {phase}: {STEPS_A_PHASE} steps are too few for its paths")
+
+    # last step: the bottoms to their rails, the floating tops by their charge
+    def to_rails(v):
+        jump = np.zeros(len(nodes))
+        jump[bottoms] = np.where(rising, vref, 0.0) - v[bottoms]
+        for top in tops:
+            jump[top] = -(c[top, bottoms] @ jump[bottoms]) / c[top, top]
+        return jump, (c @ jump)[bottoms][rising].sum()
+
+    jump, stepwise = to_rails(v)
+    _, direct = to_rails(start)
+    v = v + jump
+    # then the segments on vref settle, and each reservoir keeps its charge
+    for r, w in zip(reservoirs, wake):
+        v[r] += -c[r, w] * (vref - v[w]) / c[r, r]
+    for node, level in zip(nodes, v):
+        if node not in ("r1w", "r2w"):
+            levels[node] = level
+    if track_to is not None:
+        levels["topp"], levels["topn"] = track_to
+    return stepwise, direct
+
+
+def msb_energy(params, raw_codes, inputs=(0.6, 0.6)):
+    """Energy that vref gives the MSB halves, step-wise and switched directly, over a run of
+    conversions, and the reservoirs after each.
+
+    inputs: (vinp, vinn) sampled by each conversion, one pair or one a conversion; the return at
+    f9 tracks the next conversion's. Returns (step-wise J, direct J, [(r1, r2)] a conversion)."""
+    res = params.reservoirs
+    if (res is None or not res.paths or not res.bottoms or len(res.phases) != 2
+            or len(res.driven) != 2):
+        raise ModelError("no reservoir or step parameters")
+    codes = np.atleast_1d(np.asarray(raw_codes, dtype=np.int64))
+    vinp, vinn = (np.broadcast_to(np.asarray(x, float), codes.shape) for x in inputs)
+    levels = {"r1": res.v1, "r2": res.v2}
+    for s in "pn":
+        for k in MSB:
+            levels[(s, f"{k}a")], levels[(s, f"{k}b")] = params.vref, 0.0
     stepwise = direct = 0.0
     history = []
-    for raw in np.asarray(raw_codes, dtype=np.int64):
-        for phase in ("move", "return"):
-            halves_up, halves_down = [], []
-            for k in (8, 7, 6):
-                above = (raw >> (k + 1)) & 1
-                # a move: the higher side's A half down, the other side's B half up
-                down = params.p.groups[f"{k}a"] if above else params.n.groups[f"{k}a"]
-                up = params.n.groups[f"{k}b"] if above else params.p.groups[f"{k}b"]
-                if phase == "move":
-                    halves_down.append(down)
-                    halves_up.append(up)
-                else:
-                    halves_down.append(up)
-                    halves_up.append(down)
-            for c_down, c_up in zip(halves_down, halves_up):
-                # each step settles: v = (C_r v_r + C_half v_half) / (C_r + C_half)
-                # first step: falling half with r2, rising half with r1
-                v_down = (res.c2 * v2 + c_down * vref) / (res.c2 + c_down)
-                v2 = v_down
-                v_up = (res.c1 * v1) / (res.c1 + c_up)
-                v1 = v_up
-                # second step: falling half to r1, rising half to r2
-                v_down, v1 = [(res.c1 * v1 + c_down * v_down) / (res.c1 + c_down)] * 2
-                v_up, v2 = [(res.c2 * v2 + c_up * v_up) / (res.c2 + c_up)] * 2
-                # last step: E = C_up (vref - v_up) vref from vref, against C_up vref^2 direct
-                stepwise += c_up * (vref - v_up) * vref
-                direct += c_up * vref * vref
-        history.append((v1, v2))
+    for n, raw in enumerate(codes):
+        levels["topp"], levels["topn"] = vinp[n], vinn[n]
+        moved = []
+        for k in MSB:
+            # P above N: P's A half falls and N's B half rises; the mirror otherwise
+            above = (raw >> (k + 1)) & 1
+            falling = ("p", f"{k}a") if above else ("n", f"{k}a")
+            rising = ("n", f"{k}b") if above else ("p", f"{k}b")
+            q, q_direct = step_sequence(params, levels, [(*falling, -1), (*rising, 1)])
+            stepwise, direct = stepwise + q * params.vref, direct + q_direct * params.vref
+            moved += [(*falling, 1), (*rising, -1)]
+        following = min(n + 1, codes.size - 1)
+        q, q_direct = step_sequence(params, levels, moved, (vinp[following], vinn[following]))
+        stepwise, direct = stepwise + q * params.vref, direct + q_direct * params.vref
+        history.append((levels["r1"], levels["r2"]))
     return stepwise, direct, np.array(history)
