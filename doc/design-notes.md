@@ -348,6 +348,36 @@ model/nowsar_model.py takes its parameters from decks that the bench runs at its
     rises almost linearly (142 to 235 ohm over 0.1 to 1.1 V), which gives only even-order error that
     the two sides cancel. The planted fault is a 6 x 6 um boost capacitor (225 ohm at 0.1 V, 17 kohm
     at 1.1 V, 39.9 dB against 60.0 dB).
+53. **The model's reservoirs did not follow msbstep.** After msbstep's two conversions at tt the
+    transistors leave r1 and r2 at 474.4 and 681.9 mV (329.8 and 664.8 mV at wake), and the model
+    gave 377.2 and 622.4 mV. It let every step settle and shared charge with the group capacitance
+    alone. A rerun of msbstep at tt that saved the bottoms and phase lines shows each phase on for
+    about 8 ns, too short for a rising half's step from r1 to r2. That path is two PMOS with their
+    sources near r2 and the body on vdd, and the C8 half reached 424 mV while r2 stood at 648 mV.
+    The falling halves leave more in r2 than the rising ones take, so r2 climbs, and r1 climbs after
+    it. Each C8 bottom plate also carries 474 fF beside its 1864 fF to the top (188 fF to C7a's
+    bottom, 100 fF to C8b's, 83 fF to substrate, extracted cdac), and the top plates track again
+    during the return. The model now integrates C dv/dt = i through each phase's on-time, with the
+    capacitance matrix of r1, r2, the top plates and the moving bottoms, the paths' current tables
+    (model_paths, a DC sweep of msbpair at the corner) and the sampler's Ron during the return. With
+    this alone the model gave 472.5 and 637.3 mV at tt: r2 was still 44.6 mV low.
+54. **A reservoir is not one capacitance during a step.** One segment of R1 and two of R2 hold
+    their bottoms on vref through the 1 um wake drivers. model_reservoir's admittance at 10 kHz and
+    10 MHz gives 1.738 pF behind 2.64 kohm on r1 and 3.476 pF behind 1.32 kohm on r2 at tt (4.6 ns),
+    so within an 8 ns phase r2 swings as if much smaller and recovers after it. In the probe run r2
+    rose from 645 to 678 mV in the 50 ns after the return's last phase. With these branches in the
+    model, msbstep's end levels at tt are 471.9 and 672.5 mV against 474.4 and 681.9 mV, 9.4 mV
+    apart. Slow gives 386.2 and 711.6 mV against 382.0 and 720.9 mV (9.3 mV), and fast 479.4 and
+    621.9 mV against 483.6 and 632.2 mV (10.4 mV, over the row's 10). A third attempt added the
+    six pairs' load on each bus (74 fF on r1 and 120 fF on r2 at tt, their switches with a phase
+    on) and moved r2 by less than 0.1 mV, so it was dropped. The model's r2 stays 9 to 10 mV low at
+    every corner, most of it gained in the returns. In the probe run r2 rises 12 mV in the 1.5 ns
+    after the return's last phase, where the wake segments alone give about 8 mV, so some charge
+    still reaches r2 while the rising halves leave their r2 paths for vref.
+55. **The sine's MSB energy ratio was optimistic.** With settled steps the model gave 0.390 for
+    vref's MSB energy step-wise against direct at tt. Following the unsettled steps over the sine's
+    first 256 conversions it gives 0.518, near dac_energy's 0.555 on the extracted array and bank,
+    and the reservoirs move up to 167 mV from their wake levels (reservoir_droop_mv).
 
 ## The controller's cocotb bench (tests/ctl_bench)
 
