@@ -156,6 +156,10 @@ read_spef $work/6_final_typ.spef
 read_vcd -scope ctl_power_tb/dut $work/ctl_power.vcd
 report_activity_annotation
 report_power -digits 6
+puts "figure cells [llength [get_cells *]]"
+puts "figure instance power begin"
+report_power -instances [get_cells *] -digits 6
+puts "figure instance power end"
 EOF
 openroad -exit -no_init "$work/power_typ.tcl" >"$work/power_typ.log" 2>&1 || {
     tail -20 "$work/power_typ.log" >&2; echo "ctl_flow: the power session failed" >&2; exit 1; }
@@ -188,6 +192,90 @@ print(total * 1e6, internal * 1e6, switching * 1e6, leakage * 1e6, clock * 1e6)
 EOF
 ) || exit 1
 read -r power_total power_internal power_switching power_leakage power_clock <<<"$power"
+
+# POWER BY GROUP
+# Cells are grouped by register or signal name, without bit index or Yosys suffix. A cell that
+# synthesis left unnamed joins the nearest named cell or net in its fan-out, as "logic to" it.
+python3 - "$work/power_typ.log" "$res/6_final.v" "$power_total" <<'EOF' || exit 1
+import collections, re, sys
+text = open(sys.argv[1]).read()
+netlist = open(sys.argv[2]).read()
+total = float(sys.argv[3]) * 1e-6
+
+cells = re.findall(r"^figure cells (\d+)$", text, re.M)
+block = re.search(r"^figure instance power begin$(.*?)^figure instance power end$", text, re.M | re.S)
+if len(cells) != 1 or not block:
+    sys.exit("ctl_flow: no power by instance in %s" % sys.argv[1])
+num = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+power = {}
+for line in block.group(1).splitlines():
+    if not line.strip() or re.match(r"^\s*(Internal|Power|-+$)", line):
+        continue
+    m = re.match(r"^\s*%s\s+%s\s+%s\s+%s\s+(\S+)$" % (num, num, num, num), line)
+    if not m:
+        sys.exit("ctl_flow: unparsed line in the power by instance: %r" % line)
+    power[m.group(5).replace("\\", "")] = float(m.group(4))
+if len(power) != int(cells[0]):
+    sys.exit("ctl_flow: %d instances in the power report, %s in the design" % (len(power), cells[0]))
+if abs(sum(power.values()) - total) > 0.01 * total:
+    sys.exit("ctl_flow: the instances sum to %g W, the total is %g W" % (sum(power.values()), total))
+
+# connections of the routed netlist
+outputs = {"X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO"}
+instances, drives, loads = set(), {}, collections.defaultdict(list)
+for name, body in re.findall(r"^\s*sg13g2_\w+\s+(\S+)\s*\((.*?)\);", netlist, re.M | re.S):
+    name = name.replace("\\", "")
+    instances.add(name)
+    for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", body):
+        net = net.replace("\\", "").strip()
+        if pin in outputs:
+            drives[name] = net
+        elif net:
+            loads[net].append(name)
+missing = [name for name, watts in power.items() if watts > 0 and name not in instances]
+if missing:
+    sys.exit("ctl_flow: cells of the power report not in the netlist: %s" % " ".join(missing[:5]))
+
+def unnamed(name):  # buffers that the flow inserted count as unnamed
+    return re.match(r"^(_\d+_|net\d+|place\d+|hold\d+)$", name) is not None
+
+def stem(name):
+    name = re.sub(r"\$.*$", "", name)
+    return re.sub(r"(\[\d+\]|_\d+$)", "", name)
+
+def group(name):
+    for pattern, label in ((r"FILLER_|TAP_", "fill and tap"), (r"place\d+$", "repair buffers"),
+                           (r"hold\d+$", "hold buffers"), (r"clk(buf|load)", "clock tree")):
+        if re.match(pattern, name):
+            return label
+    if not unnamed(name):
+        return stem(name)
+    level, seen = [name], {name}
+    while level:
+        found = []
+        for cell in level:
+            net = drives.get(cell)
+            if net is None:
+                continue
+            if not unnamed(net):
+                found.append(stem(net))
+            found += [stem(load) for load in loads[net] if not unnamed(load)]
+        if found:
+            return "logic to " + sorted(collections.Counter(found).items(),
+                                        key=lambda item: (-item[1], item[0]))[0][0]
+        level = [load for cell in level for load in loads.get(drives.get(cell), [])
+                 if unnamed(load) and load not in seen]
+        seen.update(level)
+    return "logic to no register"
+
+groups = collections.Counter()
+for name, watts in power.items():
+    groups[group(name)] += watts
+if len(groups) < 5:
+    sys.exit("ctl_flow: fewer than five groups in the power by instance")
+for label, watts in sorted(groups.items(), key=lambda item: -item[1])[:5]:
+    print("ctl_flow: power of %s = %.3f uW" % (label, watts * 1e6), file=sys.stderr)
+EOF
 
 # MOVE-FLAG SKEW, SLOW CORNER
 # mv_dac_skew_ns: worst arrival of mv less that of its dac bit (positive when mv is late)
