@@ -65,6 +65,11 @@ adjust_rc -res_factor $rc -cc_factor $rc -gndc_factor $rc
 write_spef $work/6_final_$corner.spef
 read_spef $work/6_final_$corner.spef
 set sta_recovery_removal_checks_enabled 1
+# pd has no input delay on purpose (a false path), so that check is left out
+puts "figure checks begin"
+check_setup -verbose -no_clock -unconstrained_endpoints -loops -generated_clocks -multiple_clock \\
+    -no_output_delay
+puts "figure checks end"
 puts "figure setup_ns [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "figure hold_ns [expr {[sta::worst_slack_cmd min] * 1e9}]"
 # count the report's lines: sta::max_fanout_violation_count crashes this OpenROAD
@@ -93,6 +98,12 @@ def one(pattern):
 num = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 setup = float(one(r"^figure setup_ns " + num + r"$"))
 hold = float(one(r"^figure hold_ns " + num + r"$"))
+m = re.search(r"^figure checks begin$(.*?)^figure checks end$", text, re.M | re.S)
+if not m:
+    sys.exit("ctl_flow: no timing checks in %s" % sys.argv[1])
+if m.group(1).strip():
+    sys.exit("ctl_flow: unclocked or unconstrained registers, loops or clock faults at %s:\n%s"
+             % (corner, m.group(1).strip()))
 m = re.search(r"^figure drv begin$(.*?)^figure drv end$", text, re.M | re.S)
 if not m:
     sys.exit("ctl_flow: no report of slew, capacitance and fanout in %s" % sys.argv[1])
