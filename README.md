@@ -148,7 +148,7 @@ The controller draws 6.02 uW in CI run 12, down from 62.3 uW before its register
 (design note 41).
 
 The sum of 7.35 uW analog and 6.02 uW controller is 13.4 uW, which is over the specification's 12 uW.
-The project's row ctl_power (4 uW, which would keep the sum within 12) is not met after twelve
+The project's row ctl_power (4 uW, which would keep the sum within 12) is not met after thirteen
 recorded attempts (design notes 41 and 50). It stands in signoff/pending with its best figure.
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons. CI prints

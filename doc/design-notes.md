@@ -314,6 +314,7 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     | as above, its two slow bits behind the kit's gating cells | 6.02 uW | yes |
     | the MSB dac registers clocked at the return only where set, through six gating cells on msb_clk | 6.13 uW | no, the gating cells drew 0.52 uW, their enables following cmp |
     | ph[1] behind a gating cell as well | 6.05 uW | no, its gating cell drew 0.24 uW, and ph[1] 0.26 uW less |
+    | all four bits of ph behind gating cells | 6.32 uW | no, the four gating cells drew 0.92 uW, ph 0.45 uW less |
     | the code register on two gating cells of at most eight registers, without a clock tree | 6.10 uW | no, the gates, repair and hold buffers drew 0.14 uW more, the tree 0.05 uW less |
     | denser placement (utilization 60 %, density 0.80) | 6.03 uW | no, switching 1.90 uW against 1.89, since pin capacitance outweighs the wires |
     | the arithmetic's operands held at 0 from the rise of trk at f9 | 6.10 uW | no, the arithmetic drew 0.01 uW less and the hold buffers 0.11 uW more |
@@ -333,8 +334,8 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     configuration runs it, so nothing failed. Its comparator stand-in changed cmp during the low
     phase (code_errors 6). The nodes were added and the stand-in latches at each rising edge
     (code_errors 0).
-50. **Six more structures did not bring the controller to 4 uW.** The last six rows of note 41's
-    table gave 6.01 to 6.13 uW, each a run of tools/ctl_flow.sh (routed netlist, the activity of
+50. **Seven more structures did not bring the controller to 4 uW.** The last seven rows of note
+    41's table gave 6.01 to 6.32 uW, each a run of tools/ctl_flow.sh (routed netlist, the activity of
     tests/ctl_power_tb.sv, typical Liberty). The kept netlist gives 6.023 uW under `signoff sim
     signoff/nowsar.toml ctl_flow`, and the flow now prints its five largest groups of cells: ph
     1.256 uW, code 0.404, the logic that feeds code 0.373, the gating cells of ph 0.354 and mv_n
@@ -343,7 +344,7 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     - A flip-flop on clk whose data does not change costs 59 fJ a cycle (ph[1] with the activity of
       D and Q set to zero, 0.381 uW at 6.5 MHz). A lone sg13g2_dfrbpq_1 with still data is charged
       54 fJ a cycle, where the Liberty's CLK tables give 21 to 32 fJ for those states.
-    - A pulse that changes the output costs about 100 fJ (mv_n[7] in the first of the six, 66 nW
+    - A pulse that changes the output costs about 100 fJ (mv_n[7] in the first of the seven, 66 nW
       at 0.63 MHz of pulses with RESET_B held still).
     - The kit's gating cell on clk costs 0.18 uW (ph_bit[2], whose enable changes four times a
       conversion), and more where its enable follows cmp.
@@ -351,8 +352,9 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     The edge index has 13 states, so it changes at least 14 bits a conversion. A bit that is not
     clocked every cycle needs a gating cell, because a plain gate whose enable comes from the
     register it clocks drops that enable's check (in a one-flip-flop case OpenSTA finds no path to
-    the gate). ph and its gating cells drew 1.61 uW with two bits gated and 1.59 uW with three, so
-    gating more bits only moves the cost from the flip-flops to the gating cells. The MSB pairs change 12 registers a conversion, the code register takes 11 pulses, and the
+    the gate). ph and its gating cells drew 1.61 uW with two bits gated, 1.59 uW with three and
+    1.73 uW with four, so gating more bits only moves the cost from the flip-flops to the gating
+    cells. The MSB pairs change 12 registers a conversion, the code register takes 11 pulses, and the
     arithmetic settles twice, so our estimate for this structure at its best is about 4.5 uW. The
     flow also fails now when OpenSTA finds unclocked registers, unconstrained endpoints or loops at
     slow or fast.
