@@ -71,7 +71,6 @@ rinn inns inn 1k
         out.write(f"vdn{k} dn{k}s 0 {pwl(n)}\nrdn{k} dn{k}s dn{k} 50\n")
         out.write(f"vmp{k} mp{k}s 0 {pwl(mp)}\nrmp{k} mp{k}s mp{k} 50\n")
         out.write(f"vmn{k} mn{k}s 0 {pwl(mn)}\nrmn{k} mn{k}s mn{k} 50\n")
-        out.write(f"xip{k} dp{k} dp{k}b vdd 0 inv\nxin{k} dn{k} dn{k}b vdd 0 inv\n")
     out.write("""
 * STEP-WISE COPY
 * the converter's msbdrv bank, stepgen, reservoir and pdctl
@@ -86,11 +85,15 @@ xdl2 vrefl 0 cap_cmim w=58u l=58u
 xsmp inp inn topp topn trk 0 clr vdd 0 sampler
 xpdc wake wke wkl clr dpd dpdb vddl vdd 0 pdctl
 xres r1 r2 wke wkl vref vdd 0 reservoir
-xstp step trk ga1 ga1b ga2 ga2b nf vddl 0 stepgen
+xstp step trk ga1 ga1b ga2 ga2b nf vddl_stp 0 stepgen
 xdacp topp b8ap b8bp b7ap b7bp b6ap b6bp vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xdacn topn b8an b8bn b7an b7bn b6an b6bn vrefl vrefl vrefl vrefl vrefl vrefl 0 cdac
 xm b8ap b8bn b8an b8bp b7ap b7bn b7an b7bp b6ap b6bn b6an b6bp dp8 dn8 dp7 dn7 dp6 dn6 mp8 mn8 mp7 mn7 mp6 mn6
-+ ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl vdd 0 msbdrv
++ ga1 ga1b ga2 ga2b nf dpdb r1 r2 vref vddl_msb vdd_msb 0 msbdrv
+* the timer's and the pair logic's supplies, read by zero-volt sources
+vstepgen_vddl vddl vddl_stp 0
+vmsb_vddl vddl vddl_msb 0
+vmsb_vdd vdd vdd_msb 0
 
 * DIRECT COPY
 * each MSB half switched straight to vref or 0 by an lsbdrv sized for it, with the same timing
@@ -106,12 +109,16 @@ vddd vddd 0 {vdd}
 xsmpd inp inn toppd topnd trk 0 clr vddd 0 sampler
 xdacpd toppd d8ap d8bp d7ap d7bp d6ap d6bp vrefdl vrefdl vrefdl vrefdl vrefdl vrefdl 0 cdac
 xdacnd topnd d8an d8bn d7an d7bn d6an d6bn vrefdl vrefdl vrefdl vrefdl vrefdl vrefdl 0 cdac
+* the drivers and the inverters of their B halves on a supply of their own
+vdrv vdrv 0 {vdd}
 """)
+    for k in (8, 7, 6):
+        out.write(f"xip{k} dp{k} dp{k}b vdrv 0 inv\nxin{k} dn{k} dn{k}b vdrv 0 inv\n")
     for k, (wp, wn) in ((8, ("6u", "2u")), (7, ("3u", "1u")), (6, ("1.5u", "0.5u"))):
-        out.write(f"xd{k}ap d{k}ap dp{k} 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}bn d{k}bn dp{k}b 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}an d{k}an dn{k} 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}bp d{k}bp dn{k}b 0 vrefd vddd 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}ap d{k}ap dp{k} 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}bn d{k}bn dp{k}b 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}an d{k}an dn{k} 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}bp d{k}bp dn{k}b 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
     out.write(f"""
 * ENERGIES
 * from each copy's own vref source over the {len(SEQUENCE)} counted conversions
@@ -125,6 +132,18 @@ bpl plog 0 v = {{-1e12}}*v(vdd)*i(vdd)
 .meas tran e_direct_pj integ v(pdir) from={{tm0}} to={{tm1}}
 * ratio: step-wise over direct
 .meas tran ratio param='e_step_pj/e_direct_pj'
+
+* WHOLE ENERGIES
+* The step timer and the pair logic join the step-wise vref, and the drivers' supply the direct.
+* vddl is vdd through pdctl's header, so its charge is priced at vdd.
+bpt ptim 0 v = {{1e12}}*v(vdd)*i(vstepgen_vddl)
+bpp ppair 0 v = {{1e12}}*v(vdd)*(i(vmsb_vdd) + i(vmsb_vddl))
+bpr pdrv 0 v = {{-1e12}}*v(vdrv)*i(vdrv)
+.meas tran e_timer_pj integ v(ptim) from={{tm0}} to={{tm1}}
+.meas tran e_pair_pj integ v(ppair) from={{tm0}} to={{tm1}}
+.meas tran e_drivers_pj integ v(pdrv) from={{tm0}} to={{tm1}}
+* ratio_whole: both counted whole, step-wise over direct
+.meas tran ratio_whole param='(e_step_pj + e_timer_pj + e_pair_pj)/(e_direct_pj + e_drivers_pj)'
 * e_logic_pj: the step-wise copy's logic from vdd, outside the ratio
 .meas tran e_logic_pj integ v(plog) from={{tm0}} to={{tm1}}
 .meas tran v_r1 find v(r1) at={{tm1}}
@@ -132,7 +151,7 @@ bpl plog 0 v = {{-1e12}}*v(vdd)*i(vdd)
 .meas tran r1_end_mv param='v_r1*1e3'
 .meas tran r2_end_mv param='v_r2*1e3'
 
-.save v(ps) v(pdir) v(plog) v(r1) v(r2)
+.save v(ps) v(pdir) v(plog) v(ptim) v(ppair) v(pdrv) v(r1) v(r2)
 .tran 5n {{{t_meas1 + 1}*tclk}} 0 5n
 .control
 set num_threads=1
