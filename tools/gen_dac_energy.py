@@ -109,15 +109,17 @@ vddd vddd 0 {vdd}
 xsmpd inp inn toppd topnd trk 0 clr vddd 0 sampler
 xdacpd toppd d8ap d8bp d7ap d7bp d6ap d6bp vrefdl vrefdl vrefdl vrefdl vrefdl vrefdl 0 cdac
 xdacnd topnd d8an d8bn d7an d7bn d6an d6bn vrefdl vrefdl vrefdl vrefdl vrefdl vrefdl 0 cdac
-* the drivers and the inverters of their B halves on a supply of their own
+* The drivers and their input inverters are on a supply of their own, so that every output
+* stage's gate charge is counted with the drivers, as the pair logic's is in the step-wise copy.
 vdrv vdrv 0 {vdd}
 """)
     for k in (8, 7, 6):
-        out.write(f"xip{k} dp{k} dp{k}b vdrv 0 inv\nxin{k} dn{k} dn{k}b vdrv 0 inv\n")
+        out.write(f"xip{k} dp{k} dp{k}b vdrv 0 inv\nxipa{k} dp{k}b dp{k}a vdrv 0 inv\n")
+        out.write(f"xin{k} dn{k} dn{k}b vdrv 0 inv\nxina{k} dn{k}b dn{k}a vdrv 0 inv\n")
     for k, (wp, wn) in ((8, ("6u", "2u")), (7, ("3u", "1u")), (6, ("1.5u", "0.5u"))):
-        out.write(f"xd{k}ap d{k}ap dp{k} 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}ap d{k}ap dp{k}a 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
         out.write(f"xd{k}bn d{k}bn dp{k}b 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
-        out.write(f"xd{k}an d{k}an dn{k} 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
+        out.write(f"xd{k}an d{k}an dn{k}a 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
         out.write(f"xd{k}bp d{k}bp dn{k}b 0 vrefd vdrv 0 lsbdrv wp={wp} wn={wn}\n")
     out.write(f"""
 * ENERGIES

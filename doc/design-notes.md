@@ -327,6 +327,48 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     configuration runs it, so nothing failed. Its comparator stand-in changed cmp during the low
     phase (code_errors 6). The nodes were added and the stand-in latches at each rising edge
     (code_errors 0).
+56. **The step timer draws 43 % of the analog power (R19).** bench/power_shares.sp runs the adc
+    bench's sequence on its own copy of nowsar_analog, with a zero-volt source in every block's
+    vdd, vddl and vref pins, and prices each block's charge at the voltage of the source that
+    delivers it (vddl's at vdd). `signoff sim signoff/nowsar.toml power_shares --corner tt
+    --samples 0` (2026-12-25, extracted arrays and bank, other blocks schematic, 69,417 time points,
+    1,334.7 s) gave, over the adc bench's eight conversions:
+
+    | block | share |
+    |---|---|
+    | stepgen (vddl) | 3.193 uW |
+    | MSB pairs from vref | 2.052 uW |
+    | MSB pair logic (vdd and vddl) | 0.681 uW |
+    | LSB drivers (vref and vdd) | 0.607 uW |
+    | comparator (vddl) | 0.361 uW |
+    | clkgen | 0.244 uW |
+    | trim drivers (vref, vdd and vddl) | 0.156 uW |
+    | sampler | 0.067 uW |
+    | pdctl, reservoir, decoupling | -0.006, 0.005, -0.008 uW |
+    | sum | 7.3523 uW |
+
+    The sum equals the bench's own total from vdd and vref (7.3523 uW) and the adc bench's
+    power_uw (7.3524 uW, note 40). pdctl's share is the difference of two means of 3.1 uA (its
+    vdd pin and the vddl that it passes on), and it and the decoupling's are under 0.01 uW.
+    The timer's 3.19 uW misses the timer_power row's 0.6 uW, which stays pending until the timer
+    and its phase lines are rebuilt as design review R19 asks.
+57. **Counted whole, step-wise charging costs more than it saves (R19).** dac_energy now also
+    reads the step-wise copy's timer (stepgen's vddl) and pair logic (the bank's vdd and vddl), and
+    the direct copy's drivers on a supply of their own. `signoff sim signoff/nowsar.toml dac_energy
+    --corner tt` (2026-12-25, extracted arrays and bank, 34,523 time points, 15.0 minutes) gave over
+    its eight conversions: vref 33.39 pJ step-wise against 60.17 pJ direct (ratio 0.555), a saving
+    of 26.8 pJ, but the timer takes 51.26 pJ and the pair logic 10.79 pJ, against 1.11 pJ for the
+    direct drivers. ratio_whole is 95.44 / 61.29 = 1.557 against the msb_energy_whole row's 0.8.
+    At 500 kS/s the timer's and the logic's energies are 3.20 and 0.67 uW, as power_shares
+    measures them (note 56). With today's vref energy the row needs the timer and the pair logic
+    under 15.6 pJ for eight conversions, a quarter of today's 62.1 pJ. The row stays pending
+    with timer_power.
+58. **The direct copy's A halves took their gate charge from the stimulus.** In the first cut of
+    ratio_whole the B halves' drivers were fed through inverters on the direct drivers' supply and
+    the A halves straight from the 50 ohm sources, so half of the direct output stages' gate charge
+    was not counted (e_drivers_pj 0.534, ratio_whole 1.5715). Each A half now takes its input
+    through a second inverter on that supply, as every pair's decode is on the step-wise bank's
+    supplies (e_drivers_pj 1.114, ratio_whole 1.5573, ratio 0.5549 against 0.5546).
 
 ## The model (model/)
 
