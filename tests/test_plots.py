@@ -38,3 +38,24 @@ def test_params_garbled(tmp_path):
         plots.model_params(tmp_path)
     with pytest.raises(plots.PlotError):
         plots.model_params(tmp_path / "none")
+
+
+SHARES = {"stepgen_uw": 3.1926, "msb_vref_uw": 2.0516, "msb_logic_uw": 0.6814, "lsb_uw": 0.6067,
+          "comparator_uw": 0.3611, "clkgen_uw": 0.2437, "trim_uw": 0.1563, "sampler_uw": 0.0671,
+          "pdctl_uw": -0.0059, "reservoir_uw": 0.0054, "decoupling_uw": -0.0076, "share_sum_uw": 7.3524}
+
+
+def test_measured_shares_known_answer():
+    shares = plots.measured_shares(SHARES, 7.3524)
+    assert shares["step timer"] == pytest.approx(3.1926)
+    assert shares["pdctl, reservoir, decoupling"] == pytest.approx(-0.0081)
+    assert sum(shares.values()) == pytest.approx(7.3524, abs=1e-3)
+
+
+def test_measured_shares_missing_or_off():
+    partial = dict(SHARES)
+    del partial["share_sum_uw"]
+    with pytest.raises(plots.PlotError):
+        plots.measured_shares(partial, 7.3524)
+    with pytest.raises(plots.PlotError):
+        plots.measured_shares(SHARES, 8.0)

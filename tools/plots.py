@@ -157,25 +157,33 @@ def plot_wakeup(adc_folder, out):
 
 
 # POWER BY BLOCK
+# labels of the power_shares bench's figures, largest first at tt
+SHARE_LABELS = [("stepgen_uw", "step timer"), ("msb_vref_uw", "MSB pairs from vref"),
+                ("msb_logic_uw", "MSB pair logic"), ("lsb_uw", "LSB drivers"),
+                ("comparator_uw", "comparator"), ("clkgen_uw", "clkgen"),
+                ("trim_uw", "trim drivers"), ("sampler_uw", "sampler")]
+SHARE_REST = ("pdctl_uw", "reservoir_uw", "decoupling_uw")
+
+
+def measured_shares(found, total):
+    """Named shares from the power_shares figures; they must add up to the adc total within 1 %."""
+    where = "power_shares tt"
+    need(found, "share_sum_uw", where)
+    shares = {label: need(found, name, where) for name, label in SHARE_LABELS}
+    shares["pdctl, reservoir, decoupling"] = sum(need(found, name, where) for name in SHARE_REST)
+    if abs(sum(shares.values()) - total) > 0.01 * abs(total):
+        raise PlotError(f"{where}: the shares sum to {sum(shares.values()):.3f} uW, "
+                        f"the adc bench gave {total:.3f} uW")
+    return shares
+
+
 def power_shares(spec):
-    adc = figures(run_folder(spec, "adc", "tt"))
-    total = need(adc, "power_uw", "adc tt")
-    e_dec = []
-    for folder in sorted((spec / "comp_offset").glob("tt_sample_*")):
-        found = figures(folder)
-        e_dec.append(need(found, "e_dec_fj", folder) + need(found, "e_clk_fj", folder))
-    if not e_dec:
-        raise PlotError("no comp_offset run at tt")
-    comparator = np.mean(e_dec) * 1e-15 * 10 * 500e3 * 1e6
-    sampler = need(figures(run_folder(spec, "sampler", "tt")), "p_uw", "sampler tt")
-    energy = figures(run_folder(spec, "dac_energy", "tt"))
-    msb = need(energy, "e_step_pj", "dac_energy tt") * 1e-12 / 8 * 500e3 * 1e6
+    total = need(figures(run_folder(spec, "adc", "tt")), "power_uw", "adc tt")
+    shares = measured_shares(figures(run_folder(spec, "power_shares", "tt")), total)
     flow = [figures(f) for f in (spec / "ctl_flow").glob("*") if f.is_dir()]
     flow = [f for f in flow if "power_uw" in f]
     if not flow:
         raise PlotError("no ctl_flow run with power_uw")
-    shares = {"MSB halves (step-wise)": msb, "comparator": comparator, "sampler": sampler}
-    shares["drivers, timer, clock, rest"] = total - sum(shares.values())
     return shares, total, flow[0]
 
 

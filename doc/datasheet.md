@@ -118,11 +118,11 @@ transistors' codes at every corner (0 LSB over the 8 DC inputs).
 
 ![Power by block at tt](power.png)
 
-The analog shares come from the block benches at tt. The comparator's is its energy a decision
-(comp_offset) times ten decisions a conversion, the sampler's comes from the sampler bench, and the
-MSB halves' from dac_energy's step-wise energy over its eight conversions. The rest of the adc bench's
-total is the LSB and trim drivers, the step timer, the clock input and leakage. The controller's
-figure comes from a gate-level run of its routed netlist.
+The analog shares are measured at tt by the power_shares bench. It runs the adc bench's sequence
+with every block on supply pins of its own and reads each pin's mean current over the same eight
+conversions. A block's charge is priced at the voltage of the source that delivers it, and vddl's at
+vdd, so the shares add up to the adc bench's total. The controller's figure comes from a gate-level
+run of its routed netlist.
 
 One wake-measure-sleep event (release, wake, four calibration conversions, one code, power-down
 entry) takes 146.7 pJ: the converting power of analog and controller over the 10.35 us to the first
