@@ -120,6 +120,9 @@ are the mismatch samples 1 to 5 (the comparator is the converter's first instanc
 | pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 12 |
 | ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending): internal 4.05, switching 1.89, leakage 0.09 (the clock network's share 1.01) | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 12 |
 | mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 12 |
+| power_shares (project, reported, R19) | none | sum 7.352 uW, equal to the bench's own total: stepgen 3.193, MSB pairs from vref 2.052, MSB pair logic 0.681, LSB drivers 0.607, comparator 0.361, clkgen 0.244, trim drivers 0.156, sampler 0.067, pdctl, reservoir and decoupling each under 0.01 in magnitude | tt | schematic + extracted core | signoff sim at tt, not yet in CI (design note 56) |
+| timer_power (project, R19) | <= 0.6 uW | 3.193 uW, not met | tt | schematic + extracted core | signoff sim at tt, not yet in CI (design note 56) |
+| msb_energy_whole (project, R19) | <= 0.8 | 1.557, not met (95.44 pJ step-wise with the timer's 51.26 and the pair logic's 10.79, against 61.29 pJ direct with its drivers' 1.11, 8 conversions) | tt | extracted arrays and bank | signoff sim at tt, not yet in CI (design note 57) |
 
 The sndr row converts a sine of 248.9 kHz at -0.5 dBFS, 4,096 samples. At worst over the draws, its
 raw transfer has DNL 0.39 LSB and INL 0.44 LSB. In the model_agreement row at fast, the transistors
