@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-Findings of the review of the plan (R1 to R8), of the reviews of the later cuts (R9 to R16) and two
+Findings of the review of the plan (R1 to R8), of the reviews of the later cuts (R9 to R21) and two
 cases found by reading the plan and the specification after the first review. Severity is high where
 the fault breaks a row of the specification or a device rating, medium where it breaks a project row
 or costs margin that a corner can use up, and low where it only narrows a margin. Figures come from
@@ -109,6 +109,35 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
      - low
      - None needed.
      - pdstress move = 1, pd_entry_stress 0.878 / 0.885 / 0.884.
+   * - R17
+     - The heaviest edge (f9) draws about four times the mean edge's charge from a cut controller
+       rail, so a rail sense at the plan's threshold would reset a running controller at ss, 1.08 V.
+     - high
+     - Open: the controller's rail cut (ctlpwr) is not built, so nothing can droop yet. The header
+       is to be sized on f9 at ss from the gate-level run, and the ready flag cleared only by pd.
+     - Not yet shown; the ctlpwr bench and its cocotb case come with the block.
+   * - R18
+     - The plan's event energy (90 pJ) left out the wake's charges from vref, the short conversions'
+       DAC work and the rail's recharge, so the rail cut costs energy above a few events a
+       millisecond at typical.
+     - medium
+     - Open: the event energy is still estimated from the power and the pd bench (datasheet, Power
+       and energy), not integrated in one deck with ctlpwr and isol.
+     - Not yet shown; a row event_energy_pj at tt and fast comes with the rail cut.
+   * - R20
+     - The offset is subtracted after the DAC's range, so with a raw offset of +5 LSB codes 1019
+       to 1023 are never output, and a negative offset loses codes at the bottom the same way.
+     - low
+     - None in the circuit. The README and the datasheet give the calibrated range,
+       max(0, -offset) to 1023 - max(0, offset), with the measured offsets.
+     - tests/test_model.py, offsets of +31 and -31 LSB with inputs at both ends and beyond
+       full scale; the datasheet's range row from the adc runs' offsets.
+   * - R21
+     - cmp floats 79.0 mV above 0 at the end of power-down at slow (the review's pd run outside
+       CI), against cmp_pd_rail's 60 mV, and the row runs at fast only.
+     - low
+     - Open: cmp is not yet pulled to 0 in power-down, and cmp_pd_rail still names fast only.
+     - Not yet shown; the pd bench at tt, slow and fast comes with the pull-down.
    * - Case 1
      - In a long power-down the vref PMOS gates on the cut rail leak down and vref conducts to
        ground through the bottom plates' pull-downs.

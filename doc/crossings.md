@@ -269,3 +269,25 @@ comes before the first MSB move. The time is that of both cases.
 
 Every run completed and held its row. The held case repeats the second set's figures to the third
 digit. The other benches of the first set were not run again.
+
+## Fourth set: msbstep with the pairs' local phase gates (design notes 59 and 60)
+
+The pairs now gate their own reservoir switches, each path is one device, and the step delays are
+PMOS ramps. msbstep was run again at the five crossings on 2026-12-25 (14:29 to 14:38 UTC) with the
+netlists of commit 6e3184d, the same command (`signoff sim crossings/crossings.toml msbstep --corner C
+--out build/crossings/msbstep-C`) and the options of signoff/nowsar.toml (`method=gear reltol=2e-4
+chgtol=5e-16`), one run at a time beside other simulations. The arrays are extracted and the pairs
+are their schematic, as before.
+
+| corner | msbstep shoot_fc | worst half | msb_shoot | points | time |
+|---|---|---|---|---|---|
+| ff_lv_hot | 0.69672 | 8nb | met | 7,721 | 83 s |
+| ss_lv_hot | 0.013356 | 8pb | met | 8,854 | 104 s |
+| ff_hv_cold | 0.0017278 | 8nb | met | 7,505 | 95 s |
+| ss_passive_bcs | 0.0000028179 | 8pb | met | 8,096 | 147 s |
+| ff_passive_wcs | 0.64555 | 8nb | met | 7,624 | 108 s |
+
+Every run completed and held its row, within 0.02 fC of the third set. At ss_passive_bcs the C8
+half 8pa passes 575 and 416 fC through its r1 and r2 paths in its first step window and 224 and
+357 fC in its return (post.log), so both reservoir phases still conduct at that crossing. The other benches
+were not run again.

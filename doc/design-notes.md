@@ -401,6 +401,43 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     through a second inverter on that supply, as every pair's decode is on the step-wise bank's
     supplies (e_drivers_pj 1.114, ratio_whole 1.5573, ratio 0.5549 against 0.5546).
 
+## Step-wise charging that pays (R19)
+
+59. **The phase lines swung every pair's reservoir switches.** ga1, ga2, ga1b and ga2b ran through
+    the bank to the switch gates of all six pairs (16.8 um of NMOS on each of ga1 and ga2, 33.6 um
+    of PMOS on each complement, 90 to 147 fF of extracted wire a line), so each of a conversion's
+    four step sequences charged all of them, whichever pairs moved. Each pair now gates its own
+    switches from its window (s1 = hb & ga1, s2 = hb & ga2, a NAND and an inverter on vdd), so a
+    switch gate swings only when its pair steps, and each reservoir path is one device (NMOS 0.6*k um
+    to r1, PMOS 1.2*k um to r2, the Ron of the former two in series). Only ga1, ga2 and nf remain,
+    46.1, 48.5 and 53.9 fF extracted. `signoff sim signoff/nowsar.toml dac_energy --corner tt`
+    (2026-12-25, extracted arrays and bank, 12.3 min) gives over its eight conversions e_timer_pj
+    15.96 (51.26 before, note 57), e_pair_pj 15.73 (10.79), ratio 0.537 (0.555) and ratio_whole
+    1.070 (1.557). The pair logic grew by the local gates and about 51 fF of wire a pair on their
+    outputs, which run from the decode row's ends to the switches at both ends of the band.
+60. **The step delays drew crossbar current.** A 0.15/6 um NMOS discharging a 5 x 5 um capacitor
+    into a plain inverter held that inverter between its rails for several ns. The slow edge is now a
+    PMOS ramp (0.15/6 um onto a 2 x 2 um cap_cmim) into an inverter with a 0.15/2 um PMOS, and an
+    NMOS resets the node on the falling edge. Each phase is on for 9.05 ns at tt, 12.15 ns at slow
+    and 6.88 ns at fast (the model bench's reading of msbstep, runs of 2026-12-25), so the three
+    phases end well inside the 77 ns window at slow. In a scratch split of msbstep at tt (schematic
+    pairs, the extracted line loads as lumped capacitors, eight sequences, not a project bench) the
+    two delays took 0.58 pJ, the other timer logic 0.94 pJ and the three line buffers with their
+    lines 1.86 pJ.
+61. **Rows of few groups packed their bottom-plate tracks.** At a fixed 0.7 um pitch a row with two
+    or three groups had its tracks side by side, where the coupling between groups is largest.
+    layout/dac_core.py now spreads a row's tracks over 3.5 um. Extracted cdac (`signoff extract
+    signoff/dac.toml`, 2026-12-25) has 997 fF between different groups' bottom plates (1.21 pF in
+    note 34) and 1,700 fF of wiring in all. The rest is mostly Metal5 plate to plate between
+    neighbouring units.
+62. **The converter's power after notes 59 to 61.** `signoff sim signoff/nowsar.toml power_shares
+    --corner tt --samples 0` (2026-12-25, 21.4 min) gives a sum of 5.267 uW: stepgen 0.991, MSB
+    pairs from vref 1.891, MSB pair logic 0.987, LSB drivers 0.590, comparator 0.361, clkgen 0.244,
+    trim drivers 0.149, sampler 0.067, the rest under 0.01 in magnitude. adc at tt (same day,
+    20.4 min) gives power_uw 5.2674 and code_error_lsb 0. With the controller's 6.023 uW the
+    converter draws 11.29 uW, under the specification's 12. The timer misses timer_power (0.6 uW)
+    and the analog part power_analog (5.0 uW).
+
 ## The model (model/)
 
 model/nowsar_model.py takes its parameters from decks that the bench runs at its own corner
