@@ -4,68 +4,73 @@
 * on vddl, all outputs 0 in power-down
 
 * TIMER
-* q1 follows trig, q2 and q3 one step delay apart; all fall with trig
+* q1 follows trig, q2 and q3 one step delay apart. Each delay resets from the one before,
+* so at the fall of trig q1, q2 and q3 fall in that order.
 xi0 trig tb vddl vss inv
 xi1 tb q1 vddl vss inv
-xi2 q1 q1b vddl vss inv
-* The delayed input drives the NAND's top NMOS, so the inner node is already at 0 when
-* the delay ends. With it at the bottom every msbstep stop at ss_passive_bcs fell here
-* (design note 27).
-xd1 q1 d1 vddl vss stepdly
-xa2 d1 q1 q2b vddl vss nand2
-xa3 q2b q2 vddl vss inv
-xd2 q2 d2 vddl vss stepdly
-xa5 d2 q2 q3b vddl vss nand2
-xa6 q3b q3 vddl vss inv
+* phase 1, 8.4 ns at tt and 18.7 ns at slow
+xd1 q1 tb q2b q2 vddl vss stepdly cw=1.4u
+* phase 2, 8.1 ns at tt and 19.0 ns at slow
+xd2 q2 q2b q3b q3 vddl vss stepdly cw=1.5u
 
-* PHASES
-* each waits for the one before
-* p1 = q1 & !q2, four gates after trig, after the output stages turn off
-xp1 q1b q2 p1 vddl vss nor2 wp=0.6u
-* p2 = q2d & !q3 & !p1d; q2d and p1d two gates late, so p2's line rises two gates after
-* p1's line has fallen, which covers the local gate's inverter on the r1 switches
-xq2d q2b q2c vddl vss inv
-xq2e q2c q2bd vddl vss inv
-xp1d p1 p1c vddl vss inv
-xp1e p1c p1d vddl vss inv
-xp2 q2bd q3 p1d p2 vddl vss nor3 wp=0.9u
-* Take nf = !(q3 & !ga1 & !ga2) three gates after the lines, so that every local switch
-* is off before the output stages turn on (a C8 half's ground switch met its r1 switch
-* for about 35 fC at slow when nf came before the lines).
-xl1a ga1 l1a vddl vss inv
-xl1b l1a l1b vddl vss inv
-xl1c l1b ga1bd vddl vss inv
-xl2a ga2 l2a vddl vss inv
-xl2b l2a l2b vddl vss inv
-xl2c l2b ga2bd vddl vss inv
-* six h gates of 0.15*k + 0.3 um
-xnf q3 ga1bd ga2bd nf vddl vss nand3 wn=1.2u wp=0.8u
+* LINE SENSE
+* lo = 1 once the line is under 0.57 V at tt, just below the local gates' 0.59 V
+xs1 ga1 lo1 vddl vss inv wn=0.3u wp=0.15u
+xs2 ga2 lo2 vddl vss inv wn=0.3u wp=0.15u
 
-* DIRECTION
+* PHASE SELECT
+* p1 = q1 & !q2 and p2 = q2 & !q3, taken inside the select gates
+* ga1 = (dir ? p1 : p2) & lo2, ga2 = (dir ? p2 : p1) & lo1. Each line waits for the other
+* to be sensed low, so the two reservoir phases never overlap whatever the skew of p1 and p2.
+* dir comes with trig at f9 and reaches the select gates one gate before q1.
 xdi dir dirb vddl vss inv
-xdi2 dirb dird vddl vss inv
-* ga1 = dir ? p1 : p2, A halves on r1 and B halves on r2; ga2 the other way
-xo1 dird p1 dirb p2 ga1x vddl vss aoi22 wn=0.3u wp=0.6u
-xo2 dird p2 dirb p1 ga2x vddl vss aoi22 wn=0.3u wp=0.6u
+xo1 lo2 dir q1 q2b dirb q2 q3b ga1x vddl vss phsel
+xo2 lo1 dirb q1 q2b dir q2 q3b ga2x vddl vss phsel
 
 * PHASE LINE BUFFERS
-* six pairs' local gates, 7.8 um of gate and the short line in the bank
-xg1 ga1x ga1 vddl vss inv wn=0.5u wp=1u
-xg2 ga2x ga2 vddl vss inv wn=0.5u wp=1u
+* 54 fF a line (the bank's wiring and six pairs' local gates), 0.3 ns edges at tt
+xg1 ga1x ga1 vddl vss inv wn=0.4u wp=0.8u
+xg2 ga2x ga2 vddl vss inv wn=0.4u wp=0.8u
+* nf = !(q3 & lo1 & lo2), the final phase once both lines are sensed low
+* 62 fF, 0.4 ns fall at tt
+xnf lo1 lo2 q3 nf vddl vss nand3 wn=0.9u wp=0.6u
 .ends stepgen
 
-* Step delay of the rising edge
-.subckt stepdly in out vdd vss
-* The slow edge is a PMOS ramp: at a third of the NMOS current the node needs a 2 x 2 um
-* capacitor, not 5 x 5 um, for the same delay (8.9 ns at tt, 11.9 ns at slow).
-xi in inb vdd vss inv
-* 0.15/6 um
-XMP n inb vdd vdd sg13_lv_pmos w=0.15u l=6u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+* Phase select, y = !(en & (a1 & a2 & a3 | b1 & b2 & b3))
+.subckt phsel en a1 a2 a3 b1 b2 b3 y vdd vss wn=0.3u wp=0.3u
+* narrow, because y drives only the line buffer and its edge sets no margin
+* PULL-UP
+XMP0 y en vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPA1 n1 a1 vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPA2 n1 a2 vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPA3 n1 a3 vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPB1 y b1 n1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPB2 y b2 n1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+XMPB3 y b3 n1 vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.3u} ad={wp*0.3u} ps={2*(wp+0.3u)} pd={2*(wp+0.3u)}
+* PULL-DOWN
+* four in series, the enable on top because in phase 2 it comes last
+XMN0 y en m vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNA1 m a1 na1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNA2 na1 a2 na2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNA3 na2 a3 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNB1 m b1 nb1 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNB2 nb1 b2 nb2 vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+XMNB3 nb2 b3 vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.3u} ad={wn*0.3u} ps={2*(wn+0.3u)} pd={2*(wn+0.3u)}
+.ends phsel
+
+* Step delay of the rising edge, from in (and its complement inb) to out
+.subckt stepdly in inb outb out vdd vss cw=2u
+* The slow edge is a PMOS ramp on n. n drives one NMOS onto outb, which in holds high
+* until the step, so no device conducts across the slow ramp.
+* Thick oxide, for less gate charge. A step at tt took 33 fJ and 8.8 ns, against 54 fJ and
+* 7.9 ns with a thin 0.15/6 um device. 0.3 um is the kit's narrowest.
+XMP n inb vdd vdd sg13_hv_pmos w=0.3u l=4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * fast reset on the falling edge
-XMN n inb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* 2 x 2 um
-xc n vss cap_cmim w=2u l=2u
-* weak long PMOS, so the slow ramp draws little crossbar current
-xo n nb vdd vss inv wp=0.15u lpm=2u
-xo2 nb out vdd vss inv
+XMN n inb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xc n vss cap_cmim w={cw} l={cw}
+* SENSE
+* 0.2 um, for the least load on n and outb
+XMS outb n vss vss sg13_lv_nmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1u pd=1u
+XMC outb in vdd vdd sg13_lv_pmos w=0.2u l=0.13u as=0.06p ad=0.06p ps=1u pd=1u
+xo outb out vdd vss inv
 .ends stepdly
