@@ -6,7 +6,8 @@
 * TIMER
 * q1 follows trig, q2 and q3 one step delay apart. Each delay resets from the one before,
 * so at the fall of trig q1, q2 and q3 fall in that order.
-xi0 trig tb vddl vss inv
+* narrowest, to load the controller's step least
+xi0 trig tb vddl vss inv wn=0.15u wp=0.3u
 xi1 tb q1 vddl vss inv
 * phase 1, 8.4 ns at tt and 18.7 ns at slow
 xd1 q1 tb q2b q2 vddl vss stepdly cw=1.4u
@@ -28,12 +29,12 @@ xo1 lo2 dir q1 q2b dirb q2 q3b ga1x vddl vss phsel
 xo2 lo1 dirb q1 q2b dir q2 q3b ga2x vddl vss phsel
 
 * PHASE LINE BUFFERS
-* 54 fF a line (the bank's wiring and six pairs' local gates), 0.3 ns edges at tt
-xg1 ga1x ga1 vddl vss inv wn=0.4u wp=0.8u
-xg2 ga2x ga2 vddl vss inv wn=0.4u wp=0.8u
+* 54 fF a line (the bank's wiring and six pairs' local gates), 0.4 ns edges at tt
+xg1 ga1x ga1 vddl vss inv wn=0.35u wp=0.7u
+xg2 ga2x ga2 vddl vss inv wn=0.35u wp=0.7u
 * nf = !(q3 & lo1 & lo2), the final phase once both lines are sensed low
-* 62 fF, 0.4 ns fall at tt
-xnf lo1 lo2 q3 nf vddl vss nand3 wn=0.9u wp=0.6u
+* 62 fF, 0.5 ns fall at tt
+xnf lo1 lo2 q3 nf vddl vss nand3 wn=0.75u wp=0.5u
 .ends stepgen
 
 * Phase select, y = !(en & (a1 & a2 & a3 | b1 & b2 & b3))
