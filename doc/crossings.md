@@ -291,3 +291,22 @@ Every run completed and held its row, within 0.02 fC of the third set. At ss_pas
 half 8pa passes 575 and 416 fC through its r1 and r2 paths in its first step window and 224 and
 357 fC in its return (post.log), so both reservoir phases still conduct at that crossing. The other benches
 were not run again.
+
+## Fifth set: msbstep with the interlocked step timer (design note 64)
+
+The step timer of design note 64 (attempt E, commit 92a0f1f) was run at the five crossings on
+2026-12-25 (16:18 UTC) with the same command and options as the fourth set, five runs at once beside
+two other simulations. The times are from the run folder's files (deck written to post script
+done). The last column is the latest time, after a rise of step, at which ga1 or ga2 is still above
+half the rail (from msbstep.txt), against the fourth set's.
+
+| corner | msbstep shoot_fc | worst half | msb_shoot | points | time | last line falls (fourth set) |
+|---|---|---|---|---|---|---|
+| ff_lv_hot | 0.69233 | 8nb | met | 6,845 | 102 s | 16.9 ns (19.6) |
+| ss_lv_hot | 0.013255 | 8nb | met | 7,933 | 120 s | 34.9 ns (33.4) |
+| ff_hv_cold | 0.0017925 | 8nb | met | 6,500 | 113 s | 8.9 ns (11.0) |
+| ss_passive_bcs | 0.0000029205 | 8pb | met | 8,052 | 134 s | 35.3 ns (23.4) |
+| ff_passive_wcs | 0.63121 | 8pb | met | 6,753 | 106 s | 10.9 ns (15.3) |
+
+Every run completed and held its row. The thick-oxide delays are slowest at ss_passive_bcs (-40 C),
+where the three phases still end 42 ns before the end of the 77 ns window.

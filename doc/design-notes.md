@@ -438,6 +438,36 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     converter draws 11.29 uW, under the specification's 12. The timer misses timer_power (0.6 uW)
     and the analog part power_analog (5.0 uW).
 
+64. **The step timer did not reach 0.6 uW.** Five more structures were tried on stepgen alone
+    after note 60, each measured with `signoff sim signoff/nowsar.toml dac_energy --corner tt`
+    (2026-12-25, extracted arrays and bank, 9.0 to 10.1 min a run) and msbstep at tt and slow:
+
+    | attempt | e_timer_pj | ratio_whole | shoot_fc tt / slow | last line falls at slow |
+    |---|---|---|---|---|
+    | notes 59 and 60 | 15.961 | 1.0696 | 0.0099 / 2.7e-6 fC | 25.3 ns |
+    | A: delays reset in turn, lines interlocked | 14.286 | 1.0401 | 0.0102 / 2.75e-6 | 27.4 ns |
+    | B: A with thick-oxide delays, narrower gates | 12.216 | 1.0081 | 0.0098 / 2.72e-6 | 39.1 ns |
+    | C: B with p1 and p2 inside the select gates | 11.947 | 1.0021 | 0.0099 / 2.73e-6 | 39.5 ns |
+    | D: C with 0.3 um select gates | 11.544 | 0.9951 | 0.0099 / 2.72e-6 | 39.7 ns |
+    | E: D with narrower line drivers (kept) | 11.363 | 0.9918 | 0.0098 / 2.69e-6 | 39.6 ns |
+
+    - A: about 4.7 pJ of the 15.9 went into gates that re-derived q2 and q3, delayed copies of p1
+      and q2, and the three-inverter chains on the lines. Each delay now resets from the one
+      before, and the lines interlock through a sense inverter each.
+    - B: the ramp PMOS's gate charge was half of what was left in the delays. A 0.3/4 um
+      sg13_hv_pmos took 33 fJ a step at tt against 54 fJ, but its delay spreads 2.2 times to slow
+      (1.4 times for the thin device), so the steps are 8.4 ns at tt to stay near 19 ns at slow.
+      vref takes about 0.4 pJ more, since the tt phases are 0.6 ns shorter (e_step_pj 31.17).
+    - E: the adc deck at tt (`--samples 0`) converts with code error 0 and 4.98 uW (17.4 min).
+      msbstep completes at the five crossings with msb_shoot met (0.69 fC at ff_lv_hot the
+      largest). The last line falls 35.3 ns after the step at ss_passive_bcs (23.4 ns before),
+      inside the 77 ns window.
+
+    At tt the three lines alone take C V^2 = 7.95 pJ over dac_energy's 32 step sequences, 8.3 pJ
+    with their buffers, of the 9.6 pJ that 0.6 uW allows, so the timing logic would need to fall
+    from 2.9 to 1.3 pJ. The row needs lighter lines in the bank or charge recovery on them, and it
+    stays pending with 11.36 pJ (0.71 uW) as its best figure.
+
 ## The model (model/)
 
 model/nowsar_model.py takes its parameters from decks that the bench runs at its own corner
@@ -488,6 +518,14 @@ model/nowsar_model.py takes its parameters from decks that the bench runs at its
     vref's MSB energy step-wise against direct at tt. Following the unsettled steps over the sine's
     first 256 conversions it gives 0.518, near dac_energy's 0.555 on the extracted array and bank,
     and the reservoirs move up to 167 mV from their wake levels (reservoir_droop_mv).
+
+63. **The reservoir row is met with one switch a path.** After note 59 the transistors leave r2
+    lower after msbstep (662.1 mV at tt against 681.9), since a single device a path passes less
+    charge into r2 while the rising halves leave it. `signoff sim signoff/nowsar.toml model` at
+    each corner (2026-12-25, 2.9 / 3.5 / 3.0 min) gives r1 and r2 of 472.9 and 662.1 mV on the
+    transistors against 468.1 and 654.5 mV in the model at tt (model_reservoir_mv 7.63), 387.9 and
+    697.1 against 387.2 and 689.9 at slow (7.16) and 478.9 and 627.7 against 474.2 and 619.5 at
+    fast (8.21). The model's r2 is still the lower, by 7 to 8 mV.
 
 ## The controller's cocotb bench (tests/ctl_bench)
 

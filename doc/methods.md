@@ -90,13 +90,20 @@ for a comment beside the code. Design failures, with their causes and fixes, are
 - The rail discharge leaves vddl at 0 well before the power-down current is read.
 
 ### netlist/stepgen.sp
+- The timer drives three lines into the bank: ga1 and ga2 (the reservoir phases, swapped by dir) and
+  nf (low from the final phase). Each pair gates its own switches from ga1 and ga2 with its window
+  (design note 59), so the lines see only six local gates' inputs each.
 - At the end of the window mv falls with trig and holds each pair at its level (h = 1) before q1 to q3
   fall.
-- nf is taken after the phase-line buffers. With nf from the phases before the buffers, the ground
-  switch of a C8 half met its r1 switch for about 35 fC at slow (msbstep). This number is not in
-  design note 18.
-- p2's interlock: q2d is q2 two gates later, so p2's line rises at least two gates after p1's line has
-  started to fall (both pass equal gates).
+- Each step delay resets from the one before, so q1, q2 and q3 fall in that order when trig falls.
+- The two lines interlock. Each select gate is enabled only while the other line is sensed low (an
+  inverter that switches at 0.57 V at tt, below the local gates' 0.59 V), so the reservoir phases
+  never overlap whatever the skew of p1 and p2. nf waits for both lines to be sensed low, so every
+  local switch is off before an output stage turns on.
+- Each step delay is a thick-oxide PMOS ramp (0.3/4 um sg13_hv_pmos onto a 1.4 or 1.5 um square
+  cap_cmim). The ramp drives one NMOS onto a node that the step has precharged, so no device conducts
+  across the slow ramp. The thick-oxide device has less gate charge than a thin 0.15/6 um one, and its
+  delay spreads 2.2 times from tt to slow (design note 64).
 - The block has plain gates and no bias current.
 
 ### layout/dac_core.py
@@ -123,7 +130,9 @@ for a comment beside the code. Design failures, with their causes and fixes, are
   the same length for every unit, which crosses the row's Metal3 tracks (one per group present in that
   row, at 0.7 um pitch since design note 34, up from 0.42 um) and lands by Via3 on
   its group's track. The tracks run the full row to Metal4 collector buses left of the ring, one a
-  net, which end in the ports at the bottom. The stubs and tracks lie under the Metal5 plates, which
+  net, which end in the ports at the bottom. A row with few groups spreads its tracks over 3.5 um, so
+  neighbouring tracks of different groups stand farther apart (design note 61). The stubs and tracks
+  lie under the Metal5 plates, which
   shield them from the top plate, so the routing capacitance to the top plate is alike per unit (the
   extraction shows what is left, and it adds to the weights).
 - Ports are labelled on metal in the top cell. P and N use the same cell (N is its mirror image).
