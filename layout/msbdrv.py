@@ -66,40 +66,41 @@ def devices(k, mx=1):
 
     fx = +1 puts the source left, the drain right and the gate contact right of the drain.
     The local phase gate whose line comes from this side's strap stands at the decode's
-    outer end, so each phase line runs only from its strap to its nearest gate.
+    outer end, so each phase line runs only from its strap to its nearest gate. The output
+    devices stand outermost, which keeps the bottom-plate tracks short, and each data gate
+    stands beside the stage it drives rather than in the decode, which narrows the decode
+    that the window and phase-gate outputs cross.
     """
-    wl = 0.3 * k + 0.3                                   # xga, xgb NMOS and PMOS, xhb NMOS
-    wph = 0.6 * k + 0.3                                  # xhb PMOS
+    wl = 0.15 * k + 0.3                                  # xga, xgb NMOS and PMOS, xhb NMOS
+    wph = 0.3 * k + 0.3                                  # xhb PMOS
     wh = 0.15 * k + 0.3                                  # xh and the local phase gates
     left, right = ("1", "2") if mx > 0 else ("2", "1")
-    P_A = [("XPA1", 3 * k, "xa", "ga", "vref", +1), ("XPA2", 3 * k, "bota", "hb", "xa", +1),
-           ("XPA3", 1.2 * k, "bota", "s2b", "r2", -1)]
-    P_B = [("XPB1", 3 * k, "xb", "gb", "vref", -1), ("XPB2", 3 * k, "botb", "hb", "xb", -1),
-           ("XPB3", 1.2 * k, "botb", "s1b", "r2", +1)]
-    N_A = [("XNA1", k, "ya", "ga", "vss", +1), ("XNA2", k, "bota", "h", "ya", +1),
-           ("XNA3", 0.6 * k, "bota", "s1", "r1", -1)]
-    N_B = [("XNB1", k, "yb", "gb", "vss", -1), ("XNB2", k, "botb", "h", "yb", -1),
-           ("XNB3", 0.6 * k, "botb", "s2", "r1", +1)]
+    P_A = [("XPA3", 1.2 * k, "bota", "s2b", "r2", +1), ("XPA2", 3 * k, "bota", "hb", "xa", -1),
+           ("XPA1", 3 * k, "xa", "ga", "vref", -1),
+           ("xga.XMPA", wl, "ga", "gobd", "vdd", +1), ("xga.XMPB", wl, "ga", "pdb", "vdd", +1)]
+    P_B = [("XPB3", 1.2 * k, "botb", "s1b", "r2", -1), ("XPB2", 3 * k, "botb", "hb", "xb", +1),
+           ("XPB1", 3 * k, "xb", "gb", "vref", +1),
+           ("xgb.XMPA", wl, "gb", "god", "vdd", -1), ("xgb.XMPB", wl, "gb", "pdb", "vdd", -1)]
+    N_A = [("XNA3", 0.6 * k, "bota", "s1", "r1", +1), ("XNA2", k, "bota", "h", "ya", -1),
+           ("XNA1", k, "ya", "ga", "vss", -1),
+           ("xga.XMNB", wl, "n1a", "pdb", "vss", +1), ("xga.XMNA", wl, "ga", "gobd", "n1a", +1)]
+    N_B = [("XNB3", 0.6 * k, "botb", "s2", "r1", -1), ("XNB2", k, "botb", "h", "yb", +1),
+           ("XNB1", k, "yb", "gb", "vss", +1),
+           ("xgb.XMNB", wl, "n1b", "pdb", "vss", -1), ("xgb.XMNA", wl, "gb", "god", "n1b", -1)]
     L, R = left, right
     P_D = [(f"xs{L}.XMPB", wh, f"s{L}b", f"ga{L}", "vdd", +1), (f"xs{L}.XMPA", wh, f"s{L}b", "hb", "vdd", +1),
            (f"xs{L}i.XMP", 0.6, f"s{L}", f"s{L}b", "vdd", +1),
-           ("xga.XMPA", wl, "ga", "gobd", "vdd", +1), ("xga.XMPB", wl, "ga", "pdb", "vdd", +1),
            ("xh.XMPA", wh, "h", "mv", "vdd", +1), ("xh.XMPB", wh, "h", "nf", "vdd", +1),
-           "well",
-           ("xgo.XMP", 0.6, "gob", "go", "vddl", +1), ("xgo2.XMP", 0.6, "god", "gob", "vddl", +1, 0.4),
-           ("xgo3.XMP", 0.6, "gobd", "god", "vddl", +1, 0.4),
-           "well",
-           ("xgb.XMPA", wl, "gb", "god", "vdd", +1), ("xgb.XMPB", wl, "gb", "pdb", "vdd", +1),
+           ("XGOP", 0.6, "gob", "go", "vddl", +1), ("XGO2P", 0.6, "god", "gob", "vddl", +1, 0.4),
+           ("XGO3P", 0.6, "gobd", "god", "vddl", +1, 0.4),
            ("xhb.XMP", wph, "hb", "h", "vdd", +1),
            (f"xs{R}i.XMP", 0.6, f"s{R}", f"s{R}b", "vdd", +1),
            (f"xs{R}.XMPA", wh, f"s{R}b", "hb", "vdd", +1), (f"xs{R}.XMPB", wh, f"s{R}b", f"ga{R}", "vdd", +1)]
     N_D = [(f"xs{L}.XMNB", wh, f"n{L}s", f"ga{L}", "vss", +1), (f"xs{L}.XMNA", wh, f"s{L}b", "hb", f"n{L}s", +1),
            (f"xs{L}i.XMN", 0.3, f"s{L}", f"s{L}b", "vss", +1),
-           ("xga.XMNB", wl, "n1a", "pdb", "vss", +1), ("xga.XMNA", wl, "ga", "gobd", "n1a", +1),
            ("xh.XMNB", wh, "n1h", "nf", "vss", +1), ("xh.XMNA", wh, "h", "mv", "n1h", +1),
-           ("xgo.XMN", 0.3, "gob", "go", "vss", +1), ("xgo2.XMN", 0.3, "god", "gob", "vss", +1, 0.4),
-           ("xgo3.XMN", 0.3, "gobd", "god", "vss", +1, 0.4),
-           ("xgb.XMNB", wl, "n1b", "pdb", "vss", +1), ("xgb.XMNA", wl, "gb", "god", "n1b", +1),
+           ("XGON", 0.3, "gob", "go", "vss", +1), ("XGO2N", 0.3, "god", "gob", "vss", +1, 0.4),
+           ("XGO3N", 0.3, "gobd", "god", "vss", +1, 0.4),
            ("xhb.XMN", wl, "hb", "h", "vss", +1),
            (f"xs{R}i.XMN", 0.3, f"s{R}", f"s{R}b", "vss", +1),
            (f"xs{R}.XMNA", wh, f"s{R}b", "hb", f"n{R}s", -1), (f"xs{R}.XMNB", wh, f"n{R}s", f"ga{R}", "vss", -1)]
@@ -107,9 +108,6 @@ def devices(k, mx=1):
     def norm(lst):
         out = []
         for d in lst:
-            if d == "well":
-                out.append(d)
-                continue
             name, w, dn, gn, sn, fx = d[:6]
             out.append(dict(name=name, w=round(w, 3), l=d[6] if len(d) > 6 else 0.13, d=dn, g=gn, s=sn, fx=fx))
         return out
@@ -140,8 +138,7 @@ def extent(dev):
 def row_geometry(groups):
     """The A group's x from 0 and its width, the decode's x about 0 and its half width.
 
-    Devices sit 0.22 um apart pad to pad. Where the bulk changes (a "well" mark) the
-    diffusions are 0.31 + 1.8 + 0.31 um apart plus margin (NW.b1).
+    Devices sit 0.22 um apart pad to pad.
     """
     a, dec, _ = groups
     gap = 0.22
@@ -151,24 +148,17 @@ def row_geometry(groups):
         xa.append(x - lo)
         x = x - lo + hi + gap
     a_width = x - gap
-    xs, prev, well = [], None, False
+    xs, prev = [], None
     for dev in dec:
-        if dev == "well":
-            well = True
-            continue
         lo, hi = extent(dev)
         if prev is None:
             x = -lo
         else:
             pdev, px = prev
             x = px + extent(pdev)[1] + gap - lo
-            if well:
-                act = 0.31 + 1.8 + 0.31 + 0.05
-                x = max(x, px + pdev["l"] / 2 + 0.34 + act + dev["l"] / 2 + 0.34)
-        well = False
         xs.append(x)
         prev = (dev, x)
-    left = xs[0] + extent([d for d in dec if d != "well"][0])[0]
+    left = xs[0] + extent(dec[0])[0]
     right = xs[-1] + extent(prev[0])[1]
     mid = (left + right) / 2
     return xa, a_width, [v - mid for v in xs], (right - left) / 2
@@ -205,9 +195,11 @@ PHASE_GAP = 1.0
 PHASE_TRACK_GAP = 0.45
 
 # channel tracks from the PMOS side down; a|b shares one y, one segment each
+# h and hb swing apart at every step of their pair, so they lie apart (9.4 fF side by side), one
+# on each side of the outputs.
 TRACKS = [("vddl", 0.2), ("vref", 1.0), ("r2", 1.0), ("s1b", 0.2), ("s2b", 0.2), ("go", 0.2), ("gob", 0.2),
-          ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("pdb", 0.2), ("ga1|ga2", 0.2), ("mv", 0.2), ("nf", 0.2),
-          ("s1", 0.2), ("s2", 0.2), ("h", 0.2), ("hb", 0.2), ("bota|botb", 1.0), ("r1", 1.0)]
+          ("god", 0.2), ("gobd", 0.2), ("ga|gb", 0.2), ("ga1|ga2", 0.2), ("mv", 0.2), ("nf", 0.2),
+          ("s1", 0.2), ("s2", 0.2), ("pdb", 0.2), ("hb", 0.2), ("bota|botb", 1.0), ("h", 0.2), ("r1", 1.0)]
 TRACK_GAP = 0.25
 _io = [t[0] for t in TRACKS].index("bota|botb")
 NEAR_OUT = {t[0] for t in TRACKS[_io - 2:_io + 3]} - {"bota|botb"}     # output track's neighbours
@@ -255,7 +247,7 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
     for row in "PN":
         xa, xdec, xb = place_row(g[row], xd)
         a, dec, b = g[row]
-        lst = list(zip(a, xa)) + list(zip([d for d in dec if d != "well"], xdec)) + list(zip(b, xb))
+        lst = list(zip(a, xa)) + list(zip(dec, xdec)) + list(zip(b, xb))
         placed[row] = sorted(lst, key=lambda t: t[1])
     wmax = {r: max(d["w"] for d, _ in placed[r]) for r in "PN"}
 
@@ -324,8 +316,6 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
                     dr.box(M1, X(side - 0.08), Y(w - 0.1), X(side + 0.08), Y(w + 0.45))
                     dr.box(M1, xl - 0.08, Y(w + 0.15), xr + 0.08, Y(w + 0.45))
                     continue
-                if net == "vddl":        # the vddl PMOS: both to the vddl tie strip and to the channel
-                    dr.box(M1, X(side - 0.08), Y(w - 0.1), X(side + 0.08), y_ntap + 0.1)
                 terms.append((side, vy, net))
             for tx, tyy, net in terms:
                 xx = X(tx)
@@ -395,33 +385,20 @@ def band(dr, k, y0, mx, xd, xc, strap_x, go_name, mv_name):
                 cx = s(-xd + 0.15 + i * 0.36 + ((2 * xd - 0.3) - (n - 1) * 0.36) / 2)
                 dr.box(CONT, cx - 0.08, ytap + 0.22, cx + 0.08, ytap + 0.38)
             continue
-        # NWells: split where the bulk changes (vdd | vddl | vdd)
-        groups, cur = [], []
-        for dev, x in lst:
-            bulk = "vddl" if dev["s"] == "vddl" else "vdd"
-            if cur and cur[0][0] != bulk:
-                groups.append(cur)
-                cur = []
-            cur.append((bulk, dev, x))
-        groups.append(cur)
-        for gi, grp in enumerate(groups):
-            xl = min(x - (d["l"] / 2 + 0.34) for _, d, x in grp) - 0.31
-            xr = max(x + (d["l"] / 2 + 0.34) for _, d, x in grp) + 0.31
-            if gi == 0:
-                xl = min(xl, -xd)
-            if gi == len(groups) - 1:
-                xr = max(xr, xd)
-            dr.box(NW, xl, y_p - 0.8, xr, y_nw_top)
-            a0, a1 = xl + 0.24, xr - 0.24
-            dr.box(ACT, a0, ytap + 0.09, a1, ytap + 0.51)
-            dr.box(M1, a0, ytap, a1, ytap + 0.6)
-            n = int((a1 - a0 - 0.3) / 0.36) + 1
-            for i in range(n):
-                cx = s(a0 + 0.15 + i * 0.36 + ((a1 - a0 - 0.3) - (n - 1) * 0.36) / 2)
-                dr.box(CONT, cx - 0.08, ytap + 0.22, cx + 0.08, ytap + 0.38)
-            if grp[0][0] == "vdd":     # the vdd strips meet on a Metal2 rail over the whole band
-                for i in range(int((a1 - a0 - 0.3) / 1.0) + 1):
-                    dr.via(V1, a0 + 0.3 + i * 1.0, ytap + 0.3)
+        # NWell
+        # One well on vdd holds every PMOS, the go chain's too, whose sources are on vddl.
+        xl = min(min(x - (d["l"] / 2 + 0.34) for d, x in lst) - 0.31, -xd)
+        xr = max(max(x + (d["l"] / 2 + 0.34) for d, x in lst) + 0.31, xd)
+        dr.box(NW, xl, y_p - 0.8, xr, y_nw_top)
+        a0, a1 = xl + 0.24, xr - 0.24
+        dr.box(ACT, a0, ytap + 0.09, a1, ytap + 0.51)
+        dr.box(M1, a0, ytap, a1, ytap + 0.6)
+        n = int((a1 - a0 - 0.3) / 0.36) + 1
+        for i in range(n):
+            cx = s(a0 + 0.15 + i * 0.36 + ((a1 - a0 - 0.3) - (n - 1) * 0.36) / 2)
+            dr.box(CONT, cx - 0.08, ytap + 0.22, cx + 0.08, ytap + 0.38)
+        for i in range(int((a1 - a0 - 0.6) / 1.0) + 1):       # the tie strip on the Metal2 vdd rail
+            dr.via(V1, a0 + 0.3 + i * 1.0, ytap + 0.3)
     dr.box(M2, -xc, y_ntap, xc, y_ntap + 0.6)
     outputs["y_vdd"] = y0 + y_ntap + 0.3
     outputs["y_vss"] = y0 + y_ptap + 0.3

@@ -6,19 +6,24 @@
 * go and mv change at the same edge, so go reaches the data gates through two long
 * inverters, after the output stages are off (design notes 19 and 42).
 * L = 0.4 um, three minimum delays: margin three gates less 0.014 ns
-xgo go gob vddl vss inv
-xgo2 gob god vddl vss inv lnm=0.4u lpm=0.4u
-xgo3 god gobd vddl vss inv lnm=0.4u lpm=0.4u
+* on vddl with the body on vdd, so they share the decode's well (3.5 um narrower band)
+XGOP gob go vddl vdd sg13_lv_pmos w=0.6u l=0.13u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XGON gob go vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGO2P god gob vddl vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XGO2N god gob vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XGO3P gobd god vddl vdd sg13_lv_pmos w=0.6u l=0.4u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XGO3N gobd god vss vss sg13_lv_nmos w=0.3u l=0.4u as=0.09p ad=0.09p ps=1.2u pd=1.2u
 * gA = go | pd, gB = !go | pd
-* 0.3 ns edge into 4*k um of gate
-xga gobd pdb ga vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
-xgb god pdb gb vdd vss nand2 wn={0.3u*k+0.3u} wp={0.3u*k+0.3u}
+* 4*k um of gate, moved while the stage is held off, some 20 ns before h rises
+xga gobd pdb ga vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
+xgb god pdb gb vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
 * h = !(mv & nf), the pair's step window
 * mv high over the step window, nf low from the final phase
 * into 2*k um of output gate and the window inverter
 xh mv nf h vdd vss nand2 wn={0.15u*k+0.3u} wp={0.15u*k+0.3u}
-* into 6*k um of output gate and the two local phase gates
-xhb h hb vdd vss inv wn={0.3u*k+0.3u} wp={0.6u*k+0.3u}
+* into 6*k um of output gate and the two local phase gates, half the former width
+* (msbstep's shoot_fc under 0.01 fC at tt and slow)
+xhb h hb vdd vss inv wn={0.15u*k+0.3u} wp={0.3u*k+0.3u}
 
 * LOCAL PHASE GATES
 * The shared phase lines see only these gates' inputs, and a reservoir switch's gate
