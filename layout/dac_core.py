@@ -19,7 +19,7 @@ MIM_OFF = 0.9       # MIM's corner in its site
 PLATE = 0.6         # Metal5 enclosure of MIM (SG13G2 layout rules, MIM.c)
 NX, NY = 32, 16     # active sites
 TRACK = 0.7         # Metal3 0.2 wide, 0.5 apart against group coupling (design note 34)
-TRACK_SPAN = 3.5    # first to last track of a row; a row of fewer groups spreads its tracks over it
+TRACK_SPAN = 2.0    # first to last track of a row of few groups; 3.5 um moved midscale DNL by -0.14 LSB (design note 61)
 TRACK0 = 0.45       # first track's lower edge above its site's lower edge
 BUS = 1.0           # collector bus pitch, Metal4 0.4 wide
 
