@@ -426,11 +426,14 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     lines 1.86 pJ.
 61. **Rows of few groups packed their bottom-plate tracks.** At a fixed 0.7 um pitch a row with two
     or three groups had its tracks side by side, where the coupling between groups is largest.
-    layout/dac_core.py now spreads a row's tracks over 3.5 um. Extracted cdac (`signoff extract
-    signoff/dac.toml`, 2026-12-25) has 997 fF between different groups' bottom plates (1.21 pF in
-    note 34) and 1,700 fF of wiring in all. The rest is mostly Metal5 plate to plate between
-    neighbouring units.
-62. **The converter's power after notes 59 to 61.** `signoff sim signoff/nowsar.toml power_shares
+    Spread over 3.5 um, the extracted cdac (`signoff extract signoff/dac.toml`, 2026-12-25) had
+    997 fF between different groups' bottom plates (1,217 fF at 0.7 um, 1.21 pF in note 34), but
+    the midscale DNL moved by -0.14 LSB: dac_mm over 30 seeds gave -0.507 / -0.043 LSB against
+    dac_dnl_drawn's +-0.5 (-0.371 / +0.093 at 0.7 um), since the C8 groups lost coupling that the
+    weights had carried. At 2.0 um the same runs give 1,094 fF and -0.413 / +0.051 LSB, which is
+    what layout/dac_core.py now draws. The rest of the coupling is mostly Metal5 plate to plate
+    between neighbouring units.
+62. **The converter's power after notes 59 to 61** (tracks at 3.5 um). `signoff sim signoff/nowsar.toml power_shares
     --corner tt --samples 0` (2026-12-25, 21.4 min) gives a sum of 5.267 uW: stepgen 0.991, MSB
     pairs from vref 1.891, MSB pair logic 0.987, LSB drivers 0.590, comparator 0.361, clkgen 0.244,
     trim drivers 0.149, sampler 0.067, the rest under 0.01 in magnitude. adc at tt (same day,
@@ -467,6 +470,38 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     with their buffers, of the 9.6 pJ that 0.6 uW allows, so the timing logic would need to fall
     from 2.9 to 1.3 pJ. The row needs lighter lines in the bank or charge recovery on them, and it
     stays pending with 11.36 pJ (0.71 uW) as its best figure.
+
+65. **The pair logic is set by the bank's wiring.** A short deck of the extracted bank that steps
+    one C8 pair forward and back took 0.36 and 0.38 pJ, where the schematic pair takes 0.19 pJ.
+    h, hb, s1b and s2b each cross the 35 um band at 0.5 to 0.7 fF/um. Five drawings were measured
+    with dac_energy at tt (2026-12-25, extracted arrays and bank, 11.1 to 14.6 min, 35,735 to
+    36,147 points), each passing DRC and LVS:
+
+    | attempt | e_pair_pj | e_step_pj | ratio | ratio_whole | MOS, msbdrv size |
+    |---|---|---|---|---|---|
+    | notes 59 and 60 | 15.73 | 30.77 | 0.5372 | 1.0696 | 264, 61.9 x 170.6 um |
+    | 1: each half's output devices gated by their own NAND and NOR | 18.05 | 30.22 | 0.5277 | 1.108 | 360, 74.5 x 154.8 um |
+    | 2: h and hb apart, go chain in the vdd well, data gates beside their stages | 14.30 | 30.85 | 0.5386 | 1.048 | 264, 58.5 x 170.6 um |
+    | 3: 2 with half-width data and window gates | 14.00 | 30.86 | 0.5387 | 1.043 | same |
+    | 4: 3 with the output devices outermost | 14.62 | 30.81 | 0.5379 | 1.055 | same |
+    | 5: 4 with hb above the output track and h below (kept) | 14.07 | 30.72 | 0.5364 | 1.044 | same |
+
+    - 1: without the series window devices a C8 pair's step takes 0.126 pJ on the schematic
+      against 0.19 pJ, but the band grew 12.6 um wider and its new gate nets and longer crossings
+      took more than the devices saved.
+    - 2 and 3: each bottom plate gained 1.3 fF of track as the output devices moved inward, so
+      e_step_pj rose. xhb at half width still turns the window off before a phase line rises
+      (msb_shoot 0.0099 fC at tt, 2.7e-6 fC at slow).
+    - 5: the order pdb, hb, outputs, h keeps h and hb apart and trims each bottom plate by 1.8 fF.
+      adc at tt (`--samples 0`, 1,222 s, 71,625 points) converts with code error 0 at 5.17 uW with
+      the timer of note 60.
+    - Local phase gates on both sides of each band were not drawn: ga1 and ga2 would then cross
+      all six bands, about 100 fF more a line, which would cost the timer about 9 pJ over eight
+      conversions to save about 1.4 pJ of s1b and s2b wire.
+
+    The pair logic stays at 0.88 uW against the 0.4 uW aimed for. That needs a floorplan in which
+    h, hb and the local gates' outputs no longer cross the band, for example the decode split over
+    two rows.
 
 ## The model (model/)
 

@@ -128,12 +128,11 @@ for a comment beside the code. Design failures, with their causes and fixes, are
   top, and carries Cd there.
 - Each unit's Metal5 bottom plate drops through two Via4 at its left margin to a Metal4 stub of
   the same length for every unit, which crosses the row's Metal3 tracks (one per group present in that
-  row, at 0.7 um pitch since design note 34, up from 0.42 um) and lands by Via3 on
+  row, at 0.7 um pitch or more since design note 34, up from 0.42 um) and lands by Via3 on
   its group's track. The tracks run the full row to Metal4 collector buses left of the ring, one a
-  net, which end in the ports at the bottom. A row with few groups spreads its tracks over 3.5 um, so
-  neighbouring tracks of different groups stand farther apart (design note 61). The stubs and tracks
-  lie under the Metal5 plates, which
-  shield them from the top plate, so the routing capacitance to the top plate is alike per unit (the
+  net, which end in the ports at the bottom. A row with few groups spreads its tracks over 2.0 um, so
+  neighbouring tracks of different groups stand farther apart (design note 61). The stubs and
+  tracks lie under the Metal5 plates, which shield them from the top plate, so the routing capacitance to the top plate is alike per unit (the
   extraction shows what is left, and it adds to the weights).
 - Ports are labelled on metal in the top cell. P and N use the same cell (N is its mirror image).
 
@@ -143,18 +142,21 @@ for a comment beside the code. Design failures, with their causes and fixes, are
 - Each pair is one horizontal band: a PMOS row on top, an NMOS row below it, and between them a channel
   of horizontal Metal3 tracks, one a net. PMOS terminals drop to their track on vertical Metal2 stubs
   and NMOS terminals rise on Metal4 stubs (a via stack at the device), so the two rows' stubs never
-  collide whatever their x and the track order. Series nodes of a stack (xa, ya, ra1, ra2, the NAND's
-  n1) are short Metal1 bridges between neighbouring devices, and sources on vdd or vss run straight out
+  collide whatever their x and the track order. Series nodes of a stack (xa, ya, the NANDs' inner nodes) are short Metal1 bridges between neighbouring devices, and sources on vdd or vss run straight out
   in Metal1 to the row's tap strip. Gates are contacted beside the device (poly jog) on the channel
   side, so gate, source and drain stubs rise on three columns 0.51 um apart.
 - In every band the A output stage and its reservoir switches sit at the left end, and
-  the B stage at the right end, mirrored about the cell's centre line. The A and B outputs share one
+  the B stage at the right end, mirrored about the cell's centre line. The output devices are
+  outermost, and each data gate (xga, xgb) stands beside its stage. The local phase gates stand at
+  the decode's ends. Of the channel's tracks, hb runs just above the output track and h just below,
+  so the two window nets, which swing apart, never lie side by side (design note 65). The A and B outputs share one
   1 um Metal3 track that leaves at the left and right edges, so the wires to the two arrays are mirror
   images (the extracted loads of a pair's two outputs agree within 1.5 %). The band of pair xKn is the
   band of xKp mirrored, so every left-edge output comes from a band's left half (bKap, bKbp) and every
   right-edge output from a right half (bKan, bKbn).
-- Each row half has one NWell on vdd. The three go-path inverters' PMOS (on vddl, whose bulk is vddl)
-  sit in their own NWell in the middle, 1.8 um clear of the vdd wells (NW.b1). NWell ties are a strip
+- Each row half has one NWell on vdd. The go chain's PMOS have their sources on vddl and their body
+  on vdd, so they share that well, and their junctions stay reverse-biased when vddl falls in
+  power-down. NWell ties are a strip
   along the top of each PMOS row and substrate ties a strip along the bottom of each NMOS row, so every
   diffusion is within 13 um of a tie (LU.a and LU.b ask for 20 um).
 - Metal1 is used inside a device row, Metal2 for the PMOS stubs and the band's vdd and vss rails (over
