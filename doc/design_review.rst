@@ -124,6 +124,16 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
      - Open: the event energy is still estimated from the power and the pd bench (datasheet, Power
        and energy), not integrated in one deck with ctlpwr and isol.
      - Not yet shown; a row event_energy_pj at tt and fast comes with the rail cut.
+   * - R19
+     - The step timer drew 3.19 uW of the analog 7.35 uW, and with the pair logic it spent 3.9 uW
+       to save about 1.65 uW from vref; the converter with its controller drew 13.4 uW, over 12.
+     - high
+     - Each pair gates its own reservoir switches, so only ga1, ga2 and nf run through the bank
+       (46 to 54 fF each, 90 to 147 fF before); one switch a path; the timer's delays reset in turn
+       on thick-oxide ramps and its lines interlock; the bank's window nets apart (design notes
+       59 to 65). The MSB energy is counted whole in dac_energy.
+     - power_shares and power_analog (CI_R19_SHARES); timer_power and msb_energy_whole not met
+       (pending, CI_R19_WHOLE); msbstep at the five crossings (doc/crossings.md, fifth set).
    * - R20
      - The offset is subtracted after the DAC's range, so with a raw offset of +5 LSB codes 1019
        to 1023 are never output, and a negative offset loses codes at the bottom the same way.

@@ -562,6 +562,15 @@ model/nowsar_model.py takes its parameters from decks that the bench runs at its
     697.1 against 387.2 and 689.9 at slow (7.16) and 478.9 and 627.7 against 474.2 and 619.5 at
     fast (8.21). The model's r2 is still the lower, by 7 to 8 mV.
 
+66. **The reservoir row missed at fast with the faster step delays.** In CI run 14 the model bench
+    gave model_reservoir_mv 8.21 mV at tt and 4.66 mV at slow, but 10.35 mV at fast (transistors
+    484.4 and 666.3 mV, the model 478.5 and 655.9 mV), where note 63 had 8.21 mV. The thick-oxide
+    delays of note 64 spread the phases from 18.8 ns at slow to 4.6 ns at fast (6.9 ns before), and
+    in a 4.6 ns phase a rising half's step from r1 to r2 is far from settled, which the model's r2
+    follows less closely. The row stands in signoff/pending with this figure after the three
+    attempts of notes 53 and 54. A timer whose phases spread less over the corners would also help
+    the row.
+
 ## The controller's cocotb bench (tests/ctl_bench)
 
 48. **No tie from differing calibration codes.** The rounding cases (R7) found no offset giving four
