@@ -97,7 +97,8 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
      - high
      - Clock gating with the kit's cells, raw in simulation only, small clock tree; the flow
        counts the power from a gate-level run.
-     - ctl_power 6.02 uW against 4 (not met, pending); analog and controller 13.4 uW, over 12.
+     - ctl_power 6.02 uW against 4 (not met, pending); analog and controller 10.99 uW, under 12
+       (CI run 14, after R19's repair).
    * - R15
      - mv decoded after the dac flip-flop leaves later than go, eating the pair driver's margin.
      - low
@@ -132,8 +133,9 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
        (46 to 54 fF each, 90 to 147 fF before); one switch a path; the timer's delays reset in turn
        on thick-oxide ramps and its lines interlock; the bank's window nets apart (design notes
        59 to 65). The MSB energy is counted whole in dac_energy.
-     - power_shares and power_analog (CI_R19_SHARES); timer_power and msb_energy_whole not met
-       (pending, CI_R19_WHOLE); msbstep at the five crossings (doc/crossings.md, fifth set).
+     - power_analog 4.97 uW at tt (met, worst seed 5.00), power_shares with the timer 0.72 uW
+       (CI run 14); timer_power and msb_energy_whole (0.963) not met, pending; converter with
+       controller 10.99 uW; msbstep at the five crossings (doc/crossings.md, fifth set).
    * - R20
      - The offset is subtracted after the DAC's range, so with a raw offset of +5 LSB codes 1019
        to 1023 are never output, and a negative offset loses codes at the bottom the same way.
