@@ -5,8 +5,9 @@ Findings of the review of the plan (R1 to R8), of the reviews of the later cuts 
 cases found by reading the plan and the specification after the first review. Severity is high where
 the fault breaks a row of the specification or a device rating, medium where it breaks a project row
 or costs margin that a corner can use up, and low where it only narrows a margin. Figures come from
-CI run 12 (``.ci/run`` on a clean clone, README) unless another run is named; "extracted" means the
-DAC arrays and the MSB driver bank as their extracted layout, every other block as its schematic.
+CI run 12 (``.ci/run`` on a clean clone, README), before the repair of R19, unless another run is
+named; "extracted" means the DAC arrays and the MSB driver bank as their extracted layout, every
+other block as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +134,7 @@ DAC arrays and the MSB driver bank as their extracted layout, every other block 
        (46 to 54 fF each, 90 to 147 fF before); one switch a path; the timer's delays reset in turn
        on thick-oxide ramps and its lines interlock; the bank's window nets apart (design notes
        59 to 65). The MSB energy is counted whole in dac_energy.
-     - power_analog 4.97 uW at tt (met, worst seed 5.00), power_shares with the timer 0.72 uW
+     - power_analog 4.97 uW at tt (met; 4.94 to 5.00 over seeds 1 to 5), power_shares with the timer 0.72 uW
        (CI run 14); timer_power and msb_energy_whole (0.963) not met, pending; converter with
        controller 10.99 uW; msbstep at the five crossings (doc/crossings.md, fifth set).
    * - R20

@@ -78,57 +78,63 @@ used for the source:
   layout (capacitance only), and every other block as its schematic with estimated wire loads.
 - "Schematic" means that the run holds no drawn block.
 
-CI run 12 is `bash .ci/run` on a clean clone of commit 0ba5cd8, 2026-12-25, with an empty HOME. It
-took 4,730 s (79 minutes) and ended with exit status 0. The two sign-off runs gave these verdicts:
-- signoff/nowsar.toml gave SIGNOFF OPEN. 22 of 23 rows are met, and the one that fails (ctl_power,
-  6.02 uW against the project's 4 uW) stands in signoff/pending. The three planted faults are caught.
+CI run 15 is `bash .ci/run` on a clean clone of commit 6f08680, 2026-12-25, with an empty HOME. It
+took 4,122 s (69 minutes) and ended with exit status 0. The two sign-off runs gave these verdicts:
+- signoff/nowsar.toml gave SIGNOFF OPEN. 23 of 27 rows are met, and the four that fail (ctl_power,
+  timer_power, msb_energy_whole and model_reservoir_mv) stand in signoff/pending. The three planted
+  faults are caught.
 - signoff/dac.toml gave SIGNOFF PASS.
 
-Every figure that CI run 10 (fb93716) gave is the same in CI run 12. The comments and documents were then rewritten without a change to any device, value or node, and CI run 13 (a clean clone of 2e2cb83, 4,762 s, exit status 0, 22 of 23 rows, faults caught, its first 20 minutes beside CI run 12) gave every figure of CI run 12 again The results below name CI run 12. The seeds of the converter rows
+CI run 14 (a clean clone of b911216, the same design, 4,443 s) failed only because
+model_reservoir_mv, met at fast before the timer of design note 64, gave 10.35 mV there and was not
+yet pending (design note 66). CI run 15 adds that pending row and the review's figures, and gives
+every figure of CI run 14 again. The results below name CI run 14. The seeds of the converter rows
 are the mismatch samples 1 to 5 (the comparator is the converter's first instance).
 
 | row | limit | figure | corner, samples | source | run |
 |---|---|---|---|---|---|
-| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 12 |
-| dc_codes | code error <= 2 LSB | tt (seeds 1-5) 0, 1, 1, 0, 1 / slow 0, 1, 1, 0, 1 / fast 1, 1, 1, 1, 1 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
-| residual_offset | -1 to +1 LSB | tt (seeds 1-5) 0, 0, -1, 0, -1 / slow 0, -1, 0, 0, -1 / fast 0, 0, 0, -1, -1 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
-| raw_offset (reported) | none | tt (seeds 1-5) -2.5, 0.5, 1.5, -0.5, 5.5 LSB / slow -2.5, 0.5, 0.5, -0.5, 5.5 / fast -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
-| first_code | <= 16 us | 10.3464 to 10.3468 us in all 16 runs | every corner, seeds 1-5 | schematic + extracted core | CI run 12 |
-| power | <= 12 uW | 7.35 uW, the analog supply and the reference (4.18 uW on the schematic with wire estimates, CI run 4, design note 34), 13.4 uW with the controller (below) | tt | schematic + extracted core | CI run 12 |
-| pd_current | <= 300 nA | 126.3 nA (vddl at 0.004 mV at the window's end), 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 12 |
-| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 12 |
-| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 12 |
-| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 12 |
-| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.371 / +0.093 LSB | tt, 30 seeds | extracted cdac | CI run 12 |
-| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 12 |
-| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 12 |
-| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.555 (33.4 pJ step-wise against 60.2 pJ direct, 8 conversions), 0.516 on the schematic (21.7 against 42.1 pJ) | tt | extracted arrays and bank | CI run 12 |
-| DRC, LVS (signoff/dac.toml) | no violation, match | no violation in cdac or msbdrv, 513 devices and 14 ports (cdac) and 216 devices and 36 ports (msbdrv) match | none | layout | CI run 12 |
-| sndr | >= 55 dB | 60.04 dB (ENOB 9.68), the worst of ten capacitor mismatch draws, 60.54 dB without mismatch | slow | model, parameters from block decks (extracted cdac) | CI run 12 |
-| model_agreement | <= 1 LSB | 0 / 0 / 1 LSB over the 8 DC inputs (0 at the centre of code 512 at every corner) | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 12 |
-| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures, 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures) and 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 12 |
-| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 12 |
-| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 12 |
-| ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 12 |
-| ctl_hold_slack | >= 0 ns | +0.110 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 12 |
-| ctl_leakage (reported) | none | 387 nW | ORFS corners | routed controller, Liberty | CI run 12 |
-| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | -0.112 mV at slow, -0.306 to -0.308 mV at fast, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 12 |
-| pd_entry_stress (project, R9, R16) | <= 1.0 | 0.833 / 0.776 / 0.884 with the input held, 0.878 / 0.885 / 0.884 with the input moved by full scale after sampling (the open input switch XBN at 1.449 / 1.461 V) | tt / slow / fast | schematic + extracted core | CI run 12 |
-| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC | slow | pairs schematic (msbpair), arrays extracted | CI run 12 |
-| pd_entry_vref (project, R11) | <= 10 pC | 4.81 pC from vref (2.68 pC from vdd) over two cycles of entry, 35 pC in the first cut | fast | schematic + extracted core | CI run 12 |
-| cmp_pd_rail (project, R13) | <= 60 mV | 0.004 mV (the adc runs print 0.0001 to 0.005 mV before their release) | fast | schematic + extracted core | CI run 12 |
-| pd_shares (project, reported, R5) | none | sum 125.3 nA: drivers and stepgen 75.8, clkgen 19.0, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 12 |
-| ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending): internal 4.05, switching 1.89, leakage 0.09 (the clock network's share 1.01) | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 12 |
-| mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 12 |
-| power_shares (project, reported, R19) | none | sum 7.352 uW, equal to the bench's own total: stepgen 3.193, MSB pairs from vref 2.052, MSB pair logic 0.681, LSB drivers 0.607, comparator 0.361, clkgen 0.244, trim drivers 0.156, sampler 0.067, pdctl, reservoir and decoupling each under 0.01 in magnitude | tt | schematic + extracted core | signoff sim at tt, not yet in CI (design note 56) |
-| timer_power (project, R19) | <= 0.6 uW | 3.193 uW, not met | tt | schematic + extracted core | signoff sim at tt, not yet in CI (design note 56) |
-| msb_energy_whole (project, R19) | <= 0.8 | 1.557, not met (95.44 pJ step-wise with the timer's 51.26 and the pair logic's 10.79, against 61.29 pJ direct with its drivers' 1.11, 8 conversions) | tt | extracted arrays and bank | signoff sim at tt, not yet in CI (design note 57) |
+| function_typ | code error <= 2 LSB | 0 LSB (codes 64 192 320 448 576 704 832 960) | tt, no mismatch | schematic + extracted core | CI run 14 |
+| dc_codes | code error <= 2 LSB | tt (seeds 1-5) 0, 1, 1, 0, 1 / slow 1, 1, 1, 0, 0 / fast 0, 1, 1, 1, 1 | every corner, seeds 1-5 | schematic + extracted core | CI run 14 |
+| residual_offset | -1 to +1 LSB | tt (seeds 1-5) 0, 0, -1, 0, -1 / slow 0, -1, 0, 0, 0 / fast 0, 0, 0, 0, -1 | every corner, seeds 1-5 | schematic + extracted core | CI run 14 |
+| raw_offset (reported) | none | tt (seeds 1-5) -2.5, 0.5, 1.5, -0.5, 5.5 LSB / slow -2.5, 0.5, 0.5, -0.5, 4.5 / fast -2.5, 0.5, 1.5, 0.5, 5.5 | every corner, seeds 1-5 | schematic + extracted core | CI run 14 |
+| first_code | <= 16 us | 10.3464 to 10.3468 us in all 16 runs | every corner, seeds 1-5 | schematic + extracted core | CI run 14 |
+| power | <= 12 uW | 4.97 uW, the analog supply and the reference (7.35 uW in CI run 12, before design notes 59 to 65), 10.99 uW with the controller (below) | tt | schematic + extracted core | CI run 14 |
+| pd_current | <= 300 nA | 144.8 nA (126.3 nA in CI run 12; the share of the drivers and stepgen rose from 75.8 to 95.3 nA), 10.35 us and four fresh calibrations to the next code after release | fast (85 C) | schematic + extracted core | CI run 14 |
+| comp_noise | <= 0.8 mV rms | 0.224 / 0.165 / 0.284 mV (a .noise estimate) | tt / slow / fast | schematic | CI run 14 |
+| comp_offset (reported) | none | -10.38 to +4.06 mV over 15 runs | every corner, seeds 1-5 | schematic | CI run 14 |
+| dac_dnl | -0.5 to +0.5 LSB, mean +-3 sigma | -0.413 / +0.051 LSB (the schematic: -0.224 / +0.295) | tt, 30 seeds | extracted cdac (kit cap_cmim mismatch) | CI run 14 |
+| dac_dnl_drawn (signoff/dac.toml) | -0.5 to +0.5 LSB, mean +-3 sigma | -0.413 / +0.051 LSB | tt, 30 seeds | extracted cdac | CI run 14 |
+| cmim_sigma (reported) | none | 0.328 % (3 x 3 um unit) | tt, 30 seeds | schematic (one unit) | CI run 14 |
+| switch_stress | <= 1.0 | 0.895 / 0.935 / 0.884 | tt / slow / fast | schematic sampler on the extracted arrays | CI run 14 |
+| msb_energy (stretch), msb_energy_drawn (stretch, signoff/dac.toml) | <= 0.6 | 0.546 (31.9 pJ step-wise against 58.5 pJ direct, 8 conversions), 0.516 on the schematic (21.7 against 42.1 pJ, CI run 4) | tt | extracted arrays and bank | CI run 14 |
+| DRC, LVS (signoff/dac.toml) | no violation, match | no violation in cdac or msbdrv, 513 devices and 14 ports (cdac) and 264 devices and 34 ports (msbdrv) match | none | layout | CI run 14 |
+| sndr | >= 55 dB | 60.12 dB (ENOB 9.69), the worst of ten capacitor mismatch draws, 60.58 dB without mismatch | slow | model, parameters from block decks (extracted cdac) | CI run 14 |
+| model_agreement | <= 1 LSB | 0 / 0 / 1 LSB over the 8 DC inputs | tt / slow / fast, no mismatch | model against the adc deck (extracted core) | CI run 14 |
+| ctl_bench, ctl_bench_checks | 0 failures, >= 100 checks | 0 failures, 1,168 codes compared with the model (491 calibrated codes, 658 raw codes, 19 user captures) and 3,041 checks of timing, offsets and power-down | none (logic) | RTL in Icarus (cocotb), the model as the analog part | CI run 14 |
+| ctl_reset | 0 unknown outputs | 0 | none (logic) | RTL in Icarus | CI run 14 |
+| ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 14 |
+| ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 14 |
+| ctl_hold_slack | >= 0 ns | +0.110 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 14 |
+| ctl_leakage (reported) | none | 387 nW | ORFS corners | routed controller, Liberty | CI run 14 |
+| cal_zero_skew (project, R12) | -0.49 to +0.49 mV | -0.112 mV at slow, -0.306 to -0.309 mV at fast, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 14 |
+| pd_entry_stress (project, R9, R16) | <= 1.0 | 0.833 / 0.776 / 0.884 with the input held, 0.879 / 0.887 / 0.884 with the input moved by full scale after sampling | tt / slow / fast | schematic + extracted core | CI run 14 |
+| msb_shoot (project, R10) | <= 5 fC | 0.000003 fC (0.69 fC at the worst of the five crossings, doc/crossings.md) | slow | pairs schematic (msbpair), arrays extracted | CI run 14 |
+| pd_entry_vref (project, R11) | <= 10 pC | 4.66 pC from vref (1.83 pC from vdd) over two cycles of entry, 35 pC in the first cut | fast | schematic + extracted core | CI run 14 |
+| cmp_pd_rail (project, R13) | <= 60 mV | 0.005 mV | fast | schematic + extracted core | CI run 14 |
+| pd_shares (project, reported, R5) | none | sum 144.6 nA: drivers and stepgen 95.3, clkgen 18.9, pdctl (with the comparator on its rail) 17.8, sampler 10.5, reservoir 2.2 | fast | extracted bank, other blocks schematic | CI run 14 |
+| ctl_power (project, R14) | <= 4 uW | 6.02 uW, not met (pending) | typical Liberty, gate-level activity of 40 conversions | routed controller | CI run 14 |
+| mv_dac_skew (project, reported, R15) | none | 0.014 ns, mv after its dac bit (0.23 ns when mv was decoded after the dac flip-flop) | ORFS slow | routed controller | CI run 14 |
+| power_shares (project, reported, R19) | none | sum 4.966 uW, equal to the bench's own total (table below) | tt | schematic + extracted core | CI run 14 |
+| power_analog (project, R19) | <= 5.0 uW | 4.966 uW (4.94 to 5.00 uW over seeds 1-5) | tt | schematic + extracted core | CI run 14 |
+| timer_power (project, R19) | <= 0.6 uW | 0.721 uW, not met (pending; 3.19 uW in CI run 12) | tt | schematic + extracted core | CI run 14 |
+| msb_energy_whole (project, R19) | <= 0.8 | 0.963, not met (pending): 57.36 pJ step-wise with the timer's 11.56 and the pair logic's 13.88, against 59.58 pJ direct with its drivers' 1.12, 8 conversions (1.557 in CI run 12) | tt | extracted arrays and bank | CI run 14 |
+| model_reservoir_mv (project, R19) | <= 10 mV | 8.21 / 4.66 / 10.35 mV, not met at fast (pending, design note 66) | tt / slow / fast | model against msbstep | CI run 14 |
 
 The sndr row converts a sine of 248.9 kHz at -0.5 dBFS, 4,096 samples. At worst over the draws, its
-raw transfer has DNL 0.39 LSB and INL 0.44 LSB. In the model_agreement row at fast, the transistors
-give 833 and 961 for the codes 832 and 960, and the model gives 832 and 961 for them and 191 for 192.
+raw transfer has DNL 0.38 LSB and INL 0.45 LSB. In the model_agreement row at fast in CI run 12, the
+transistors gave 833 and 961 for the codes 832 and 960, and the model gave 832 and 961 for them and 191 for 192.
 
-Each planted fault was caught in CI run 12:
+Each planted fault was caught in CI runs 12 and 14 (the figure below is CI run 12's):
 - The cal-short fault (tests/faults/cal_short_open.patch, design review R1) makes the row
   cal_zero_skew fail.
 - The boost-capacitor fault (tests/faults/boost_cap_quarter.patch, with the input switches' CB drawn
@@ -147,12 +153,43 @@ The power row holds the analog supply and the reference. The controller is co-si
 nothing in the adc run, so its power comes from its routed netlist. tools/ctl_flow.sh runs that
 netlist in Icarus with the kit's cell models through a wake, the four calibration conversions and 40
 conversions at 500 kS/s (tests/ctl_power_tb.sv). OpenSTA reads that activity at the typical Liberty.
-The controller draws 6.02 uW in CI run 12, down from 62.3 uW before its registers were clock-gated
+The controller draws 6.02 uW in CI run 14, down from 62.3 uW before its registers were clock-gated
 (design note 41).
 
-The sum of 7.35 uW analog and 6.02 uW controller is 13.4 uW, which is over the specification's 12 uW.
-The project's row ctl_power (4 uW, which would keep the sum within 12) is not met after thirteen
-recorded attempts (design notes 41 and 50). It stands in signoff/pending with its best figure.
+The sum of 4.97 uW analog and 6.02 uW controller is 10.99 uW, under the specification's 12 uW. In
+CI run 12 the analog part drew 7.35 uW and the sum was 13.4 uW. The step timer then drew 3.19 uW,
+because its phase lines ran through the bank to every pair's reservoir switches. Each pair now gates
+its own switches, the timer's delays draw no crossbar current and its lines interlock, and the bank's
+window nets lie apart (design notes 59 to 65). The power_shares bench splits the analog power by
+block supply pin (CI run 14, tt, eight conversions):
+
+| block | uW | share |
+|---|---|---|
+| MSB pairs from vref | 1.959 | 39 % |
+| MSB pair logic (vdd and vddl) | 0.871 | 18 % |
+| stepgen (vddl) | 0.721 | 15 % |
+| LSB drivers (vref and vdd) | 0.598 | 12 % |
+| comparator (vddl) | 0.361 | 7 % |
+| clkgen | 0.244 | 5 % |
+| trim drivers | 0.156 | 3 % |
+| sampler | 0.067 | 1 % |
+| pdctl, reservoir, decoupling | -0.006, 0.006, -0.011 | |
+| sum | 4.966 | |
+
+The sum equals the bench's own total from vdd and vref and the adc bench's power_uw. Counted whole
+(dac_energy's ratio_whole), step-wise charging now costs 0.963 of direct switching with its drivers,
+against 1.557 in CI run 12. The timer (0.72 uW against 0.6) and the whole ratio (against 0.8) are
+still not met after their recorded attempts (design notes 64 and 65), and stand in signoff/pending.
+The project's row ctl_power (4 uW) is not met after thirteen recorded attempts (design notes 41 and
+50). It stands in signoff/pending with its best figure.
+
+The calibrated output range follows from the offset (design review R20). The offset is subtracted
+after the DAC's range and the result is clamped, so the calibrated code covers max(0, -offset) to
+1023 - max(0, offset), where offset is the controller's rounded offset in LSB. With the raw offsets
+of CI run 14 the controller's offsets are -2, 1, 2, 0 and 6 at tt (seeds 1 to 5), -2, 1, 1, 0 and 5
+at slow and -2, 1, 2, 1 and 6 at fast, so the range is 2 to 1023 for seed 1, 0 to 1022 or 1021 for
+seeds 2 and 3, 0 to 1023 (0 to 1022 at fast) for seed 4, and 0 to 1017 (0 to 1018 at slow) for seed
+5. tests/test_model.py holds offsets of +31 and -31 LSB with inputs at both ends and beyond.
 
 Rows that are not met, and parts not built yet, stand in signoff/pending with their reasons. CI prints
 that list.
@@ -174,14 +211,14 @@ Every parameter comes from a deck that the bench runs at its own corner through 
 cells (model/blocks.py). Nothing is typed in or kept between runs, and a missing or garbled figure
 fails the bench.
 
-| parameter | deck | slow (model bench, CI run 12) |
+| parameter | deck | slow (model bench, CI run 14) |
 |---|---|---|
-| C8a..C0, each group to its top plate | bench/model_caps.sp, extracted cdac | 2036.0, 2039.8, 1017.8, 1018.9, 509.7, 509.7, 510.4, 255.1, 127.9, 63.9, 32.3, 16.2 fF |
+| C8a..C0, each group to its top plate | bench/model_caps.sp, extracted cdac | 2036.1, 2039.7, 1018.0, 1019.0, 509.9, 509.7, 510.5, 255.1, 127.9, 63.9, 32.3, 16.2 fF |
 | the array's own top-plate capacitance (dummy and wiring) | same | 120.4 fF |
 | top-plate parasitic (sampler, comparator in reset) | bench/cpar.sp | 16.8 fF |
 | comparator offset, noise | bench/comp_offset.sp, bench/comp_noise.sp (a .noise estimate) | 0.002 mV, 0.165 mV rms |
 | input switch Ron at 0.1 to 1.1 V | bench/model_ron.sp | 142 to 235 ohm |
-| reservoirs at wake, their capacitance | bench/msbstep.sp, bench/model_caps.sp | 330.1 and 663.9 mV, 5.76 pF |
+| reservoirs at wake, their capacitance | bench/msbstep.sp, bench/model_caps.sp | 331.1 and 661.4 mV, 5.76 pF, phases on 18.8 and 19.6 ns |
 | unit capacitor sigma | 256 drawn units in one run of the kit's mismatch model | 0.330 % |
 
 The model bench (slow) converts a coherent sine of 4,096 samples at 248.9 kHz and -0.5 dBFS. It uses
@@ -257,20 +294,21 @@ netlists. The reasons for each choice are in doc/methods.md. doc/layout.png (wri
   its group's Metal3 track under the row. The tracks end on Metal4 collector buses and the ports at the
   array's side. The cell is 190 x 94 um (17,946 um2).
 - msbdrv is the bank of the six pair drivers (netlist/msbdrv.sp, netlist/msbpair.sp). It is built from
-  the kit's PCells with one finger a device (216 MOS, as the schematic). Each pair is a band whose A and
+  the kit's PCells with one finger a device (264 MOS, as the schematic). Each pair is a band whose A and
   B stages are mirror images about the centre line, so that each driver's wire to the left (P) array
   and to the right (N) array has the same length. The P outputs are on the left edge and the N outputs
-  on the right. The cell is 53 x 160 um (8,444 um2).
+  on the right. Each pair gates its own reservoir switches, so only the timer's lines ga1, ga2 and nf
+  cross the bands. The cell is 58.5 x 170.6 um (9,975 um2).
 - The core (two arrays and the bank side by side) is about 450 x 160 um.
 
 | figure | value | source |
 |---|---|---|
-| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 12) |
-| LVS | 513 devices and 14 ports match in cdac (the 98 ring dummies dropped as shorted), 216 devices and 36 ports in msbdrv | same |
-| wiring (extracted) | cdac 1,907 fF (of which 0.6 fF a unit to the top plate, 52 fF top plate to vss, 1.21 pF between groups' bottom plates), msbdrv 1,286 fF | same |
-| bottom-plate wiring to the top plate, a unit | C8 0.595 fF, C7 0.585, C6 0.603, C5 0.623, C4 0.615, C3 0.655, C2 0.641, C1 0.815, C0 0.905 (C0 and C1 carry a whole row's track for one or two units) | the extracted cdac netlist |
-| dac_dnl_drawn | -0.371 / +0.093 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 12 |
-| msb_energy_drawn | 0.555, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 12 |
+| DRC, kit KLayout deck | no violation in cdac or msbdrv | signoff run signoff/dac.toml (CI run 14) |
+| LVS | 513 devices and 14 ports match in cdac (the 98 ring dummies dropped as shorted), 264 devices and 34 ports in msbdrv | same |
+| wiring (extracted) | cdac 1,790 fF (1.09 pF between groups' bottom plates, design note 61), msbdrv 1,238 fF | same |
+| bottom-plate wiring to the top plate, a unit | C8 0.595 fF, C7 0.585, C6 0.603, C5 0.623, C4 0.615, C3 0.655, C2 0.641, C1 0.815, C0 0.905 (C0 and C1 carry a whole row's track for one or two units) | the extracted cdac netlist of CI run 12, before the tracks were spread |
+| dac_dnl_drawn | -0.413 / +0.051 LSB, met (limit +-0.5) | dac_mm on the extracted cdac, 30 seeds, CI run 14 |
+| msb_energy_drawn | 0.546, met (stretch, limit 0.6) | dac_energy on the extracted cdac and msbdrv, CI run 14 |
 
 Only the arrays and the driver bank are drawn. The sampler, the comparator, the LSB and trim drivers,
 stepgen, the reservoirs, clkgen and pdctl are not, and they keep their estimated wire loads.
@@ -295,29 +333,23 @@ doc/design-notes.md, 40). They use xtrtol 7 in place of the trtol of 1 that the 
 and ngspice's default charge floor. Three pacers hold the step to 0.1 ns, one while the comparator
 decides, one while a step delay of the timer switches, and one while the clock input ramps.
 
-The table is taken from the log of CI run 12 (each run's run.log), with 8 ngspice runs at once on the
-machine's 8 cores and the extracted core in every run. With the same time points, its runs took about
-a third longer than in CI run 11 (98068eb: adc at tt 913 s, slow 988 to 1,113 s, pd 423 s). From their
-fifteenth minute the agree runs shared the machine with a second .ci/run. In CI run 11 the agree runs'
-adc decks took 838 / 1,055 / 803 s and their whole commands 14.6 / 18.3 / 14.0 minutes, and the model
-took 1.9 minutes.
+The table is taken from the log of CI run 14 (each run's run.log), with 8 ngspice runs at once on the
+machine's 8 cores and the extracted core in every run.
 
 | run | time points | analysis time |
 |---|---|---|
-| adc at tt, no mismatch | 69,522 | 1,233 s |
-| adc at tt, seeds 1-5 | 68,665 to 69,711 | 1,231 to 1,263 s |
-| adc at slow, seeds 1-5 | 77,101 to 80,528 | 1,337 to 1,462 s |
-| adc at fast, seeds 1-5 | 66,792 to 67,258 | 1,038 to 1,094 s |
-| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 37,679 | 612 s |
-| agree at tt / slow / fast (the adc deck without mismatch) | 69,522 / 77,871 / 66,983 | 1,188 / 1,514 / 1,105 s |
-| model at slow, block decks (msbstep the longest) then 11 sine records and DNL ramps | | 2.6 minutes, the whole command |
-| ctl_bench in Icarus and cocotb, 43 releases of pd, 1.40 ms simulated | | 8.7 s of CPU |
-| whole .ci/run | | 4,730 s (79 minutes, exit status 0) |
+| adc at tt, no mismatch | 67,367 | 1,117 s |
+| adc at tt, seeds 1-5 | 66,685 to 67,616 | 1,115 to 1,138 s |
+| adc at slow, seeds 1-5 | 81,678 to 84,778 | 1,436 to 1,631 s |
+| adc at fast, seeds 1-5 | 62,908 to 63,689 | 854 to 936 s |
+| pd at fast (wake, power-down mid-conversion, re-wake to the next code) | 35,503 | 472 s |
+| power_shares at tt (the adc sequence, each block on its own supply pins) | 67,309 | 984 s |
+| dac_energy at tt | 29,507 | |
+| agree at tt / slow / fast (the adc deck without mismatch) | 67,367 / 82,413 / 63,028 | 995 / 1,554 / 963 s |
+| whole .ci/run | | 4,443 s (74 minutes, exit status 2, model_reservoir_mv not yet pending) |
 
-The whole agree commands, with the model's block decks, took 21.2 / 26.2 / 20.1 minutes. signoff
-starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end to end.
-CI run 9 made the same time points in each run. Its first eight runs shared the machine with a ninth
-ngspice run outside CI and took up to 1,541 s (slow seed 1).
+signoff starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end
+to end.
 
 `make speed` runs the first 6 us at tt with this control and, beside it, with the control of commit
 e24f879 (the fixed comparator pacer, chgtol 5e-16, trtol 1), both with the present controller. On
@@ -329,13 +361,13 @@ The whole tt run without mismatch was run by hand on e24f879 with
 codes 512, 64, 192, 320, 448, 576, 704, 832 and 960 and 7.3885 uW. CI run 10 gives the same codes and
 7.3524 uW (-0.49 %).
 
-The three targets were met in CI run 12:
-- at most 24.4 minutes a run (slow seed 2), against 25 minutes
-- the slow corner at 1.19 times the tt run, against 1.5 times
-- 79 minutes of CI with the agree runs, against 110 minutes (CI run 11 took 56 minutes)
-
-Against CI run 8 (107 minutes, 157,731 points and 2,578 s at tt), the tt run takes 56 % fewer points
-and 43 % of the time. A point costs about the same (15.9 ms against 16.3 ms).
+In CI run 14 two of the three targets were met and one was missed:
+- at most 27.2 minutes a run (slow seed 1, 1,631 s), against 25 minutes: missed. The thick-oxide
+  step delays of design note 64 ramp for about 19 ns at slow, where the pacer holds the step to
+  0.1 ns, so the slow runs take 82,000 to 85,000 points against 77,000 to 80,500 in CI run 12
+  (design note 67).
+- the slow corner at 1.43 times the tt run (1,631 against 1,138 s), against 1.5 times
+- 74 minutes of CI with the agree runs, against 110 minutes (79 minutes in CI run 12)
 
 ## Set-up and tests
 

@@ -11,8 +11,8 @@ SystemVerilog controller complete it.
 
 Figures below name their source (the Python model, the schematic, or the extracted layout of the DAC
 arrays and the MSB driver bank with every other block as its schematic) and the run that made them.
-CI run 12 is `.ci/run` on a clean clone, as the README gives it. The plots are made by `make plots`
-from the run folders of CI run 13, on the same design, which gave the same figures.
+CI run 14 is `.ci/run` on a clean clone, as the README gives it; CI run 15, on the same design, gave
+the same figures and passed. The plots are made by `make plots` from the run folders of CI run 14.
 
 ## Block diagram
 
@@ -89,25 +89,29 @@ mismatch seeds 1 to 5, typical at tt without mismatch.
 | resolution | | 10 | | bit | design | |
 | input range, differential | -1.0 | | +1.0 | V | design (vref 1.0 V) | |
 | sample rate | | 500 | | kS/s | design (6.5 MHz / 13) | |
-| release to first calibrated code | 10.3464 | 10.3466 | 10.3468 | us | extracted | CI run 12, adc |
-| offset before calibration | -2.5 | -0.5 | +5.5 | LSB | extracted | CI run 12, adc |
-| offset after calibration | -1 | 0 | 0 | LSB | extracted | CI run 12, adc |
-| DC code error after calibration, 8 inputs | 0 | 0 | 1 | LSB | extracted | CI run 12, adc |
-| SNDR at 248.9 kHz, -0.5 dBFS, slow | 60.04 | 60.54 | | dB | model | CI run 12, model |
-| ENOB, same | 9.68 | 9.76 | | bit | model | CI run 12, model |
-| DNL, mismatch draws at slow | | | 0.39 | LSB | model | CI run 12, model |
-| INL, mismatch draws at slow | | | 0.44 | LSB | model | CI run 12, model |
-| comparator noise (.noise estimate) | 0.165 | 0.224 | 0.284 | mV rms | schematic | CI run 12, comp_noise |
-| supply and reference power, analog | | 7.35 | | uW | extracted | CI run 12, adc (tt) |
-| controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 12, ctl_flow |
-| total power | | 13.4 | | uW | sum of the two above | |
-| power-down current, analog | | | 126.3 | nA | extracted | CI run 12, pd (fast) |
-| controller leakage | | | 387 | nW | Liberty | CI run 12, ctl_flow |
-| MSB switching energy, step-wise / direct | | 0.555 | | | extracted | CI run 12, dac_energy (tt) |
+| release to first calibrated code | 10.3464 | 10.3465 | 10.3468 | us | extracted | CI run 14, adc |
+| offset before calibration | -2.5 | -0.5 | +5.5 | LSB | extracted | CI run 14, adc |
+| offset after calibration | -1 | 0 | 0 | LSB | extracted | CI run 14, adc |
+| DC code error after calibration, 8 inputs | 0 | 0 | 1 | LSB | extracted | CI run 14, adc |
+| calibrated output range | max(0, -offset) | | 1023 - max(0, offset) | code | controller (offset in LSB, rounded) | design review R20 |
+| SNDR at 248.9 kHz, -0.5 dBFS, slow | 60.12 | 60.58 | | dB | model | CI run 14, model |
+| ENOB, same | 9.69 | 9.77 | | bit | model | CI run 14, model |
+| DNL, mismatch draws at slow | | | 0.38 | LSB | model | CI run 14, model |
+| INL, mismatch draws at slow | | | 0.45 | LSB | model | CI run 14, model |
+| comparator noise (.noise estimate) | 0.165 | 0.224 | 0.284 | mV rms | schematic | CI run 14, comp_noise |
+| supply and reference power, analog | | 4.97 | | uW | extracted | CI run 14, adc (tt) |
+| controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 14, ctl_flow |
+| total power | | 10.99 | | uW | sum of the two above | |
+| power-down current, analog | | | 144.8 | nA | extracted | CI run 14, pd (fast) |
+| controller leakage | | | 387 | nW | Liberty | CI run 14, ctl_flow |
+| MSB switching energy, step-wise / direct, reference only | | 0.546 | | | extracted | CI run 14, dac_energy (tt) |
+| MSB switching energy, step-wise / direct, with timer, pair logic and drivers | | 0.963 | | | extracted | CI run 14, dac_energy (tt) |
 
 The power-down current is measured at the fast corner only (85 C, 1.32 V, where it is largest), and
 the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten capacitor
-mismatch draws from the unit sigma measured in the same run (0.330 %). The model agrees with the
+mismatch draws from the unit sigma measured in the same run (0.330 %). The offset is subtracted after
+the DAC's range, so the side of the offset loses codes: with the offsets of CI run 14 (-2 to +6 LSB
+after rounding) the calibrated range is 2 to 1023 at worst at the bottom and 0 to 1017 at the top. The model agrees with the
 transistors' codes at every corner (0 LSB over the 8 DC inputs).
 
 ![Spectrum near Nyquist, model at slow](spectrum.png)
@@ -122,35 +126,45 @@ The analog shares are measured at tt by the power_shares bench. It runs the adc 
 with every block on supply pins of its own and reads each pin's mean current over the same eight
 conversions. A block's charge is priced at the voltage of the source that delivers it, and vddl's at
 vdd, so the shares add up to the adc bench's total. The controller's figure comes from a gate-level
-run of its routed netlist.
+run of its routed netlist. At tt the analog part draws 4.97 uW, of which the MSB pairs take 1.96 uW
+from vref and 0.87 uW in their logic, the step timer 0.72 uW and the LSB drivers 0.60 uW, and the
+controller 6.02 uW, 10.99 uW in all.
 
 One wake-measure-sleep event (release, wake, four calibration conversions, one code, power-down
-entry) takes 146.7 pJ: the converting power of analog and controller over the 10.35 us to the first
+entry) takes 120.8 pJ: the converting power of analog and controller over the 10.35 us to the first
 code, and the charge that vref and vdd deliver over the power-down entry (pd bench at fast). Between
-events the converter draws its power-down current and the controller's leakage, 554 nW at the fast
-corner. The average power is then:
+events the converter draws its power-down current and the controller's leakage, 578 nW at the fast
+corner. The average power is then (`make plots` on the run folders of CI run 14):
 
 | events a millisecond | average power |
 |---|---|
-| 1 | 0.695 uW |
-| 3 | 0.977 uW |
-| 10 | 1.964 uW |
+| 1 | 0.693 uW |
+| 3 | 0.922 uW |
+| 10 | 1.726 uW |
 
 ## Layout
 
 The DAC unit array (32 x 16 sites of 3 x 3 um cap_cmim in common centroid, one a side) and the MSB driver
-bank are drawn and pass the kit's DRC and LVS. The other blocks are schematics.
+bank are drawn and pass the kit's DRC and LVS (CI run 14). The other blocks are schematics.
+
+| cell | size | area | devices |
+|---|---|---|---|
+| cdac (one a side) | 190 x 94 um | 17,946 um2 | 513 cap_cmim (512 sites and Cd), 98 ring dummies |
+| msbdrv | 58.5 x 170.6 um | 9,975 um2 | 264 MOS |
 
 ![Drawn core](layout.png)
 
 ## Not met and not characterised
 
-- Total power: analog 7.35 uW and controller 6.02 uW come to 13.4 uW, over the specification's
-  12 uW. The project's controller limit of 4 uW is not met after six attempts (design notes, 41).
+- Total power is within the specification's 12 uW (10.99 uW), but three of the project's own power
+  limits are not met: the controller's 4 uW (6.02 uW after thirteen attempts, design notes 41 and
+  50), the step timer's 0.6 uW (0.72 uW, design note 64) and the whole MSB energy ratio of 0.8
+  (0.963, design note 65).
 - The other blocks (sampler, comparator, drivers, timer, reservoirs, clock and power-down logic) are
   not drawn, so their figures come from schematics with estimated wire loads.
 - Not characterised: power at slow and fast, power-down current at tt and slow, SNDR on transistors
   (the model gives it), SNDR at tt and fast, and the comparator's noise in transient (a .noise
   estimate stands in, since ngspice has no periodic noise analysis).
-- The model's reservoirs do not follow the transistors closely over a stepping run, so its MSB energy
-  is not quoted here; the dac_energy figure above is the transistors'.
+- The model's reservoirs follow the transistors within 8.2 mV at tt and 4.7 mV at slow, but 10.4 mV
+  at fast, over the project's 10 mV (design note 66), so its MSB energy is not quoted here; the
+  dac_energy figures above are the transistors'.

@@ -503,6 +503,14 @@ The 6 us runs are the adc deck's first 6 us, rerun by hand from `signoff sim` ru
     h, hb and the local gates' outputs no longer cross the band, for example the decode split over
     two rows.
 
+67. **The slow adc runs passed the 25-minute target.** In CI run 14 the adc deck at slow took 1,436
+    to 1,631 s of analysis (81,678 to 84,778 points), against at most 1,462 s (77,101 to 80,528
+    points) in CI run 12. The step timer's delay nodes are paced to a 0.1 ns step while they are in
+    the middle half of the rail (bench/pacer.inc), and the thick-oxide ramps of note 64 stay there
+    for about 19 ns at slow, twice as long as before, at each of the 36 step sequences of a run.
+    The tt and fast runs are quicker than in CI run 12. A narrower pacer band for these ramps was
+    not tried, so the target stays missed in the README's run-time section.
+
 ## The model (model/)
 
 model/nowsar_model.py takes its parameters from decks that the bench runs at its own corner
