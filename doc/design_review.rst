@@ -2,12 +2,12 @@ Design review record
 ====================
 
 Findings of the review of the plan (R1 to R8), of the reviews of the later cuts (R9 to R21) and two
-cases found by reading the plan and the specification after the first review. Severity is high where
-the fault breaks a row of the specification or a device rating, medium where it breaks a project row
-or costs margin that a corner can use up, and low where it only narrows a margin. Figures come from
-CI run 12 (``.ci/run`` on a clean clone, README), before the repair of R19, unless another run is
-named; "extracted" means the DAC arrays and the MSB driver bank as their extracted layout, every
-other block as its schematic.
+cases found by reading the plan and the specification after the first review, and one found by
+reading the datasheet. Severity is high where the fault breaks a row of the specification or a
+device rating, medium where it breaks a project row or costs margin that a corner can use up, and
+low where it only narrows a margin. Figures come from CI run 12 (``.ci/run`` on a clean clone,
+README), before the repair of R19, unless another run is named; "extracted" means the DAC arrays and
+the MSB driver bank as their extracted layout, every other block as its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +164,9 @@ other block as its schematic.
      - valid is a level from the first calibrated code until pd; code changes only at f9; pd
        clears both at once.
      - tests/ctl_tb.sv; ctl_bench runs the user's sequence 19 times (capture while valid, then pd).
+   * - Case 3
+     - Datasheet: idle power at fast used the slow Liberty's leakage; pd during the vdd ramp
+       unstated.
+     - low
+     - Idle table labelled the Liberty's case; pd must be high while vdd ramps.
+     - Datasheet reading; no run.

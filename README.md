@@ -115,7 +115,7 @@ are the mismatch samples 1 to 5 (the comparator is the converter's first instanc
 | ctl_route | 0 violations | 0 | ORFS slow and fast | routed controller | CI run 14 |
 | ctl_setup_slack | >= 0 ns | +2.838 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 14 |
 | ctl_hold_slack | >= 0 ns | +0.110 ns | ORFS slow and fast, 5 % derate | routed controller | CI run 14 |
-| ctl_leakage (reported) | none | 387 nW | ORFS corners | routed controller, Liberty | CI run 14 |
+| ctl_leakage (reported) | none | 387 nW, the largest of the flow's three Liberty corners; the kit has none at ff and 85 C (datasheet, Power and energy) | slow Liberty (1.08 V, 125 C) | routed controller, Liberty | CI run 14 |
 | cal_zero_skew (project, R12) | -0.49 to +0.49 mV | -0.112 mV at slow, -0.306 to -0.309 mV at fast, at tskew 0, 0.1, 0.2, 0.4, 1 and 2 ns | slow, fast | schematic sampler on the extracted arrays | CI run 14 |
 | pd_entry_stress (project, R9, R16) | <= 1.0 | 0.833 / 0.776 / 0.884 with the input held, 0.879 / 0.887 / 0.884 with the input moved by full scale after sampling | tt / slow / fast | schematic + extracted core | CI run 14 |
 | msb_shoot (project, R10) | <= 5 fC | 0.000003 fC (0.69 fC at the worst of the five crossings, doc/crossings.md) | slow | pairs schematic (msbpair), arrays extracted | CI run 14 |

@@ -35,7 +35,7 @@ the same figures and passed. The plots are made by `make plots` from the run fol
 | vref | input | 1.0 V, source of 50 ohm or less | reference, full scale is 2 vref differential |
 | inp, inn | input | 0.1 to 1.1 V each, 0.6 V common mode | differential input, sampled on about 8 pF a side (source 1 kohm in the benches) |
 | clk | input | 0 to vdd, 6.5 MHz | conversion clock, 13 cycles a conversion, both edges used |
-| pd | input | 0 to vdd | power-down, active high, asynchronous |
+| pd | input | 0 to vdd | power-down, active high, asynchronous; the controller's only reset, so it must be high while vdd ramps, and codes are calibrated only after its release |
 | code[9:0] | output | 0 to vdd | calibrated code, offset binary (code 512 is 0 to +1 LSB) |
 | valid | output | 0 to vdd | high while code holds a calibrated result |
 
@@ -43,7 +43,8 @@ LSB = 2.0 V / 1024 = 1.953 mV. Code k covers (k - 512) to (k - 511) LSB of diffe
 
 ## Operation
 
-A wake-measure-sleep event runs as follows:
+A wake-measure-sleep event runs as follows. pd must be high while vdd ramps, since it is the
+controller's only reset, and codes are calibrated only after a release of pd.
 
 - pd = 1 powers the converter down at once: code and valid are cleared, the clock stops at the first
   gate of clkgen, the logic rail of the drivers and the comparator is cut, and then every bottom
@@ -103,16 +104,21 @@ mismatch seeds 1 to 5, typical at tt without mismatch.
 | controller power | | 6.02 | | uW | routed netlist, typical Liberty | CI run 14, ctl_flow |
 | total power | | 10.99 | | uW | sum of the two above | |
 | power-down current, analog | | | 144.8 | nA | extracted | CI run 14, pd (fast) |
-| controller leakage | | | 387 | nW | Liberty | CI run 14, ctl_flow |
 | MSB switching energy, step-wise / direct, reference only | | 0.546 | | | extracted | CI run 14, dac_energy (tt) |
 | MSB switching energy, step-wise / direct, with timer, pair logic and drivers | | 0.963 | | | extracted | CI run 14, dac_energy (tt) |
 
 The power-down current is measured at the fast corner only (85 C, 1.32 V, where it is largest), and
-the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten capacitor
-mismatch draws from the unit sigma measured in the same run (0.330 %). The offset is subtracted after
-the DAC's range, so the side of the offset loses codes: with the offsets of CI run 14 (-2 to +6 LSB
-after rounding) the calibrated range is 2 to 1023 at worst at the bottom and 0 to 1017 at the top. The model agrees with the
-transistors' codes at every corner (0 LSB over the 8 DC inputs).
+the power at tt only. The SNDR, DNL and INL come from the model at the slow corner, with ten
+capacitor mismatch draws from the unit sigma measured in the same run (0.330 %). The offset is
+subtracted after the DAC's range, so the side of the offset loses codes: with the offsets of CI run
+14 (-2 to +6 LSB after rounding) the calibrated range is 2 to 1023 at worst at the bottom and 0 to
+1017 at the top. The model agrees with the transistors' codes at every corner (0 LSB over the 8 DC
+inputs).
+
+The controller's leakage is not in the table, since the kit's Liberty corners are not the table's:
+the routed controller leaks 387 nW at the kit's slow Liberty (1.08 V, 125 C), the largest of the
+three libraries the flow reads (CI run 14, ctl_flow). The kit has no Liberty at the fast corner's 85 C;
+its fast library is characterised at 1.32 V and -40 C.
 
 ![Spectrum near Nyquist, model at slow](spectrum.png)
 
@@ -133,10 +139,14 @@ controller 6.02 uW, 10.99 uW in all.
 One wake-measure-sleep event (release, wake, four calibration conversions, one code, power-down
 entry) takes 120.8 pJ: the converting power of analog and controller over the 10.35 us to the first
 code, and the charge that vref and vdd deliver over the power-down entry (pd bench at fast). Between
-events the converter draws its power-down current and the controller's leakage, 578 nW at the fast
-corner. The average power is then (`make plots` on the run folders of CI run 14):
+events the converter draws its analog power-down current and the controller's leakage. The table
+below is the Liberty's case only: it takes 578 nW between events, the analog power-down current at
+fast (144.8 nA at 1.32 V) plus the slow Liberty's 387 nW for the controller. It does not hold at the
+fast corner: there (ff, 1.32 V, 85 C, for which the kit has no Liberty) the controller's cells leak
+many times the Liberty's figure, so the idle power is far above 578 nW and is set by the controller.
+In the Liberty's case the average power is (`make plots` on the run folders of CI run 14):
 
-| events a millisecond | average power |
+| events a millisecond | average power, Liberty's case |
 |---|---|
 | 1 | 0.693 uW |
 | 3 | 0.922 uW |
@@ -162,9 +172,10 @@ bank are drawn and pass the kit's DRC and LVS (CI run 14). The other blocks are 
   (0.963, design note 65).
 - The other blocks (sampler, comparator, drivers, timer, reservoirs, clock and power-down logic) are
   not drawn, so their figures come from schematics with estimated wire loads.
-- Not characterised: power at slow and fast, power-down current at tt and slow, SNDR on transistors
-  (the model gives it), SNDR at tt and fast, and the comparator's noise in transient (a .noise
-  estimate stands in, since ngspice has no periodic noise analysis).
+- Not characterised: power at slow and fast, power-down current at tt and slow, the controller's
+  leakage and so the idle and average power at the fast corner, SNDR on transistors (the model
+  gives it), SNDR at tt and fast, and the comparator's noise in transient (a .noise estimate stands
+  in, since ngspice has no periodic noise analysis).
 - The model's reservoirs follow the transistors within 8.2 mV at tt and 4.7 mV at slow, but 10.4 mV
   at fast, over the project's 10 mV (design note 66), so its MSB energy is not quoted here; the
   dac_energy figures above are the transistors'.
