@@ -117,8 +117,8 @@ inputs).
 
 The controller's leakage is not in the table, since the kit's Liberty corners are not the table's:
 the routed controller leaks 387 nW at the kit's slow Liberty (1.08 V, 125 C), the largest of the
-three libraries the flow reads (CI run 14, ctl_flow). The kit has no Liberty at the fast corner's 85 C;
-its fast library is characterised at 1.32 V and -40 C.
+three libraries the flow reads (CI run 14, ctl_flow). The kit has no Liberty at the fast corner's
+85 C; its fast library is characterised at 1.32 V and -40 C.
 
 ![Spectrum near Nyquist, model at slow](spectrum.png)
 
@@ -142,9 +142,9 @@ code, and the charge that vref and vdd deliver over the power-down entry (pd ben
 events the converter draws its analog power-down current and the controller's leakage. The table
 below is the Liberty's case only: it takes 578 nW between events, the analog power-down current at
 fast (144.8 nA at 1.32 V) plus the slow Liberty's 387 nW for the controller. It does not hold at the
-fast corner: there (ff, 1.32 V, 85 C, for which the kit has no Liberty) the controller's cells leak
-many times the Liberty's figure, so the idle power is far above 578 nW and is set by the controller.
-In the Liberty's case the average power is (`make plots` on the run folders of CI run 14):
+fast corner: there (ff, 1.32 V, 85 C) the controller's cells leak many times the Liberty's figure,
+so the idle power is far above 578 nW and is set by the controller. In the Liberty's case the
+average power is (`make plots` on the run folders of CI run 14):
 
 | events a millisecond | average power, Liberty's case |
 |---|---|
