@@ -351,6 +351,13 @@ machine's 8 cores and the extracted core in every run.
 signoff starts the 16 adc runs first, eight at a time, so the whole run is about two adc runs end
 to end.
 
+CI run 16 (`CI=true bash .ci/run` on a clean clone of f6589a9, 2026-12-26, the same design) took
+6,615 s (110 minutes, exit status 0), over the 110-minute target. Every transistor run took about
+1.5 times its CI run 14 time (analysis time: adc at slow 2,227 to 2,411 s, at tt 1,608 to 1,657 s,
+at fast 1,395 to 1,511 s; power_shares 1,565 s; pd 788 s), with no other work on the machine, so the
+machine ran slower that day; the adc runs at tt and slow were over the 25-minute target. Its run
+folders were not kept, so its time points are not given.
+
 `make speed` runs the first 6 us at tt with this control and, beside it, with the control of commit
 e24f879 (the fixed comparator pacer, chgtol 5e-16, trtol 1), both with the present controller. On
 2026-12-25, with other runs sharing the machine, it gave 13,299 points and 198.6 s against 30,594
