@@ -356,8 +356,7 @@ CI run 16 (`CI=true bash .ci/run` on a clean clone of f6589a9, 2026-12-26, the s
 1.5 times its CI run 14 time (analysis time: adc at slow 2,227 to 2,411 s, at tt 1,608 to 1,657 s,
 at fast 1,395 to 1,511 s; power_shares 1,565 s; pd 788 s), with no other work on the machine, so the
 machine ran slower that day; every adc run at tt and slow, and one at fast, was over the 25-minute
-target. Its run
-folders were not kept, so its time points are not given.
+target. Its run folders were not kept, so its time points are not given.
 
 `make speed` runs the first 6 us at tt with this control and, beside it, with the control of commit
 e24f879 (the fixed comparator pacer, chgtol 5e-16, trtol 1), both with the present controller. On
