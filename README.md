@@ -358,6 +358,14 @@ at fast 1,395 to 1,511 s; power_shares 1,565 s; pd 788 s), with no other work on
 machine ran slower that day; every adc run at tt and slow, and one at fast, was over the 25-minute
 target. Its run folders were not kept, so its time points are not given.
 
+CI run 17 (the same command on a clean clone of e58d98c, 2026-12-26, the same design, documents
+changed only) took 6,745 s (112 minutes, exit status 0), over the 110-minute target again. Its
+time points, read from each run.log (tools/speed.py's figures), equal CI run 14's in every run of
+the table. Analysis time: adc at tt 1,370 to 1,392 s, at slow 2,010 to 2,102 s (over the 25-minute
+target, and up to 1.53 times the tt run against 1.5), at fast 1,255 to 1,344 s; agree at tt / slow
+/ fast 2,441 / 2,969 / 2,367 s; power_shares 2,388 s; pd 664 s. dac_energy's log gives 29,507 time
+points and, as in the table, no analysis time.
+
 `make speed` runs the first 6 us at tt with this control and, beside it, with the control of commit
 e24f879 (the fixed comparator pacer, chgtol 5e-16, trtol 1), both with the present controller. On
 2026-12-25, with other runs sharing the machine, it gave 13,299 points and 198.6 s against 30,594
